@@ -1,0 +1,134 @@
+import math
+
+import numpy as np
+
+FAILING = {"max": 1e6, "min": 0.0}
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns, least_rows=2):
+    """Named columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+            rows = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not header:
+        raise MeasureError(f"{path} has no header line")
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"{path} lacks the columns {', '.join(missing)}")
+    if len(rows) < least_rows or any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path} has too few rows or a garbled row")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path} holds a value that is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds nan or inf")
+    return {name: data[:, header.index(name)] for name in columns}
+
+
+def zero_state(vref, diode_current, low=0.45, high=0.55, least=0.5e-6):
+    """True when VREF leaves its band or D1 carries too little at any point."""
+    vref, diode_current = np.asarray(vref), np.asarray(diode_current)
+    return bool(np.any(vref < low) or np.any(vref > high) or np.any(diode_current < least))
+
+
+def final_value(time, values, window):
+    time, values = np.asarray(time), np.asarray(values)
+    tail = time >= time[-1] - window
+    if tail.sum() < 2:
+        raise MeasureError("too few samples in the final window")
+    return float(np.mean(values[tail]))
+
+
+def settle_time(time, values, start=0.0, tolerance=0.01, window=10e-6):
+    """Time from start until values stay within tolerance of their final value; inf if they never do."""
+    time, values = np.asarray(time), np.asarray(values)
+    final = final_value(time, values, window)
+    after = time >= start
+    outside = np.flatnonzero(after & (np.abs(values - final) > tolerance * abs(final)))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= time.size or time[last + 1] > time[-1] - window:
+        return math.inf
+    return float(time[last + 1] - start)
+
+
+def box_ppm(temperature, values, reference=25.0):
+    """Box-method drift: the spread over the range, over the value at reference and the range's width."""
+    temperature, values = np.asarray(temperature), np.asarray(values)
+    if temperature.size < 3 or not np.all(np.diff(temperature) > 0):
+        raise MeasureError("temperature must rise through at least three points")
+    if not temperature[0] <= reference <= temperature[-1]:
+        raise MeasureError("the reference temperature lies outside the sweep")
+    centre = float(np.interp(reference, temperature, values))
+    if centre <= 0:
+        raise MeasureError("the value at the reference temperature is not positive")
+    span = temperature[-1] - temperature[0]
+    return float((values.max() - values.min()) / (centre * span) * 1e6)
+
+
+def best_code(curves):
+    """(code, ppm) of the flattest curve; curves maps code to (temperature, values)."""
+    if not curves:
+        raise MeasureError("no curves")
+    drifts = {code: box_ppm(*curve) for code, curve in curves.items()}
+    code = min(drifts, key=lambda key: (drifts[key], key))
+    return code, drifts[code]
+
+
+def change_pct(values):
+    values = np.asarray(values)
+    smallest = values.min()
+    if smallest <= 0:
+        raise MeasureError("the smallest value is not positive")
+    return float((values.max() - smallest) / smallest * 100)
+
+
+def mv_per_v(supply, values, span=0.36):
+    """Largest minus smallest value in mV over the supply span in V; the sweep must cover the span."""
+    supply, values = np.asarray(supply), np.asarray(values)
+    if supply.max() - supply.min() < span * 0.99:
+        raise MeasureError(f"the supply sweep covers {supply.max() - supply.min():.3f} V, not {span} V")
+    return float((values.max() - values.min()) * 1e3 / span)
+
+
+def phase_margin(frequency, loop):
+    """Degrees at the first unity-gain crossing of a loop gain that is positive and real at low frequency.
+
+    A loop that starts below unity gain, or never falls through it, has no margin and gives 0.
+    """
+    frequency, loop = np.asarray(frequency, dtype=float), np.asarray(loop, dtype=complex)
+    if frequency.size < 3 or not np.all(np.diff(frequency) > 0):
+        raise MeasureError("frequency must rise through at least three points")
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if magnitude[0] <= 1:
+        return 0.0
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"the loop gain starts at {phase[0]:.0f} degrees, so its sign is not that of negative feedback")
+    below = np.flatnonzero(magnitude < 1)
+    if below.size == 0:
+        return 0.0
+    index = below[0]
+    position = np.log10(magnitude[index - 1]) / (np.log10(magnitude[index - 1]) - np.log10(magnitude[index]))
+    crossing = phase[index - 1] + position * (phase[index] - phase[index - 1])
+    return float(180.0 + crossing)
+
+
+def crossover(frequency, loop):
+    """Unity-gain frequency of a loop gain, or 0 where there is none."""
+    frequency, magnitude = np.asarray(frequency, dtype=float), np.abs(np.asarray(loop, dtype=complex))
+    below = np.flatnonzero(magnitude < 1)
+    if magnitude[0] <= 1 or below.size == 0:
+        return 0.0
+    index = below[0]
+    position = np.log10(magnitude[index - 1]) / (np.log10(magnitude[index - 1]) - np.log10(magnitude[index]))
+    return float(10 ** (np.log10(frequency[index - 1]) + position * (np.log10(frequency[index]) - np.log10(frequency[index - 1]))))

@@ -1,0 +1,155 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from analysis import measure
+
+LOOPS = ("a1", "a2", "a3")
+
+
+def folder():
+    place = os.environ.get("SIGNOFF_DIR", ".")
+    return Path(place)
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def guarded(vref, diode_current, value, kind):
+    """The figure, or the failing one for its kind of row when the block sits outside its working state."""
+    if measure.zero_state(vref, diode_current):
+        print("note: VREF left 450 to 550 mV or D1 carried under 0.5 uA, so the figure is the failing one")
+        return measure.FAILING[kind]
+    return value
+
+
+def powerup(place):
+    table = measure.read_table(place / "powerup.dat", ["time", "v(vref)", "id1"])
+    time, vref = table["time"], table["v(vref)"]
+    tail = time >= time[-1] - 10e-6
+    settle = measure.settle_time(time, vref) * 1e6
+    show("settle_us", guarded(vref[tail], table["id1"][tail], min(settle, 1e6), "max"))
+
+
+def enable(place, rising, ends):
+    table = measure.read_table(place / "enable.dat", ["time", "v(vref)", "id1"])
+    time, vref, current = table["time"], table["v(vref)"], table["id1"]
+    worst, finals, stuck = 0.0, [], False
+    for start, end in zip(rising, ends):
+        window = (time >= start) & (time <= end)
+        if window.sum() < 3:
+            raise measure.MeasureError(f"no samples between {start} and {end} s")
+        settle = measure.settle_time(time[window], vref[window], start=start) * 1e6
+        tail = window & (time >= end - 10e-6)
+        stuck |= measure.zero_state(vref[tail], current[tail])
+        finals.append(measure.final_value(time[window], vref[window], 10e-6))
+        worst = max(worst, min(settle, 1e6))
+    if stuck:
+        print("note: VREF left 450 to 550 mV or D1 carried under 0.5 uA after a rising edge of EN")
+        worst = measure.FAILING["max"]
+    show("settle_us", worst)
+    show("vref_final_mv", finals[-1] * 1e3)
+
+
+def line(place, start, end):
+    table = measure.read_table(place / "line.dat", ["time", "v(vdd)", "v(vref)", "id1"])
+    ramp = (table["time"] >= start) & (table["time"] <= end)
+    value = measure.mv_per_v(table["v(vdd)"][ramp], table["v(vref)"][ramp])
+    show("mv_per_v", guarded(table["v(vref)"][ramp], table["id1"][ramp], value, "max"))
+
+
+def ibias(place):
+    table = measure.read_table(place / "ibias.dat", ["v(vref)", "id1", "iload"])
+    value = measure.change_pct(table["iload"])
+    show("change_pct", guarded(table["v(vref)"], table["id1"], value, "max"))
+
+
+def drift(place, temperatures):
+    """drift.dat holds every code at each temperature, codes swept 4 to 11 and taken modulo 8."""
+    table = measure.read_table(place / "drift.dat", ["v-sweep", "v(vref)", "id1"])
+    steps = table["v-sweep"].size // temperatures.size
+    if steps != 8 or table["v-sweep"].size != 8 * temperatures.size:
+        raise measure.MeasureError(f"drift.dat has {table['v-sweep'].size} rows, not 8 codes at {temperatures.size} temperatures")
+    sweep = table["v-sweep"].reshape(temperatures.size, 8)
+    if not np.allclose(sweep, sweep[0]) or not np.allclose(sweep[0], np.arange(4, 12)):
+        raise measure.MeasureError("drift.dat does not sweep the codes 4 to 11 at each temperature")
+    vref, current = table["v(vref)"].reshape(temperatures.size, 8), table["id1"].reshape(temperatures.size, 8)
+    curves = {int(sweep[0, step]) % 8: (temperatures, vref[:, step]) for step in range(8)}
+    stuck = measure.zero_state(vref, current)
+    code, ppm = measure.best_code(curves)
+    confirm = measure.read_table(place / "drift_confirm.dat", ["temperature", "code", "vref", "id1"], least_rows=2)
+    for temperature, confirmed, vref, current in zip(*confirm.values()):
+        if int(round(confirmed)) != code:
+            raise measure.MeasureError(f"the deck confirmed code {confirmed:g}, not the best code {code}")
+        expected = float(np.interp(temperature, *curves[code]))
+        stuck |= measure.zero_state([vref], [current])
+        if abs(vref - expected) > 1e-3:
+            print(f"note: at {temperature:g} C the power-up gave {vref * 1e3:.2f} mV, the sweep {expected * 1e3:.2f} mV")
+            stuck = True
+    if stuck:
+        print("note: a sweep or its confirming power-up left the working state, so the figures are the failing ones")
+    show("code", code)
+    show("ppm", measure.FAILING["max"] if stuck else ppm)
+    show("within_120ppm", 0.0 if stuck or ppm > 120 else 1.0)
+
+
+def stability(place):
+    point = measure.read_table(place / "stability_op.dat", ["v(vref)", "id1"], least_rows=1)
+    stuck = measure.zero_state(point["v(vref)"], point["id1"])
+    for name in LOOPS:
+        table = measure.read_table(place / f"stability_{name}.dat", ["frequency", f"{name}_re", f"{name}_im"])
+        loop = table[f"{name}_re"] + 1j * table[f"{name}_im"]
+        margin = measure.phase_margin(table["frequency"], loop)
+        show(f"crossover_{name}_khz", measure.crossover(table["frequency"], loop) / 1e3)
+        show(f"pm_{name}_deg", measure.FAILING["min"] if stuck else margin)
+
+
+def noise(place, at):
+    point = measure.read_table(place / "noise_op.dat", ["v(vref)", "id1"], least_rows=1)
+    table = measure.read_table(place / "noise.dat", ["frequency", "onoise_spectrum"])
+    density = float(np.interp(np.log10(at), np.log10(table["frequency"]), table["onoise_spectrum"])) * 1e9
+    show("vref_nv", guarded(point["v(vref)"], point["id1"], density, "max"))
+
+
+def numbers(text):
+    return [float(word) for word in text.split(",")]
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="figures of a halfvolt bench from the files its deck wrote")
+    parser.add_argument("bench", choices=["powerup", "enable", "line", "ibias", "drift", "stability", "noise"])
+    parser.add_argument("--rising", type=numbers, help="enable: rising edges of EN, s")
+    parser.add_argument("--ends", type=numbers, help="enable: ends of the high windows, s")
+    parser.add_argument("--ramp", type=numbers, help="line: start and end of the supply ramp, s")
+    parser.add_argument("--temperatures", type=numbers, default=[-40, 85, 5], help="drift: first, last and step, C")
+    parser.add_argument("--at", type=float, default=100e3, help="noise: frequency, Hz")
+    options = parser.parse_args(arguments)
+    place = folder()
+    try:
+        if options.bench == "enable":
+            if not options.rising or not options.ends or len(options.rising) != len(options.ends):
+                parser.error("enable needs --rising and --ends of equal length")
+            enable(place, options.rising, options.ends)
+        elif options.bench == "line":
+            if not options.ramp or len(options.ramp) != 2:
+                parser.error("line needs --ramp START,END")
+            line(place, *options.ramp)
+        elif options.bench == "drift":
+            drift(place, np.arange(options.temperatures[0], options.temperatures[1] + 1e-9, options.temperatures[2]))
+        elif options.bench == "noise":
+            noise(place, options.at)
+        else:
+            globals()[options.bench](place)
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

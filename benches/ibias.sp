@@ -1,0 +1,21 @@
+ibias: IBIAS over -40 to 85 C and a load node of 0.3 to 1.2 V
+.include dut.inc
+.include nodeset.inc
+xdut vdd 0 en trim0 trim1 trim2 vref ibias halfvolt
+vsup vdd_s 0 dc {vdd} pwl(0 0 10u {vdd})
+ven en_logic 0 1
+
+.control
+save v(vref) i(vload) i(vreplica) v(vdd) v(xdut.xopen.xcore.xmirror.sd1)
+tran 0.2u 150u uic
+meas tran ibias_powerup_a avg i(vload) from=140u to=150u
+
+* a fresh start: after a transient ngspice finds another operating point
+reset
+dc vload 0.3 1.2 0.3 temp -40 85 5
+let iload = i(vload)
+let id1 = (v(vdd) - v(xdut.xopen.xcore.xmirror.sd1)) * (-i(vreplica))
+set wr_singlescale
+set wr_vecnames
+wrdata ibias.dat v(vref) id1 iload
+.endc

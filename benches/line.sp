@@ -1,0 +1,14 @@
+line: VDD from 1.62 to 1.98 V after power-up
+.include dut.inc
+xdut vdd 0 en trim0 trim1 trim2 vref ibias halfvolt
+vsup vdd_s 0 dc {vdd} pwl(0 0 10u {vdd} 100u {vdd} 110u 1.62 150u 1.62 350u 1.98 360u 1.98)
+ven en_logic 0 1
+
+.control
+save v(vref) v(vdd) i(vreplica) v(xdut.xopen.xcore.xmirror.sd1)
+tran 0.2u 360u uic
+let id1 = (v(vdd) - v(xdut.xopen.xcore.xmirror.sd1)) * (-i(vreplica))
+set wr_singlescale
+set wr_vecnames
+wrdata line.dat v(vdd) v(vref) id1
+.endc

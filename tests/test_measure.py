@@ -1,0 +1,184 @@
+import math
+
+import numpy as np
+import pytest
+
+from analysis import measure
+
+
+def write(path, header, rows):
+    lines = [" ".join(header)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def two_pole_loop(frequency, gain, first, second):
+    s = 2j * np.pi * frequency
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+# reading wrdata files
+
+def test_reads_named_columns(tmp_path):
+    path = write(tmp_path / "run.dat", ["time", "v(vref)"], [[0, 0.1], [1e-6, 0.5]])
+    table = measure.read_table(path, ["v(vref)", "time"])
+    assert table["v(vref)"].tolist() == [0.1, 0.5]
+    assert table["time"].tolist() == [0, 1e-6]
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "absent.dat", ["time"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = write(tmp_path / "run.dat", ["time", "v(vref)"], [[0, 0.1], [1, 0.5]])
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["id1"])
+
+
+@pytest.mark.parametrize("text", ["time v(vref)\n0 0.1\n1 0.5 7\n", "time v(vref)\n0 0.1\n1 failed\n",
+                                  "time v(vref)\n0 0.1\n1 nan\n", "time v(vref)\n0 0.1\n", ""])
+def test_garbled_file_fails(tmp_path, text):
+    path = tmp_path / "run.dat"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["time"])
+
+
+# zero-state guard
+
+def test_working_state_passes():
+    assert not measure.zero_state([0.50, 0.51], [1.5e-6, 1.4e-6])
+
+
+@pytest.mark.parametrize("vref, current", [([0.50, 0.0], [1.5e-6, 1.5e-6]), ([0.0, 0.50], [1.5e-6, 1.5e-6]),
+                                           ([0.50, 0.60], [1.5e-6, 1.5e-6]), ([0.50, 0.50], [1.5e-6, 0.2e-6]),
+                                           ([0.50, 0.50], [0.2e-6, 1.5e-6])])
+def test_zero_state_caught_in_either_order(vref, current):
+    assert measure.zero_state(vref, current)
+
+
+# settling
+
+def test_settle_time_of_exponential():
+    time = np.linspace(0, 200e-6, 20001)
+    values = 0.5 * (1 - np.exp(-time / 10e-6))
+    # within 1% after ln(100) time constants
+    assert measure.settle_time(time, values) == pytest.approx(10e-6 * math.log(100), rel=0.01)
+
+
+def test_settle_time_from_an_edge():
+    time = np.linspace(0, 200e-6, 20001)
+    values = np.where(time < 50e-6, 0.0, 0.5 * (1 - np.exp(-(time - 50e-6) / 5e-6)))
+    assert measure.settle_time(time, values, start=50e-6) == pytest.approx(5e-6 * math.log(100), rel=0.01)
+
+
+def test_late_excursion_counts():
+    time = np.linspace(0, 200e-6, 20001)
+    values = np.full_like(time, 0.5)
+    values[(time > 120e-6) & (time < 121e-6)] = 0.45
+    assert measure.settle_time(time, values) == pytest.approx(121e-6, abs=0.02e-6)
+
+
+def test_never_settling_is_infinite():
+    time = np.linspace(0, 200e-6, 20001)
+    values = 0.5 + 0.1 * np.sin(2 * np.pi * time / 3e-6)
+    assert measure.settle_time(time, values) == math.inf
+
+
+# drift
+
+def test_box_of_a_line():
+    temperature = np.arange(-40, 86, 5.0)
+    values = 0.5 * (1 + 50e-6 * (temperature - 25))
+    assert measure.box_ppm(temperature, values) == pytest.approx(50, rel=1e-6)
+
+
+def test_box_of_a_falling_line():
+    temperature = np.arange(-40, 86, 5.0)
+    values = 0.5 * (1 - 50e-6 * (temperature - 25))
+    assert measure.box_ppm(temperature, values) == pytest.approx(50, rel=1e-6)
+
+
+def test_box_of_a_parabola_uses_the_25_C_value():
+    temperature = np.arange(-40, 86, 5.0)
+    values = 0.5 - 1e-6 * (temperature - 25) ** 2
+    spread = (0.5 - 1e-6 * 65 ** 2) - 0.5
+    assert measure.box_ppm(temperature, values) == pytest.approx(-spread / (0.5 * 125) * 1e6, rel=1e-6)
+
+
+def test_box_needs_rising_temperature():
+    with pytest.raises(measure.MeasureError):
+        measure.box_ppm([85, 25, -40], [0.5, 0.5, 0.5])
+
+
+def test_best_code_in_either_order():
+    temperature = np.arange(-40, 86, 5.0)
+    flat = 0.5 * (1 + 20e-6 * (temperature - 25))
+    steep = 0.5 * (1 - 90e-6 * (temperature - 25))
+    assert measure.best_code({3: (temperature, flat), 5: (temperature, steep)}) == (3, pytest.approx(20))
+    assert measure.best_code({3: (temperature, steep), 5: (temperature, flat)}) == (5, pytest.approx(20))
+
+
+def test_best_code_needs_curves():
+    with pytest.raises(measure.MeasureError):
+        measure.best_code({})
+
+
+# change and line regulation
+
+def test_change_in_either_order():
+    assert measure.change_pct([10.0, 11.0]) == pytest.approx(10)
+    assert measure.change_pct([11.0, 10.0]) == pytest.approx(10)
+
+
+def test_change_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.change_pct([0.0, 1e-6])
+
+
+def test_line_regulation():
+    supply = np.linspace(1.62, 1.98, 37)
+    values = 0.5 + 2e-3 * (supply - 1.62)
+    assert measure.mv_per_v(supply, values) == pytest.approx(2, rel=1e-6)
+    assert measure.mv_per_v(supply, values[::-1]) == pytest.approx(2, rel=1e-6)
+
+
+def test_line_regulation_needs_the_whole_span():
+    supply = np.linspace(1.62, 1.80, 19)
+    with pytest.raises(measure.MeasureError):
+        measure.mv_per_v(supply, np.full_like(supply, 0.5))
+
+
+# loop stability
+
+def test_phase_margin_of_two_poles():
+    frequency = np.logspace(1, 9, 1601)
+    loop = two_pole_loop(frequency, 1000, 1e3, 1e6)
+    # crossover near 0.786 MHz, where the second pole takes 38.2 degrees
+    expected = 180 - math.degrees(math.atan(786e3 / 1e3)) - math.degrees(math.atan(786e3 / 1e6))
+    assert measure.phase_margin(frequency, loop) == pytest.approx(expected, abs=0.5)
+    assert measure.crossover(frequency, loop) == pytest.approx(786e3, rel=0.02)
+
+
+def test_phase_margin_of_one_pole_is_near_90():
+    frequency = np.logspace(1, 9, 1601)
+    loop = two_pole_loop(frequency, 1000, 1e3, 1e12)
+    assert measure.phase_margin(frequency, loop) == pytest.approx(90, abs=0.5)
+
+
+def test_positive_feedback_fails():
+    frequency = np.logspace(1, 9, 801)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, -two_pole_loop(frequency, 1000, 1e3, 1e6))
+
+
+def test_loop_below_unity_has_no_margin():
+    frequency = np.logspace(1, 9, 801)
+    assert measure.phase_margin(frequency, two_pole_loop(frequency, 0.5, 1e3, 1e6)) == 0.0
+
+
+def test_loop_that_never_crosses_has_no_margin():
+    frequency = np.logspace(1, 3, 201)
+    assert measure.phase_margin(frequency, two_pole_loop(frequency, 1000, 1e6, 1e7)) == 0.0

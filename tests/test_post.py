@@ -1,0 +1,98 @@
+import numpy as np
+import pytest
+
+from analysis import post
+
+
+def write(path, header, rows):
+    lines = [" ".join(header)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            found[name] = float(value)
+    return found
+
+
+def powerup_file(path, final, current):
+    time = np.linspace(0, 150e-6, 15001)
+    vref = final * (1 - np.exp(-time / 8e-6))
+    write(path / "powerup.dat", ["time", "v(vref)", "id1"], [(t, v, current) for t, v in zip(time, vref)])
+
+
+def test_powerup_settling(tmp_path, monkeypatch, capsys):
+    powerup_file(tmp_path, 0.5, 1.5e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["powerup"]) == 0
+    assert figures(capsys.readouterr().out)["settle_us"] == pytest.approx(8 * np.log(100), rel=0.01)
+
+
+@pytest.mark.parametrize("final, current", [(0.0, 0.0), (0.5, 0.1e-6), (0.3, 1.5e-6)])
+def test_powerup_zero_state_fails(tmp_path, monkeypatch, capsys, final, current):
+    powerup_file(tmp_path, final, current)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["powerup"]) == 0
+    assert figures(capsys.readouterr().out)["settle_us"] == 1e6
+
+
+def test_missing_data_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["powerup"]) == 1
+    assert post.main(["stability"]) == 1
+
+
+def drift_files(path, slopes, confirm_code, confirm_offset=0.0):
+    temperature = np.arange(-40, 86, 5.0)
+    rows = []
+    for t in temperature:
+        for step in range(4, 12):
+            rows.append((step, 0.5 * (1 + slopes[step % 8] * (t - 25)), 1.5e-6))
+    write(path / "drift.dat", ["v-sweep", "v(vref)", "id1"], rows)
+    ends = [0.5 * (1 + slopes[confirm_code] * (t - 25)) + confirm_offset for t in (-40, 85)]
+    (path / "drift_confirm.dat").write_text(
+        "temperature code vref id1\n" + "".join(f"{t} {confirm_code} {v} 1.5e-06\n" for t, v in zip((-40, 85), ends)))
+
+
+def test_drift_picks_the_flattest_code(tmp_path, monkeypatch, capsys):
+    slopes = [-200e-6, -150e-6, -100e-6, -50e-6, 60e-6, 110e-6, 160e-6, 210e-6]
+    drift_files(tmp_path, slopes, 3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["code"] == 3
+    assert found["ppm"] == pytest.approx(50, rel=1e-3)
+    assert found["within_120ppm"] == 1
+
+
+def test_drift_over_120_ppm(tmp_path, monkeypatch, capsys):
+    drift_files(tmp_path, [300e-6, -130e-6, 200e-6, 250e-6, 400e-6, 500e-6, 600e-6, 700e-6], 1)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["ppm"] == pytest.approx(130, rel=1e-3)
+    assert found["within_120ppm"] == 0
+
+
+def test_drift_with_a_disagreeing_power_up_fails(tmp_path, monkeypatch, capsys):
+    drift_files(tmp_path, [-50e-6] * 8, 0, confirm_offset=5e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift"]) == 0
+    assert figures(capsys.readouterr().out)["ppm"] == 1e6
+
+
+def test_drift_confirming_another_code_fails(tmp_path, monkeypatch):
+    drift_files(tmp_path, [-200e-6, -50e-6, 100e-6, 150e-6, 200e-6, 250e-6, 300e-6, 350e-6], 4)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift"]) == 1
+
+
+def test_drift_with_a_short_sweep_fails(tmp_path, monkeypatch):
+    drift_files(tmp_path, [-50e-6] * 8, 0)
+    lines = (tmp_path / "drift.dat").read_text().splitlines()
+    (tmp_path / "drift.dat").write_text("\n".join(lines[:-8]) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift"]) == 1
