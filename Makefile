@@ -3,7 +3,7 @@ BENCH ?= powerup
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all setup cells test sim powerup signoff pending clean
+.PHONY: all setup cells test sim powerup signoff crossings pending clean
 
 all: cells test
 
@@ -27,6 +27,16 @@ powerup: setup cells
 
 signoff: setup cells
 	signoff run $(CONFIG)
+
+# shortest benches at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives ss_hot_low_supply ff_cold_high_supply
+
+crossings: setup cells
+	for corner in $(CROSSINGS); do \
+	    for bench in powerup stability; do \
+	        signoff sim signoff/crossings/halfvolt.toml $$bench --corner $$corner --samples 0 | grep -v '^row' || exit 1; \
+	    done; \
+	done
 
 pending:
 	@cat signoff/pending

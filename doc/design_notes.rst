@@ -9,7 +9,7 @@ Operating points after a transient
 The drift, ibias, noise and stability decks power the block up in a transient and then solve
 operating points. A ``.dc`` sweep run straight after the transient settled in a second state with
 VREF near 440 to 470 mV and D1 at 0.9 uA, although a lone ``op`` at the same temperature found the
-right one. Every such deck now issues ``reset`` between the transient and the operating point, and
+right one (ngspice runs of the drift deck at tt on the schematic, 2026-12-25). Every such deck now issues ``reset`` between the transient and the operating point, and
 the zero-state guard stays in place behind it.
 
 Temperature sweeps re-solve every point
@@ -26,7 +26,8 @@ Trapezoidal integration fakes currents
 --------------------------------------
 
 With ngspice's default trapezoidal method the trim and enable decks showed tap and supply currents
-of up to 0.3 uA that ring for microseconds after each step. The benches use ``method=gear``.
+of up to 0.3 uA that ring for microseconds after each step (scratch runs of the trim and enable
+cells on the schematic, 2026-12-25). The benches use ``method=gear``.
 
 Long nfet stacks at ss_cold
 ---------------------------
@@ -46,9 +47,10 @@ discharge.
 Trim centre
 -----------
 
-The first ladder put the flattest curve at code 3 (011) at every corner, with code 100 at
-506.5 mV at tt. One fine step was moved below tap 7, so code 100 now has R1 = 5.125 units, is the
-flattest code, and sits at 500.7 mV at tt.
+The first ladder put the flattest curve at code 3 (011), with code 100 at 506.5 mV at tt
+(drift deck run by ngspice on the schematic, 2026-12-25). One fine step was moved below tap 7, so
+code 100 now has R1 = 5.125 units. In the sign-off run recorded in the README it is the flattest
+code at every corner and sits at 500.7 mV at tt (schematic).
 
 Loop gain of A2
 ---------------

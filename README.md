@@ -46,7 +46,63 @@ amplifier output brought out apart from its load, with the estimated wire loads)
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic, with estimated wire loads and no layout, in the
+sign-off run that `.ci/run` made on a clean clone on 2026-12-25 (`signoff run
+signoff/halfvolt.toml`, verdict SIGNOFF OPEN with model_agreement open). That run took 8 minutes
+on 8 cores, 57 CPU minutes. Worst is the value furthest towards the limit over the corners tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives
+low).
+
+| row | limit | worst | at | range over corners or samples |
+|---|---|---|---|---|
+| vref_typical | 495 to 505 mV | 500.74 mV | tt | |
+| vref_corners | 485 to 515 mV | 500.74 mV | tt | 499.59 to 500.74 mV |
+| ibias_typical | 9.7 to 10.3 uA | 9.944 uA | tt | |
+| ibias_corners | 7.5 to 12.5 uA | 11.313 uA | ff_hot | 8.853 to 11.313 uA |
+| vref_spread, 30 mismatch samples, code 100 | 475 to 525 mV | 509.62 mV | ss_cold | 491.01 to 509.62 mV |
+| drift, best code | at most 80 ppm/C | 19.1 ppm/C | ff_hot | 18.1 to 19.1 ppm/C, code 100 at each corner |
+| line_regulation | at most 5 mV/V | 0.21 mV/V | ff_hot | 0.13 to 0.21 mV/V |
+| ibias_change | at most 10% | 0.90% | ss_cold | 0.76 to 0.90% |
+| pm_a1 | at least 50 deg | 62.6 deg | ff_hot | 62.6 to 66.2 deg |
+| pm_a2 | at least 50 deg | 67.1 deg | ff_hot | 67.1 to 73.9 deg |
+| pm_a3 | at least 50 deg | 102.3 deg | ff_hot | 102.3 to 105.1 deg |
+| startup | at most 50 us | 15.7 us | ss_cold | 11.6 to 15.7 us |
+| supply_current, less IBIAS | at most 45 uA | 30.0 uA | tt | |
+| enable_settle (own row) | at most 50 us | 7.3 us | ss_cold | 3.6 to 7.3 us |
+| enable_vref (own row) | 485 to 515 mV | 500.74 mV | tt | 499.59 to 500.74 mV |
+| model_agreement | at most 2 mV | not measured | | the model is not built yet |
+| drift_yield, stretch, 20 samples | at least 0.95 | 1.0 | tt | |
+| noise at 100 kHz, stretch | at most 300 nV/rtHz | 372.5 nV/rtHz, missed | ff_hot | 327 to 373 nV/rtHz |
+
+The planted fault a1_inputs_swapped (A1's inputs exchanged in hv_core) is caught by vref_typical:
+VREF runs away to 1108.7 mV at tt. The rows for the extracted core (vref_spread, drift,
+drift_yield, model_agreement) are judged on the schematic until hv_core is drawn, and the list of
+open items in `signoff/pending` says so.
+
+The shortest benches were also run outside CI at the crossings of the ranges, by `make crossings`
+on 2026-12-25 (schematic). Every figure held its row.
+
+| crossing | VREF | IBIAS | settling | pm A1, A2, A3 |
+|---|---|---|---|---|
+| ss, -40 C, 1.98 V, passives high | 499.98 mV | 8.85 uA | 14.2 us | 66.5, 74.9, 106.8 deg |
+| ff, 85 C, 1.62 V, passives low | 499.52 mV | 11.31 uA | 13.1 us | 62.5, 66.6, 101.2 deg |
+| ss, -40 C, 1.62 V, passives low | 499.33 mV | 11.78 uA | 13.3 us | 61.8, 60.8, 90.4 deg |
+| ff, 85 C, 1.98 V, passives high | 500.27 mV | 8.50 uA | 14.8 us | 67.5, 77.5, 114.3 deg |
+| ss, 85 C, 1.62 V, passives high | 500.34 mV | 8.81 uA | 15.3 us | 67.6, 77.3, 108.1 deg |
+| ff, -40 C, 1.98 V, passives low | 499.09 mV | 11.34 uA | 11.7 us | 61.1, 60.0, 98.5 deg |
+
+## Design values
+
+| item | value |
+|---|---|
+| resistor unit | res_high_po, w = 1 um, l = 14 um, about 4.93 kohm |
+| R1 at code 100 | 5.125 units (four units and nine eighth-unit steps), about 25.3 kohm |
+| R2 | 76 units, R2/R1 = 14.8 |
+| R3 + R4 | 16 + 15 units, (R3 + R4)/R2 = 0.408 |
+| trim step | one eighth of a unit, about 2.4% of R1 |
+| mirror unit | 100 kohm of res_high_po under a 20/2 pfet_01v8 |
+| R_B | 203 kohm of res_high_po and 32 kohm of res_generic_po |
+| A1, A2, A3 | two-stage Miller; A1 and A2 with nfet_01v8_lvt pairs, A3 with a pfet_01v8_lvt pair |
 
 ## Use
 
