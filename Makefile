@@ -34,7 +34,7 @@ CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_h
 crossings: setup cells
 	for corner in $(CROSSINGS); do \
 	    for bench in powerup stability; do \
-	        signoff sim signoff/crossings/halfvolt.toml $$bench --corner $$corner --samples 0 | grep -v '^row' || exit 1; \
+	        signoff sim crossings.toml $$bench --corner $$corner --samples 0 | grep -v '^row' || exit 1; \
 	    done; \
 	done
 

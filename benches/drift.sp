@@ -14,13 +14,13 @@ meas tran vref_powerup_v avg v(vref) from=140u to=150u
 
 * a fresh start: after a transient ngspice finds another operating point
 reset
-* every code at each temperature from code 4 round to code 3, so that only the first point of each
-* temperature needs a fresh operating point, at the code that the node sets describe
+* every code at each temperature, from code 4 round to code 3: ngspice solves each point afresh,
+* and code 4 comes first because the node sets describe it
 dc vcode 4 11 1 temp -40 85 5
 let id1 = (v(vdd) - v(xdut.xopen.xcore.xmirror.sd1)) * (-i(vreplica))
 wrdata drift.dat v(vref) id1
 
-* flattest code by its box
+* flattest code by its box over the 25 C value, as the analysis takes it
 let sweep = v(vref)
 let bestcode = 4
 let bestbox = 1
@@ -38,8 +38,9 @@ while step < 8
     end
     let index = index + 8
   end
-  if high - low < bestbox
-    let bestbox = high - low
+  let box = (high - low) / sweep[13 * 8 + step]
+  if box < bestbox
+    let bestbox = box
     let bestcode = step + 4 - 8 * floor((step + 4) / 8)
   end
   let step = step + 1
