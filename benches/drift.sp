@@ -6,7 +6,7 @@ vsup vdd_s 0 dc {vdd} pwl(0 0 10u {vdd})
 ven en_logic 0 1
 
 .control
-save v(vref) i(vreplica) v(vdd) v(xdut.xopen.xcore.xmirror.sd1)
+save v(vref) i(vreplica) v(vdd) v(xdut.sd1)
 set wr_singlescale
 set wr_vecnames
 tran 0.2u 150u uic
@@ -17,7 +17,7 @@ reset
 * every code at each temperature, from code 4 round to code 3: ngspice solves each point afresh,
 * and code 4 comes first because the node sets describe it
 dc vcode 4 11 1 temp -40 85 5
-let id1 = (v(vdd) - v(xdut.xopen.xcore.xmirror.sd1)) * (-i(vreplica))
+let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
 wrdata drift.dat v(vref) id1
 
 * flattest code by its box over the 25 C value, as the analysis takes it
@@ -54,7 +54,7 @@ foreach temperature -40 85
   option temp = $temperature
   tran 0.2u 150u uic
   meas tran vref_end avg v(vref) from=140u to=150u
-  let id1 = (v(vdd) - v(xdut.xopen.xcore.xmirror.sd1)) * (-i(vreplica))
+  let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
   meas tran id1_end avg id1 from=140u to=150u
   echo "$temperature $best $&vref_end $&id1_end" >> drift_confirm.dat
 end

@@ -1,4 +1,16 @@
 * drives and loads shared by the benches
+.include ../cells/hv_diodes.spice
+.include ../cells/hv_resistors.spice
+.include ../cells/hv_trim.spice
+.include ../cells/hv_mirror.spice
+.include ../cells/hv_a1.spice
+.include ../cells/hv_core.spice
+.include ../cells/hv_decoder.spice
+.include ../cells/hv_a2.spice
+.include ../cells/hv_a3.spice
+.include ../cells/hv_ibias.spice
+.include ../cells/hv_startup.spice
+.include ../cells/hv_enable.spice
 .include ../cells/halfvolt.spice
 
 * trim code from one source, taken modulo 8, 4 (100) untrimmed, so that .dc can sweep it

@@ -5,7 +5,7 @@ vsup vdd_s 0 dc {vdd} pwl(0 0 10u {vdd})
 ven en_logic 0 pwl(0 0 60u 0 60.1u 1 160u 1 160.1u 0 162u 0 162.1u 1 262u 1 262.1u 0 462u 0 462.1u 1 562u 1)
 
 .control
-save v(vref) i(vsup) i(vload) v(vdd) i(vreplica) v(xdut.xopen.xcore.xmirror.sd1)
+save v(vref) i(vsup) i(vload) v(vdd) i(vreplica) v(xdut.sd1)
 tran 0.2u 562u uic
 
 meas tran vref_v avg v(vref) from=552u to=562u
@@ -16,7 +16,7 @@ let idd_off_ua = -off_a * 1e6
 let idd_off_late_ua = -off_late_a * 1e6
 print vref_mv idd_off_ua idd_off_late_ua
 
-let id1 = (v(vdd) - v(xdut.xopen.xcore.xmirror.sd1)) * (-i(vreplica))
+let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
 set wr_singlescale
 set wr_vecnames
 wrdata enable.dat v(vref) id1

@@ -6,7 +6,7 @@ vsup vdd_s 0 dc {vdd} pwl(0 0 10u {vdd})
 ven en_logic 0 1
 
 .control
-save v(vref) i(vload) i(vreplica) v(vdd) v(xdut.xopen.xcore.xmirror.sd1)
+save v(vref) i(vload) i(vreplica) v(vdd) v(xdut.sd1)
 tran 0.2u 150u uic
 meas tran ibias_powerup_a avg i(vload) from=140u to=150u
 
@@ -14,7 +14,7 @@ meas tran ibias_powerup_a avg i(vload) from=140u to=150u
 reset
 dc vload 0.3 1.2 0.3 temp -40 85 5
 let iload = i(vload)
-let id1 = (v(vdd) - v(xdut.xopen.xcore.xmirror.sd1)) * (-i(vreplica))
+let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
 set wr_singlescale
 set wr_vecnames
 wrdata ibias.dat v(vref) id1 iload

@@ -5,9 +5,9 @@ vsup vdd_s 0 dc {vdd} pwl(0 0 10u {vdd} 100u {vdd} 110u 1.62 150u 1.62 350u 1.98
 ven en_logic 0 1
 
 .control
-save v(vref) v(vdd) i(vreplica) v(xdut.xopen.xcore.xmirror.sd1)
+save v(vref) v(vdd) i(vreplica) v(xdut.sd1)
 tran 0.2u 360u uic
-let id1 = (v(vdd) - v(xdut.xopen.xcore.xmirror.sd1)) * (-i(vreplica))
+let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
 set wr_singlescale
 set wr_vecnames
 wrdata line.dat v(vdd) v(vref) id1

@@ -1,3 +1,3 @@
 * starting point of .dc, .ac and .noise, near the powered-up state at every corner
 .nodeset v(vref)=0.5 v(xdut.pg)={vdd-1.25} v(xdut.cg)={vdd-1.2} v(xdut.bg)={vdd-1.09}
-.nodeset v(xdut.xopen.a)=0.7 v(xdut.xopen.xcore.t0)=0.74
+.nodeset v(xdut.xopen.a)=0.7

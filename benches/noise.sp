@@ -9,14 +9,14 @@ ven en_logic 0 1
 .options sparse
 
 .control
-save v(vref) i(vreplica) v(vdd) v(xdut.xopen.xcore.xmirror.sd1)
+save v(vref) i(vreplica) v(vdd) v(xdut.sd1)
 tran 0.2u 150u uic
 meas tran vref_powerup_v avg v(vref) from=140u to=150u
 
 * a fresh start: after a transient ngspice finds another operating point
 reset
 op
-let id1 = (v(vdd) - v(xdut.xopen.xcore.xmirror.sd1)) * (-i(vreplica))
+let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
 set wr_singlescale
 set wr_vecnames
 wrdata noise_op.dat v(vref) id1

@@ -5,7 +5,7 @@ vsup vdd_s 0 dc {vdd} pwl(0 0 10u {vdd})
 ven en_logic 0 1
 
 .control
-save v(vref) i(vsup) i(vload) i(vreplica) v(vdd) v(xdut.xopen.xcore.xmirror.sd1)
+save v(vref) i(vsup) i(vload) i(vreplica) v(vdd) v(xdut.sd1)
 tran 0.2u 150u uic
 
 meas tran vref_v avg v(vref) from=140u to=150u
@@ -16,7 +16,7 @@ let ibias_ua = load_a * 1e6
 let idd_ua = (-supply_a - load_a) * 1e6
 print vref_mv ibias_ua idd_ua
 
-let id1 = (v(vdd) - v(xdut.xopen.xcore.xmirror.sd1)) * (-i(vreplica))
+let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
 set wr_singlescale
 set wr_vecnames
 wrdata powerup.dat v(vref) id1

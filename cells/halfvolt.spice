@@ -1,22 +1,6 @@
-.subckt hv_core A1O PG CG A R2T VREF IB2 IB3 ISH ISU TRIM0 TRIM1 TRIM2 VDD VSS
-xdiodes A E2 VSS hv_diodes
-xresistors T0 T1 T2 T3 T4 T5 T6 T7 E2 R2T VREF VSS hv_resistors
-xtrim T0 T1 T2 T3 T4 T5 T6 T7 TB TRIM0 TRIM1 TRIM2 VDD VSS hv_trim
-xmirror PG CG A T0 VREF R2T IB1 IB2 IB3 ISH ISU VDD VSS hv_mirror
-xa1 TB A A1O IB1 VDD VSS hv_a1
-
-* estimated wire loads inside the drawn core
-cwa A VSS 60f
-cwe2 E2 VSS 40f
-cwtb TB VSS 30f
-cwt0 T0 VSS 30f
-cwt4 T4 VSS 10f
-cwpg PG VSS 120f
-cwib1 IB1 VSS 20f
-.ends
-
-.subckt halfvolt_open VDD VSS EN TRIM0 TRIM1 TRIM2 VREF IBIAS A1O PG A2O CG A3O BG
-xcore A1O PG CG A R2T VREF IB2 IB3 ISH ISU TRIM0 TRIM1 TRIM2 VDD VSS hv_core
+.subckt halfvolt_open VDD VSS EN TRIM0 TRIM1 TRIM2 VREF IBIAS A1O PG A2O CG A3O BG SD1
+xcore A1O PG CG A R2T VREF IB2 IB3 ISH ISU SD1 S0 S1 S2 S3 S4 S5 S6 S7 VDD VSS hv_core
+xdecoder TRIM0 TRIM1 TRIM2 S0 S1 S2 S3 S4 S5 S6 S7 VDD VSS hv_decoder
 xa2 R2T A A2O IB2 VDD VSS hv_a2
 xa3 RB VREF A3O IB3 VDD VSS hv_a3
 xbias RB BG ISH IBIAS VDD VSS hv_ibias
@@ -37,9 +21,17 @@ cwish ISH VSS 40f
 cwisu ISU VSS 40f
 cwenn ENN VSS 30f
 cwibias IBIAS VSS 50f
+cws0 S0 VSS 10f
+cws1 S1 VSS 10f
+cws2 S2 VSS 10f
+cws3 S3 VSS 10f
+cws4 S4 VSS 10f
+cws5 S5 VSS 10f
+cws6 S6 VSS 10f
+cws7 S7 VSS 10f
 .ends
 
 * each amplifier's output joined to its load
 .subckt halfvolt VDD VSS EN TRIM0 TRIM1 TRIM2 VREF IBIAS
-xopen VDD VSS EN TRIM0 TRIM1 TRIM2 VREF IBIAS PG PG CG CG BG BG halfvolt_open
+xopen VDD VSS EN TRIM0 TRIM1 TRIM2 VREF IBIAS PG PG CG CG BG BG SD1 halfvolt_open
 .ends

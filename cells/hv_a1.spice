@@ -18,7 +18,7 @@ xdrive OUT first VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=4 ad=5.22 as=5.22 pd
 
 * idle clamp
 * with no bias current the output device would be left on and fight the start-up, so its gate is held at vdd until ib flows
-xidlep idle IB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, tens of nA once ib flows
+xidlep idle IB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, tens of nA once ib flows
 xidlen idle IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trips at a few tens of nA of ib
 xactp active idle VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 xactn active idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter

@@ -24,7 +24,7 @@ xdrive OUT first VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=10 ad=1.74 as=1.74 pd
 * idle clamp
 * with no bias current the first stage output is tied to the load diode, which holds the output device off without
 * charging the miller capacitor to the rail, so cg does not wait for it at start-up
-xidlep idle IB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, tens of nA once ib flows
+xidlep idle IB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, tens of nA once ib flows
 xidlen idle IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trips at a few tens of nA of ib
 xclamp first idle diode VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drain on the high-impedance node
 

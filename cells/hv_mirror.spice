@@ -1,11 +1,11 @@
-.subckt hv_mirror PG CG A T0 VREF R2T IB1 IB2 IB3 ISH ISU VDD VSS
+.subckt hv_mirror PG CG A T0 VREF R2T IB1 IB2 IB3 ISH ISU SD1 VDD VSS
 
 * every branch is one or two equal units: 100 kohm of degeneration under a
 * 20/2 pfet_01v8, so the copies match by count and PG stays above 0.2 V at ss, -40 C
 
 * D1 branch
-xrd1 VDD sd1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xmd1 A PG sd1 VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrd1 VDD SD1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xmd1 A PG SD1 VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * D2 branch, top of the R1 ladder
 xrd2 VDD sd2 VSS sky130_fd_pr__res_high_po w=0.35 l=100

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # writes hv_resistors.spice: the R1 ladder, R2 and the string as repeated units
 
-set unit "sky130_fd_pr__res_high_po w=1 l=14"
-set fine "sky130_fd_pr__res_high_po w=2 l=2.56"
+set unit "sky130_fd_pr__res_high_po w=1.41 l=20"
+set fine "sky130_fd_pr__res_high_po w=1.41 l=1.44"
 set counts {r1 4 r2 76 r3 16 r4 15}
 
 proc chain {out prefix count top bottom model} {

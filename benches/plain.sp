@@ -1,0 +1,21 @@
+plain: power-up at ss, 1.62 V and -40 C from the kit's own library, with its parameter checks
+* run outside signoff by make plain, as a user's simulator would read the IP
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.temp -40
+.param vdd=1.62
+.include dut.inc
+xdut vdd 0 en trim0 trim1 trim2 vref ibias halfvolt
+vsup vdd_s 0 dc {vdd} pwl(0 0 10u {vdd})
+ven en_logic 0 1
+
+.control
+set num_threads=1
+save v(vref) i(vsup) i(vload)
+tran 0.2u 150u uic
+meas tran vref_v avg v(vref) from=140u to=150u
+meas tran load_a avg i(vload) from=140u to=150u
+let vref_mv = vref_v * 1e3
+let ibias_ua = load_a * 1e6
+print vref_mv ibias_ua
+.endc
+.end
