@@ -100,6 +100,18 @@ def mv_per_v(supply, values, span=0.36):
     return float((values.max() - values.min()) * 1e3 / span)
 
 
+def middlebrook(voltage, current):
+    """Loop gain from the voltage ratio and the current ratio measured at the same break point.
+
+    The voltage ratio alone reads high where the amplifier's output impedance is not small against
+    its load's, and the current ratio where it is not large; together they give the loop gain.
+    """
+    voltage, current = np.asarray(voltage, dtype=complex), np.asarray(current, dtype=complex)
+    if voltage.shape != current.shape:
+        raise MeasureError("the voltage and current ratios differ in length")
+    return (voltage * current - 1) / (voltage + current + 2)
+
+
 def phase_margin(frequency, loop):
     """Degrees at the first unity-gain crossing of a loop gain that is positive and real at low frequency.
 
@@ -121,6 +133,30 @@ def phase_margin(frequency, loop):
     position = np.log10(magnitude[index - 1]) / (np.log10(magnitude[index - 1]) - np.log10(magnitude[index]))
     crossing = phase[index - 1] + position * (phase[index] - phase[index - 1])
     return float(180.0 + crossing)
+
+
+def gain_margin(frequency, loop):
+    """dB by which the loop gain lies under unity where its phase first reaches -180 degrees.
+
+    Where the phase never gets there within the sweep, the margin at the last frequency is given,
+    which understates it. A loop that starts below unity gain has no margin and gives 0.
+    """
+    frequency, loop = np.asarray(frequency, dtype=float), np.asarray(loop, dtype=complex)
+    if frequency.size < 3 or not np.all(np.diff(frequency) > 0):
+        raise MeasureError("frequency must rise through at least three points")
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if magnitude[0] <= 1:
+        return 0.0
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"the loop gain starts at {phase[0]:.0f} degrees, so its sign is not that of negative feedback")
+    past = np.flatnonzero(phase <= -180)
+    if past.size == 0:
+        return float(-20 * np.log10(magnitude[-1]))
+    index = past[0]
+    position = (phase[index - 1] + 180) / (phase[index - 1] - phase[index])
+    level = np.log10(magnitude[index - 1]) + position * (np.log10(magnitude[index]) - np.log10(magnitude[index - 1]))
+    return float(-20 * level)
 
 
 def crossover(frequency, loop):

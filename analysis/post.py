@@ -102,11 +102,19 @@ def stability(place):
     point = measure.read_table(place / "stability_op.dat", ["v(vref)", "id1"], least_rows=1)
     stuck = measure.zero_state(point["v(vref)"], point["id1"])
     for name in LOOPS:
-        table = measure.read_table(place / f"stability_{name}.dat", ["frequency", f"{name}_re", f"{name}_im"])
-        loop = table[f"{name}_re"] + 1j * table[f"{name}_im"]
-        margin = measure.phase_margin(table["frequency"], loop)
-        show(f"crossover_{name}_khz", measure.crossover(table["frequency"], loop) / 1e3)
+        ratios = {}
+        for kind in ("voltage", "current"):
+            columns = ["frequency", f"{kind}_re", f"{kind}_im"]
+            ratios[kind] = measure.read_table(place / f"stability_{name}_{kind}.dat", columns)
+        frequency = ratios["voltage"]["frequency"]
+        if not np.array_equal(frequency, ratios["current"]["frequency"]):
+            raise measure.MeasureError(f"the two injections of {name} were swept at different frequencies")
+        loop = measure.middlebrook(*(ratios[kind][f"{kind}_re"] + 1j * ratios[kind][f"{kind}_im"] for kind in ratios))
+        margin = measure.phase_margin(frequency, loop)
+        gain = measure.gain_margin(frequency, loop)
+        show(f"crossover_{name}_khz", measure.crossover(frequency, loop) / 1e3)
         show(f"pm_{name}_deg", measure.FAILING["min"] if stuck else margin)
+        show(f"gm_{name}_db", measure.FAILING["min"] if stuck else gain)
 
 
 def noise(place, at):

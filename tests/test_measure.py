@@ -182,3 +182,55 @@ def test_loop_below_unity_has_no_margin():
 def test_loop_that_never_crosses_has_no_margin():
     frequency = np.logspace(1, 3, 201)
     assert measure.phase_margin(frequency, two_pole_loop(frequency, 1000, 1e6, 1e7)) == 0.0
+
+
+def three_pole_loop(frequency, gain, pole):
+    s = 2j * np.pi * frequency
+    return gain / (1 + s / (2 * np.pi * pole)) ** 3
+
+
+def test_gain_margin_of_three_poles():
+    frequency = np.logspace(1, 9, 1601)
+    # phase reaches -180 degrees at sqrt(3) times the pole, where the gain has fallen by 8
+    assert measure.gain_margin(frequency, three_pole_loop(frequency, 2, 1e5)) == pytest.approx(20 * math.log10(4), abs=0.1)
+    assert measure.gain_margin(frequency, three_pole_loop(frequency, 4, 1e5)) == pytest.approx(20 * math.log10(2), abs=0.1)
+
+
+def test_gain_margin_of_an_unstable_loop_is_negative():
+    frequency = np.logspace(1, 9, 1601)
+    assert measure.gain_margin(frequency, three_pole_loop(frequency, 16, 1e5)) == pytest.approx(-6.02, abs=0.1)
+
+
+def test_gain_margin_where_the_phase_stops_short():
+    frequency = np.logspace(1, 9, 1601)
+    loop = two_pole_loop(frequency, 1000, 1e3, 1e6)
+    assert measure.gain_margin(frequency, loop) == pytest.approx(-20 * math.log10(abs(loop[-1])), rel=1e-9)
+
+
+def test_gain_margin_refuses_positive_feedback():
+    frequency = np.logspace(1, 9, 801)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin(frequency, -three_pole_loop(frequency, 2, 1e5))
+
+
+def test_gain_margin_needs_rising_frequency():
+    frequency = np.logspace(9, 1, 801)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin(frequency, three_pole_loop(frequency, 2, 1e5))
+
+
+def test_middlebrook_recovers_the_loop_gain():
+    frequency = np.logspace(1, 9, 801)
+    forward = three_pole_loop(frequency, 1000, 1e4)
+    # output impedance over load impedance, rising with frequency as a gate line takes over
+    ratio = 0.01 + 2j * frequency / 1e6
+    voltage = forward + ratio
+    current = (1 + forward) / ratio
+    expected = forward / (1 + ratio)
+    assert np.allclose(measure.middlebrook(voltage, current), expected)
+    assert not np.allclose(voltage, expected)
+
+
+def test_middlebrook_needs_equal_lengths():
+    with pytest.raises(measure.MeasureError):
+        measure.middlebrook(np.ones(5), np.ones(4))
