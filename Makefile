@@ -2,10 +2,12 @@ CONFIG := signoff/halfvolt.toml
 BENCH ?= powerup
 CORNER ?= tt
 PYTHON ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS := hv_array hv_mirror hv_a1
 
-.PHONY: all setup cells test sim powerup signoff crossings pending clean
+.PHONY: all setup cells layout test sim powerup signoff crossings mismatch plain pending clean
 
-all: cells test
+all: cells layout test
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -15,23 +17,44 @@ cells: cells/hv_resistors.spice
 cells/hv_resistors.spice: cells/hv_resistors.tcl
 	tclsh cells/hv_resistors.tcl
 
+# hv_core from its Magic scripts, blocks first
+layout: build/gds/hv_core.gds
+
+build/gds/hv_core.gds: $(wildcard layout/*.tcl)
+	rm -rf build/mag build/gds
+	mkdir -p build/mag build/gds
+	for block in $(BLOCKS); do $(MAGIC) layout/$$block.tcl </dev/null >build/mag/$$block.log 2>&1 || exit 1; done
+	$(MAGIC) layout/hv_core.tcl </dev/null >build/mag/hv_core.log 2>&1
+	test -s $@ || { cat build/mag/hv_core.log; exit 1; }
+
 test: setup cells
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, while designing
-sim: cells
+sim: cells layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-powerup: setup cells
-	signoff sim $(CONFIG) powerup --corner tt
+powerup: setup cells layout
+	signoff sim $(CONFIG) powerup --corner tt --samples 0
 
-signoff: setup cells
+signoff: setup cells layout
 	signoff run $(CONFIG)
+
+# 300 mismatch samples of the power-up at ss_cold, outside CI
+mismatch: setup cells layout
+	signoff sim $(CONFIG) powerup --corner ss_cold --samples 300
+
+# the kit's own library and parameter checks, as a user's simulator reads the IP, outside signoff
+plain: cells
+	mkdir -p build/plain
+	cd build/plain && ngspice -b ../../benches/plain.sp >plain.log 2>&1
+	! grep -iE 'fatal|error' build/plain/plain.log
+	grep -E '^(vref_mv|ibias_ua)' build/plain/plain.log
 
 # shortest benches at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives ss_hot_low_supply ff_cold_high_supply
 
-crossings: setup cells
+crossings: setup cells layout
 	for corner in $(CROSSINGS); do \
 	    for bench in powerup stability; do \
 	        signoff sim crossings.toml $$bench --corner $$corner --samples 0 | grep -v '^row' || exit 1; \

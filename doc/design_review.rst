@@ -69,3 +69,59 @@ Minor faults
 - The noise budget lacked the diodes, the string, R2 and the trim switch (noise, a stretch row).
 - gm*R2 of the CTAT device held A2's bandwidth low and start-up near 47 us. The CTAT devices are
   degenerated (powerup at ss_cold and ff_hot).
+
+Review of the first whole circuit
+---------------------------------
+
+The landed circuit was read device by device against the kit's generators and the sign-off
+command's rules, and its benches' data were examined, before the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The units of R1, R2, R3 and R4 were res_high_po w = 1 and the trim steps w = 2. The kit's
+       generator makes only 0.35, 0.69, 1.41, 2.85 and 5.73 um, so the core could not be drawn as
+       simulated and LVS would not match.
+     - serious
+     - Every unit is w = 1.41, l = 20 and every trim step w = 1.41, l = 1.44, with the unit counts
+       kept. Code 100 stays the flattest code and within 3 mV of 500 mV at every corner.
+     - LVS of hv_core, drift and vref_corners on the extracted core
+   * - A1's gain margin was 6.5 to 8.1 dB, and extraction adds load on PG. The phase-margin row
+       alone does not see it.
+     - serious
+     - The stability bench prints gm_a1_db, gm_a2_db and gm_a3_db, with rows of the project's own
+       at 10 dB, and A1's compensation was reworked.
+     - stability bench, rows gm_a1, gm_a2 and gm_a3
+   * - Benches probed D1's current and set a node inside hv_core. The extracted core is flat, so
+       such a probe finds nothing and voids the run.
+     - serious
+     - hv_core brings the source of D1's PMOS out as the port SD1, and benches probe and set
+       nodes only at the halfvolt_open level.
+     - every bench with the core extracted
+   * - Once hv_core is simulated from its layout, a fault that swaps A1's inputs in the schematic
+       alone changes nothing that is simulated.
+     - serious
+     - The planted fault swaps A2's inputs, which stays schematic.
+     - fault a2_inputs_swapped, caught by vref_typical
+   * - In a configuration of kind analog a listed cell without a layout fails its rows.
+     - serious
+     - signoff/hv_core.toml lists hv_core alone, and the deck includes the other blocks'
+       schematic files itself.
+     - vref_extracted in signoff/hv_core.toml
+
+- The 48-device trim decoder had no matching need inside the drawn core. It is the cell
+  hv_decoder outside the core, and sends the eight switch gates in (LVS of hv_core).
+- The idle clamps' pfet_01v8 w = 0.42, l = 20 stopped a plain ngspice run of the kit's library
+  at ss with a negative Pclm. They are w = 0.5, l = 20 (``make plain``).
+- 30 mismatch samples understate the spread at ss_cold. ``make mismatch`` runs 300 samples of the
+  powerup bench there, to hold sigma at most 6 mV with 4 sigma to each limit.
+- The stability bench broke each loop with a series voltage source alone. Where the gate lines'
+  impedance falls below the amplifier's output impedance, above a few MHz, that ratio reads
+  high, and A3's apparent loop gain rose above unity again at 3 to 100 MHz. The bench now
+  injects current as well and combines both ratios (stability bench).
+- The noise stretch row was missed. Three attempts at it are recorded in the design notes.
