@@ -5,7 +5,7 @@ PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := hv_array hv_mirror hv_a1
 
-.PHONY: all setup cells layout test sim powerup signoff crossings mismatch plain pending clean
+.PHONY: all setup cells layout picture test sim powerup signoff crossings mismatch plain pending clean
 
 all: cells layout test
 
@@ -26,6 +26,10 @@ build/gds/hv_core.gds: $(wildcard layout/*.tcl)
 	for block in $(BLOCKS); do $(MAGIC) layout/$$block.tcl </dev/null >build/mag/$$block.log 2>&1 || exit 1; done
 	$(MAGIC) layout/hv_core.tcl </dev/null >build/mag/hv_core.log 2>&1
 	test -s $@ || { cat build/mag/hv_core.log; exit 1; }
+
+# layout picture for the docs, with the kit's layer colours; needs the klayout Python module
+picture: layout
+	$(PYTHON_EXE) analysis/layout_picture.py build/gds/hv_core.gds doc/hv_core_layout.png --width 700
 
 test: setup cells
 	$(PYTHON) -m pytest -q tests

@@ -58,3 +58,91 @@ Loop gain of A2
 A2's loop gain is 94 dB with a dominant pole near 6 Hz, so a sweep from 10 Hz started at -59
 degrees and the phase-margin measurement refused it as a sign error. The stability deck sweeps
 from 10 mHz.
+
+Gain margin of A1
+-----------------
+
+A1's gain margin stayed near 7 dB whatever its compensation. Its bias current IB1 comes from a
+mirror source whose gate is PG, so the output sink, biased from IB1, carried PG straight to A1's
+output around the amplifier. Above a few hundred kHz that path outweighed the loop, and the loop
+gain flattened at -7 to -9 dB while its phase slid to -180 degrees near 1.6 MHz (stability deck
+at tt on the schematic). The sink's gate is now fed through 100 kohm and about 1 pF, a pole near
+1 MHz, and the gain margin is 16 to 17 dB on the schematic.
+
+The filter's resistor added its own noise, and VREF noise rose by 7 to 9 nV/rtHz. The same total
+current was moved from the sink to the tail (tail 4 ib, sink 5/3 ib), because the input pair
+runs in weak inversion and its noise falls with its current.
+
+Loop gain by voltage injection alone
+------------------------------------
+
+The stability deck broke each loop with a series voltage source alone. Where a gate line's
+impedance falls below the amplifier's output impedance the ratio of the two voltages reads high,
+and A3's apparent loop gain rose above unity again from 3 to 100 MHz, which gave a gain margin of
+-29 dB (ff_hot, schematic). The deck now injects a current at the same point as well, and the
+post combines both ratios (Middlebrook's method).
+
+ngspice's control language in the stability deck
+------------------------------------------------
+
+A loop over the three amplifiers failed in two ways. ``stability_a$loop.dat`` was read as the
+variable ``loop.dat``, and ``alter @vinj$loop[acmag]`` left the source at zero without a message,
+so the next expression divided by zero. Vectors of two ``ac`` runs can also not be written by
+one ``wrdata``. The deck spells out the three loops and writes each injection to a file of its
+own.
+
+Kit parameter check
+-------------------
+
+A plain ngspice run of the kit's library stopped at ss with "Pclm is not positive" on the idle
+clamps' pfet_01v8 w = 0.42, l = 20, a bin that signoff's own header does not check. The clamps
+are w = 0.5, l = 20, and ``make plain`` runs the whole block that way at ss, 1.62 V and -40 C.
+
+Generated cell names in Magic
+-----------------------------
+
+The second argument of ``magic::gencell`` names the instance, not the cell. The generated cell
+gets the kit's name with a hash, which two blocks drawn in separate Magic runs could share. Each
+block script renames its generated cells with its own prefix (``cellname rename``). The pnp is
+the kit's own read-only cell and keeps its name.
+
+Layout of the blocks
+--------------------
+
+- A1's first extraction showed five LVT devices against three in the schematic. The far gate pads
+  of the split input devices sat past the end of their metal1 lines, so one half of each pair had
+  a floating gate. The lines were extended.
+- Gate pads on a device's centre line hit the middle drain stripe of the two- and four-finger
+  devices (metal1 spacing). The pads sit between stripes.
+- A metal1 sheet that tied a device's ring to VSS ran over the resistor bars under A1's capacitor
+  and would have shorted their terminals to VSS (met1.3b in Magic). That device has straps.
+- KLayout flagged rpm.1a between resistor units at pitches of about 1.85 to 2.6 um and at a
+  0.8 um gap between rows. The units stand at a 1.8 um pitch with a 0.3 um row gap, where the
+  implant merges.
+- At the PMOS row's 3.43 um pitch neighbouring guard rings land on each other, so the row shares
+  one n-well tied to VDD at the top rail.
+
+VREF noise at 100 kHz
+---------------------
+
+The stretch row on VREF noise (300 nV/rtHz at 100 kHz) is missed. Before the attempts below the
+noise bench gave 354 nV/rtHz at tt and 370 at ff_hot on the schematic. ngspice's noise
+contributions at 100 kHz (tt, schematic) put A1's input pair first, then R1, the degeneration
+resistor of the D2 source, D1 and the other mirror resistors, then A2's output sink and bias
+mirror. Each attempt was simulated with ``signoff sim`` on the schematic at ff_hot, the worst
+corner.
+
+1. A1's current was moved from its output sink into its tail (6 uA instead of 4 uA), with the
+   same total. 370 to 355 nV/rtHz at ff_hot, and 341 at tt. Kept.
+2. A2's output sink was fed through an RC filter like A1's, to stop the bias mirror's noise on
+   IB2 reaching CG. 355 to 367 nV/rtHz: the filter resistor adds more than it removes. Not kept.
+3. A1's tail was doubled to 12 uA with the Miller capacitor doubled to keep the crossover. 331
+   nV/rtHz, with VREF 4 mV lower and 6 uA more supply current. Not kept, since it does not reach
+   the row and costs a third of the supply margin.
+
+What remains is set by the core's own currents of about 1.5 uA a branch: R1, the diodes and
+the mirror's degeneration resistors scale as one over the square root of the current. Meeting
+300 nV/rtHz needs all core currents raised by about 1.5 with every resistor scaled down to match,
+which takes the supply current close to its 45 uA limit. With the core extracted the row reads
+320.6 to 356.1 nV/rtHz (sign-off runs named in the README). The row is printed as missed and
+gates nothing.
