@@ -112,20 +112,29 @@ def middlebrook(voltage, current):
     return (voltage * current - 1) / (voltage + current + 2)
 
 
-def phase_margin(frequency, loop):
-    """Degrees at the first unity-gain crossing of a loop gain that is positive and real at low frequency.
-
-    A loop that starts below unity gain, or never falls through it, has no margin and gives 0.
-    """
+def polar(frequency, loop):
+    """Magnitude and unwrapped phase in degrees of a loop gain, or None where it starts below unity."""
     frequency, loop = np.asarray(frequency, dtype=float), np.asarray(loop, dtype=complex)
     if frequency.size < 3 or not np.all(np.diff(frequency) > 0):
         raise MeasureError("frequency must rise through at least three points")
     magnitude = np.abs(loop)
     phase = np.degrees(np.unwrap(np.angle(loop)))
     if magnitude[0] <= 1:
-        return 0.0
+        return None
     if abs(phase[0]) > 45:
         raise MeasureError(f"the loop gain starts at {phase[0]:.0f} degrees, so its sign is not that of negative feedback")
+    return magnitude, phase
+
+
+def phase_margin(frequency, loop):
+    """Degrees at the first unity-gain crossing of a loop gain that is positive and real at low frequency.
+
+    A loop that starts below unity gain, or never falls through it, has no margin and gives 0.
+    """
+    shape = polar(frequency, loop)
+    if shape is None:
+        return 0.0
+    magnitude, phase = shape
     below = np.flatnonzero(magnitude < 1)
     if below.size == 0:
         return 0.0
@@ -141,15 +150,10 @@ def gain_margin(frequency, loop):
     Where the phase never gets there within the sweep, the margin at the last frequency is given,
     which understates it. A loop that starts below unity gain has no margin and gives 0.
     """
-    frequency, loop = np.asarray(frequency, dtype=float), np.asarray(loop, dtype=complex)
-    if frequency.size < 3 or not np.all(np.diff(frequency) > 0):
-        raise MeasureError("frequency must rise through at least three points")
-    magnitude = np.abs(loop)
-    phase = np.degrees(np.unwrap(np.angle(loop)))
-    if magnitude[0] <= 1:
+    shape = polar(frequency, loop)
+    if shape is None:
         return 0.0
-    if abs(phase[0]) > 45:
-        raise MeasureError(f"the loop gain starts at {phase[0]:.0f} degrees, so its sign is not that of negative feedback")
+    magnitude, phase = shape
     past = np.flatnonzero(phase <= -180)
     if past.size == 0:
         return float(-20 * np.log10(magnitude[-1]))

@@ -95,7 +95,8 @@ command's rules, and its benches' data were examined, before the core was drawn.
        alone does not see it.
      - serious
      - The stability bench prints gm_a1_db, gm_a2_db and gm_a3_db, with rows of the project's own
-       at 10 dB, and A1's compensation was reworked.
+       at 10 dB. The margin was set by PG reaching A1's output through its bias sink, whose gate is
+       now filtered; it is 16 to 19 dB.
      - stability bench, rows gm_a1, gm_a2 and gm_a3
    * - Benches probed D1's current and set a node inside hv_core. The extracted core is flat, so
        such a probe finds nothing and voids the run.
@@ -113,6 +114,8 @@ command's rules, and its benches' data were examined, before the core was drawn.
      - signoff/hv_core.toml lists hv_core alone, and the deck includes the other blocks'
        schematic files itself.
      - vref_extracted in signoff/hv_core.toml
+
+Minor faults of this review, each with its fix and the run that covers it:
 
 - The 48-device trim decoder had no matching need inside the drawn core. It is the cell
   hv_decoder outside the core, and sends the eight switch gates in (LVS of hv_core).

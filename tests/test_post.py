@@ -96,3 +96,35 @@ def test_drift_with_a_short_sweep_fails(tmp_path, monkeypatch):
     (tmp_path / "drift.dat").write_text("\n".join(lines[:-8]) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["drift"]) == 1
+
+
+def stability_files(path, gain, frequency_shift=1.0):
+    frequency = np.logspace(-2, 8, 201)
+    s = 2j * np.pi * frequency
+    forward = gain / (1 + s / (2 * np.pi * 1e5)) ** 3
+    # output impedance equal to the load's, which halves the loop gain
+    ratio = 1.0
+    voltage, current = forward + ratio, (1 + forward) / ratio
+    write(path / "stability_op.dat", ["v(vref)", "id1"], [(0.5, 1.5e-6)])
+    for name in ("a1", "a2", "a3"):
+        write(path / f"stability_{name}_voltage.dat", ["frequency", "voltage_re", "voltage_im"],
+              [(f, v.real, v.imag) for f, v in zip(frequency, voltage)])
+        write(path / f"stability_{name}_current.dat", ["frequency", "current_re", "current_im"],
+              [(f * frequency_shift, c.real, c.imag) for f, c in zip(frequency, current)])
+
+
+def test_stability_margins_of_a_known_loop(tmp_path, monkeypatch, capsys):
+    stability_files(tmp_path, 2)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["stability"]) == 0
+    found = figures(capsys.readouterr().out)
+    # three equal poles: -180 degrees at sqrt(3) times the pole, where the gain has fallen by 8,
+    # and the loop gain is half the forward gain
+    assert found["gm_a1_db"] == pytest.approx(20 * np.log10(8), abs=0.2)
+    assert found["pm_a3_deg"] > 60
+
+
+def test_stability_with_unequal_sweeps_fails(tmp_path, monkeypatch):
+    stability_files(tmp_path, 2, frequency_shift=1.01)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["stability"]) == 1
