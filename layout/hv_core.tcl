@@ -38,15 +38,18 @@ proc pin {name layer x0 y0 x1 y1} {
 set size(hv_array) {71.4 96.12}
 set size(hv_mirror) {49.2 131.6}
 set size(hv_a1) {120.0 38.4}
+lassign $size(hv_array) arrayw
+lassign $size(hv_mirror) mirrorw mirrorh
+lassign $size(hv_a1) a1w a1h
 set gap 4.0
 set margin 8.0
 set tracks {A T0 TB R2T VREF IB1}
-set channel [expr {131.6 + 2.0}]
+set channel [expr {$mirrorh + 2.0}]
 set place(hv_array) {0 0}
-set place(hv_mirror) [list [expr {71.4 + $gap}] 0]
+set place(hv_mirror) [list [expr {$arrayw + $gap}] 0]
 set place(hv_a1) [list $margin [expr {$channel + 1.6 * [llength $tracks] + 1.0}]]
-set width [expr {71.4 + $gap + 49.2 + 6.4}]
-set height [expr {[lindex $place(hv_a1) 1] + 38.4}]
+set width [expr {$arrayw + $gap + $mirrorw + 6.4}]
+set height [expr {[lindex $place(hv_a1) 1] + $a1h}]
 foreach block {hv_array hv_mirror hv_a1} {
     lassign $place($block) x y
     getcell $block child 0 0 parent ${x}um ${y}um
@@ -139,11 +142,11 @@ dict for {net points} $nets {
 # supplies: VSS along the bottom and up the gap to a1, VDD along the top and down the right edge
 set a1y [lindex $place(hv_a1) 1]
 rect metal1 0 0 $width 1.0
-rect metal1 [expr {71.4 + 1.0}] 0 [expr {71.4 + $gap - 1.0}] [expr {$a1y + 1.2}]
+rect metal1 [expr {$arrayw + 1.0}] 0 [expr {$arrayw + $gap - 1.0}] [expr {$a1y + 1.2}]
 pin VSS metal1 0 0 $width 1.0
-rect metal1 [expr {71.4 + $gap + 49.2}] 130.4 $width 131.6
-rect metal1 [expr {$margin + 120.0}] [expr {$height - 1.4}] $width $height
-rect metal1 [expr {$width - 2.0}] 130.4 $width $height
+rect metal1 [expr {$arrayw + $gap + $mirrorw}] [expr {$mirrorh - 1.2}] $width $mirrorh
+rect metal1 [expr {$margin + $a1w}] [expr {$height - 1.4}] $width $height
+rect metal1 [expr {$width - 2.0}] [expr {$mirrorh - 1.2}] $width $height
 pin VDD metal1 0 [expr {$height - 1.4}] $width $height
 
 # save
