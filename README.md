@@ -69,7 +69,7 @@ Every figure below comes from the sign-off run that `.ci/run` made on a clean cl
 (`signoff run signoff/halfvolt.toml`, verdict SIGNOFF OPEN with model_agreement open). In that run
 hv_core is simulated from the netlist that Magic extracts from its layout, with its wiring
 capacitance, and the other blocks are schematics with estimated wire loads. The whole of
-`.ci/run` took 417 s on 8 cores, of which the halfvolt sign-off's simulations took 392 s. Worst is
+`.ci/run` took 426 s on 8 cores, of which the halfvolt sign-off's simulations took 404 s. Worst is
 the value furthest towards the limit over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low).
 
