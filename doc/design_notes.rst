@@ -66,7 +66,7 @@ A1's gain margin stayed near 7 dB whatever its compensation. Its bias current IB
 mirror source whose gate is PG, so the output sink, biased from IB1, carried PG straight to A1's
 output around the amplifier. Above a few hundred kHz that path outweighed the loop, and the loop
 gain flattened at -7 to -9 dB while its phase slid to -180 degrees near 1.6 MHz (stability deck
-at tt on the schematic). The sink's gate is now fed through 100 kohm and about 1 pF, a pole near
+at tt on the schematic). The sink's gate is now fed through 100 kohm and about 1.3 pF, a pole near
 1 MHz, and the gain margin is 16 to 17 dB on the schematic.
 
 The filter's resistor added its own noise, and VREF noise rose by 7 to 9 nV/rtHz. The same total

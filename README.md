@@ -166,7 +166,7 @@ module) from the built GDS.
 | R3 + R4 | 16 + 15 units, (R3 + R4)/R2 = 0.408 |
 | mirror unit | 100 kohm of res_high_po (w = 0.35 um) under a 20/2 pfet_01v8 |
 | R_B | 203 kohm of res_high_po and 32 kohm of res_generic_po |
-| A1 | nfet_01v8_lvt pair of 2 x 20/5 a side at 3 uA each, 4.1 pF Miller capacitor, output sink gate filtered by 100 kohm and about 1 pF |
+| A1 | nfet_01v8_lvt pair of 2 x 20/5 a side at 3 uA each, 4.1 pF Miller capacitor, output sink gate filtered by 100 kohm and about 1.3 pF |
 | A2, A3 | two-stage Miller; A2 with an nfet_01v8_lvt pair, A3 with a pfet_01v8_lvt pair |
 
 ## Use
