@@ -89,14 +89,18 @@ command's rules, and its benches' data were examined, before the core was drawn.
        simulated and LVS would not match.
      - serious
      - Every unit is w = 1.41, l = 20 and every trim step w = 1.41, l = 1.44, with the unit counts
-       kept. Code 100 stays the flattest code and within 3 mV of 500 mV at every corner.
+       kept. Code 100 stays the flattest code and within 3 mV of 500 mV at every corner (499.31
+       to 500.55 mV with the core extracted, in the sign-off run named in the README).
      - LVS of hv_core, drift and vref_corners on the extracted core
-   * - A1's gain margin was 6.5 to 8.1 dB, and extraction adds load on PG. The phase-margin row
+   * - A1's gain margin was 6.5 to 8.1 dB (stability data of the first circuit's sign-off run,
+       schematic), and extraction adds load on PG. The phase-margin row
        alone does not see it.
      - serious
      - The stability bench prints gm_a1_db, gm_a2_db and gm_a3_db, with rows of the project's own
        at 10 dB. The margin was set by PG reaching A1's output through its bias sink, whose gate is
-       now filtered; it is 16 to 19 dB.
+       now filtered. The margin is 16.3 to 16.9 dB on the schematic (``signoff sim`` of the
+       stability bench) and 18.4 to 19.4 dB with the core extracted (the sign-off run named in
+       the README).
      - stability bench, rows gm_a1, gm_a2 and gm_a3
    * - Benches probed D1's current and set a node inside hv_core. The extracted core is flat, so
        such a probe finds nothing and voids the run.
