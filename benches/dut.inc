@@ -1,4 +1,3 @@
-* drives and loads shared by the benches
 .include ../cells/hv_diodes.spice
 .include ../cells/hv_resistors.spice
 .include ../cells/hv_trim.spice
@@ -13,35 +12,4 @@
 .include ../cells/hv_enable.spice
 .include ../cells/halfvolt.spice
 
-* trim code from one source, taken modulo 8, 4 (100) untrimmed, so that .dc can sweep it
-.param code=4 vload=0.75
-vcode code 0 {code}
-
-* gear integration: trapezoidal ringing fakes currents after each step
-.options method=gear
-
-* supply through its source resistance
-rsup vdd_s vdd 0.5
-
-* static pins follow the supply through 1 kohm
-btrim0 trim0_s 0 v = v(vdd_s) * (floor(v(code) + 0.25) - 2 * floor(v(code) / 2 + 0.25))
-btrim1 trim1_s 0 v = v(vdd_s) * (floor(v(code) / 2 + 0.25) - 2 * floor(v(code) / 4 + 0.125))
-btrim2 trim2_s 0 v = v(vdd_s) * (floor(v(code) / 4 + 0.125) - 2 * floor(v(code) / 8 + 0.0625))
-rtrim0 trim0_s trim0 1k
-rtrim1 trim1_s trim1 1k
-rtrim2 trim2_s trim2 1k
-
-* EN follows the supply while en_logic is 1, with the logic's edges
-ben en_s 0 v = v(vdd_s) * v(en_logic)
-ren en_s en 1k
-
-* 5 pF and a comparator gate on VREF
-xcload vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcomp 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* load node of IBIAS
-vload ibias 0 {vload}
-
-* replica of a mirror degeneration resistor, to read D1's current
-vreplica replica 0 1
-xreplica replica 0 0 sky130_fd_pr__res_high_po w=0.35 l=100
+.include drives.inc

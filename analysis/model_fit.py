@@ -1,0 +1,250 @@
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from analysis import measure
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+ZERO_CELSIUS = 273.15
+REFERENCE = 27.0
+TEMPERATURES = np.arange(-40.0, 86.0, 5.0)
+CODES = 8
+CORE_COLUMNS = ["temperature", "ip", "vbe", "dvbe", "vt0", "r2", "r34"] + [f"r1_{code}" for code in range(CODES)]
+MIRROR_COLUMNS = ["v-sweep", "i(vap)", "i(vt0p)", "i(vtopp)", "i(vr2tc)", "i(vtopc)"]
+BIAS_COLUMNS = ["v-sweep", "v(rb)", "i(vibias)"]
+BIAS_LEVELS = (0.49, 0.51)
+MIRROR_SPAN = (0.9, 1.1)
+SHARE_UNITS = 4
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (np.asarray(celsius) + ZERO_CELSIUS) / CHARGE
+
+
+def fit_vbe(celsius, vbe):
+    """VBE(T) = a + b T + c T ln(T / Tr), T in kelvin, by least squares."""
+    kelvin = np.asarray(celsius) + ZERO_CELSIUS
+    reference = REFERENCE + ZERO_CELSIUS
+    basis = np.column_stack([np.ones_like(kelvin), kelvin, kelvin * np.log(kelvin / reference)])
+    coefficients, *_ = np.linalg.lstsq(basis, np.asarray(vbe), rcond=None)
+    return tuple(float(value) for value in coefficients)
+
+
+def vbe_curve(celsius, coefficients):
+    a, b, c = coefficients
+    kelvin = np.asarray(celsius) + ZERO_CELSIUS
+    return a + b * kelvin + c * kelvin * np.log(kelvin / (REFERENCE + ZERO_CELSIUS))
+
+
+def fit_tc(celsius, values):
+    """value(T) = v0 (1 + tc1 dT + tc2 dT^2) about 27 C."""
+    delta = np.asarray(celsius) - REFERENCE
+    second, first, constant = np.polyfit(delta, np.asarray(values), 2)
+    return float(constant), float(first / constant), float(second / constant)
+
+
+def tc_curve(celsius, fitted):
+    constant, first, second = fitted
+    delta = np.asarray(celsius) - REFERENCE
+    return constant * (1 + first * delta + second * delta**2)
+
+
+def fit_line(celsius, values):
+    """value(T) = v0 + slope dT about 27 C."""
+    slope, constant = np.polyfit(np.asarray(celsius) - REFERENCE, np.asarray(values), 1)
+    return float(constant), float(slope)
+
+
+def cubic(celsius, values):
+    """Coefficients of a cubic in dT about 27 C, lowest first, for the decks' poly()."""
+    return [float(value) for value in np.polyfit(np.asarray(celsius) - REFERENCE, np.asarray(values), 3)[::-1]]
+
+
+def crossing(x, y, target):
+    """x where y reaches target, by linear interpolation on the one segment that brackets it."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    above = (y - target) >= 0
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    if changes.size != 1:
+        raise measure.MeasureError(f"the sweep crosses {target:.6g} {changes.size} times, not once")
+    index = changes[0]
+    share = (target - y[index]) / (y[index + 1] - y[index])
+    return float(x[index] + share * (x[index + 1] - x[index]))
+
+
+def at(x, y, where):
+    return float(np.interp(where, x, y)) if x[0] < x[-1] else float(np.interp(where, x[::-1], y[::-1]))
+
+
+def blocks(table, columns, count=len(TEMPERATURES)):
+    """Splits a nested .dc sweep (gate inner, temperature outer) into one table per temperature."""
+    rows = len(table[columns[0]])
+    if rows % count:
+        raise measure.MeasureError(f"{rows} rows do not split into {count} temperatures")
+    size = rows // count
+    split = [{name: table[name][index * size:(index + 1) * size] for name in columns} for index in range(count)]
+    for block in split:
+        if not np.all(np.diff(block[columns[0]]) > 0):
+            raise measure.MeasureError("a sweep block is not in rising order")
+    return split
+
+
+def read_core(path):
+    core = measure.read_table(path, CORE_COLUMNS, least_rows=len(TEMPERATURES))
+    if not np.allclose(core["temperature"], TEMPERATURES):
+        raise measure.MeasureError(f"{path} does not hold -40 to 85 C by 5 C")
+    if np.any(core["ip"] <= 0) or np.any(core["dvbe"] <= 0) or np.any(core["r2"] <= 0) or np.any(core["r34"] <= 0):
+        raise measure.MeasureError(f"{path} holds a non-positive current, drop or resistance")
+    return core
+
+
+def core_params(core):
+    """Drain voltages and currents for the mirror and bias decks."""
+    temperature = core["temperature"]
+    series = {"va": core["vbe"], "vt0": core["vt0"], "ip": core["ip"]}
+    lines = []
+    for name, values in series.items():
+        coefficients = cubic(temperature, values)
+        lines.append(".param " + " ".join(f"{name}_{order}={value:.10g}" for order, value in enumerate(coefficients)))
+    return "\n".join(lines) + "\n"
+
+
+def mirror_ratios(path, core):
+    """k1 = D1 copy / D2 copy and kp = string copy / D2 copy at the D2 copy's core current;
+    kc = string copy / R2 copy at VBE / R2."""
+    table = measure.read_table(path, MIRROR_COLUMNS, least_rows=len(TEMPERATURES) * 3)
+    ratios = {"k1": [], "kp": [], "kc": []}
+    for block, current, ctat in zip(blocks(table, MIRROR_COLUMNS), core["ip"], core["vbe"] / core["r2"]):
+        gate = block["v-sweep"]
+        ptat = crossing(gate, block["i(vt0p)"], current)
+        ratios["k1"].append(at(gate, block["i(vap)"] / block["i(vt0p)"], ptat))
+        ratios["kp"].append(at(gate, block["i(vtopp)"] / block["i(vt0p)"], ptat))
+        ctat_gate = crossing(gate, block["i(vr2tc)"], ctat)
+        ratios["kc"].append(at(gate, block["i(vtopc)"] / block["i(vr2tc)"], ctat_gate))
+    ratios = {name: np.array(values) for name, values in ratios.items()}
+    for name, values in ratios.items():
+        if np.any(values < MIRROR_SPAN[0]) or np.any(values > MIRROR_SPAN[1]):
+            raise measure.MeasureError(f"mirror ratio {name} leaves {MIRROR_SPAN[0]} to {MIRROR_SPAN[1]}")
+    return ratios
+
+
+def bias_terms(path, core):
+    """IBIAS = 4 (VREF / R_B + share ip): R_B and share from IBIAS at two levels of R_B's top."""
+    table = measure.read_table(path, BIAS_COLUMNS, least_rows=len(TEMPERATURES) * 3)
+    resistance, share = [], []
+    for block, current in zip(blocks(table, BIAS_COLUMNS), core["ip"]):
+        gate = block["v-sweep"]
+        low, high = (at(gate, block["i(vibias)"], crossing(gate, block["v(rb)"], level)) for level in BIAS_LEVELS)
+        slope = (high - low) / (BIAS_LEVELS[1] - BIAS_LEVELS[0])
+        if slope <= 0:
+            raise measure.MeasureError("IBIAS does not rise with the top of R_B")
+        intercept = low - slope * BIAS_LEVELS[0]
+        resistance.append(SHARE_UNITS / slope)
+        share.append(intercept / (SHARE_UNITS * current))
+    return np.array(resistance), np.array(share)
+
+
+def fit(place, vdd):
+    core = read_core(place / "core.dat")
+    temperature = core["temperature"]
+    ratios = mirror_ratios(place / "mirror.dat", core)
+    line = mirror_ratios(place / "mirror_line.dat", core)
+    resistance, share = bias_terms(place / "bias.dat", core)
+
+    thermal = thermal_voltage(temperature)
+    reference = int(np.argmin(np.abs(temperature - REFERENCE)))
+    r1_fit = fit_tc(temperature, core["r1_4"])
+    params = {}
+    params.update(zip(("VBE_A", "VBE_B", "VBE_C"), fit_vbe(temperature, core["vbe"])))
+    params.update(zip(("LNN_0", "LNN_1"), fit_line(temperature, core["dvbe"] / thermal)))
+    for code in range(CODES):
+        scale = core[f"r1_{code}"] / core["r1_4"]
+        params[f"R1_{code}"] = r1_fit[0] * float(np.mean(scale))
+    params["R1_TC1"], params["R1_TC2"] = r1_fit[1:]
+    params.update(zip(("R2_0", "R2_TC1", "R2_TC2"), fit_tc(temperature, core["r2"])))
+    params.update(zip(("R34_0", "R34_TC1", "R34_TC2"), fit_tc(temperature, core["r34"])))
+    params.update(zip(("K1_0", "K1_1"), fit_line(temperature, ratios["k1"])))
+    params.update(zip(("KP_0", "KP_1"), fit_line(temperature, ratios["kp"])))
+    params.update(zip(("KC_0", "KC_1"), fit_line(temperature, ratios["kc"])))
+    params["KP_LINE"] = float(np.mean(line["kp"] - ratios["kp"]) / 0.1)
+    params["KC_LINE"] = float(np.mean(line["kc"] - ratios["kc"]) / 0.1)
+    params["VDD_FIT"] = vdd
+    params.update(zip(("RB_0", "RB_TC1", "RB_TC2"), fit_tc(temperature, resistance)))
+    params.update(zip(("SHARE_0", "SHARE_1"), fit_line(temperature, share)))
+    for name, value in params.items():
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"the fit of {name} is not a number")
+    residual = np.max(np.abs(vbe_curve(temperature, (params["VBE_A"], params["VBE_B"], params["VBE_C"])) - core["vbe"]))
+    print(f"note: VBE fit residual {residual * 1e3:.3f} mV, ip {core['ip'][reference] * 1e6:.4f} uA at 27 C")
+    return params
+
+
+def write_params(params, path, source):
+    lines = [f"// parameters of the halfvolt model, {source}"]
+    names = list(params)
+    for index, name in enumerate(names):
+        separator = "," if index < len(names) - 1 else ""
+        lines.append(f"parameter real {name} = {params[name]:.10g}{separator}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_sweep(path, column):
+    table = measure.read_table(path, ["temperature", column], least_rows=len(TEMPERATURES))
+    if not np.allclose(table["temperature"], TEMPERATURES):
+        raise measure.MeasureError(f"{path} does not hold -40 to 85 C by 5 C")
+    return table
+
+
+def compare(model_path, circuit_path):
+    """Largest distance in mV between the model's VREF and the circuit's, over the same temperatures."""
+    model = read_sweep(model_path, "vref")
+    circuit = measure.read_table(circuit_path, ["temp-sweep", "v(vref)", "id1"], least_rows=len(TEMPERATURES))
+    if not np.allclose(circuit["temp-sweep"], TEMPERATURES):
+        raise measure.MeasureError(f"{circuit_path} does not hold -40 to 85 C by 5 C")
+    error = float(np.max(np.abs(model["vref"] - circuit["v(vref)"]))) * 1e3
+    if measure.zero_state(circuit["v(vref)"], circuit["id1"]):
+        print("note: the circuit's VREF left 450 to 550 mV or D1 carried under 0.5 uA, so the error is the failing one")
+        error = measure.FAILING["max"]
+    reference = int(np.argmin(np.abs(TEMPERATURES - REFERENCE)))
+    return {
+        "vref_error_mv": error,
+        "vref_mv": float(model["vref"][reference]) * 1e3,
+        "circuit_vref_mv": float(circuit["v(vref)"][reference]) * 1e3,
+    }
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="model_fit")
+    commands = parser.add_subparsers(dest="command", required=True)
+    core = commands.add_parser("core")
+    core.add_argument("place", type=Path)
+    fitting = commands.add_parser("fit")
+    fitting.add_argument("place", type=Path)
+    fitting.add_argument("--vdd", type=float, required=True)
+    fitting.add_argument("--corner", required=True)
+    comparing = commands.add_parser("compare")
+    comparing.add_argument("model", type=Path)
+    comparing.add_argument("circuit", type=Path)
+    options = parser.parse_args(arguments)
+    try:
+        if options.command == "core":
+            (options.place / "core.inc").write_text(core_params(read_core(options.place / "core.dat")))
+        elif options.command == "fit":
+            params = fit(options.place, options.vdd)
+            source = f"fitted by the model bench at {options.corner} from its block simulations"
+            write_params(params, options.place / "fit.svh", source)
+        else:
+            for name, value in compare(options.model, options.circuit).items():
+                print(f"{name} = {value:.6g}")
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

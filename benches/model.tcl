@@ -1,0 +1,90 @@
+#!/usr/bin/env tclsh
+# block simulations at the corner, the fit, the model in Icarus and the whole circuit over temperature
+
+set root [pwd]
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "error: $name is not set"
+        exit 1
+    }
+}
+set place $env(SIGNOFF_DIR)
+set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
+
+proc fail {message} {
+    puts stderr "error: $message"
+    exit 1
+}
+
+# deck from its template, placeholders filled
+proc deck {name fills} {
+    global root place
+    set in [open [file join $root benches $name.sp]]
+    set text [read $in]
+    close $in
+    set out [open [file join $place $name.sp] w]
+    puts -nonewline $out [string map $fills $text]
+    close $out
+}
+
+# ngspice in batch; a run that errs or leaves no output fails the bench
+proc simulate {name outputs} {
+    global place
+    foreach output $outputs {
+        file delete -force [file join $place $output]
+    }
+    if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
+        fail "ngspice $name: $message (see $name.log)"
+    }
+    set in [open [file join $place $name.log]]
+    set log [read $in]
+    close $in
+    foreach pattern {{Error} {error:} {could not} {Timestep too small}} {
+        if {[string first $pattern $log] >= 0} {
+            fail "ngspice $name: '$pattern' in $name.log"
+        }
+    }
+    foreach output $outputs {
+        if {![file exists [file join $place $output]] || [file size [file join $place $output]] == 0} {
+            fail "ngspice $name wrote no $output"
+        }
+    }
+}
+
+proc analysis {args} {
+    global python root
+    if {[catch {exec env PYTHONPATH=$root $python -m analysis.model_fit {*}$args 2>@ stderr} result]} {
+        fail "model_fit $args: $result"
+    }
+    return $result
+}
+
+cd $place
+set vdd $env(SIGNOFF_VDD)
+set common [list @HEADER@ $env(SIGNOFF_HEADER) @ROOT@ $root @VDD@ $vdd]
+
+# blocks at the corner
+deck model_core [concat $common @OUT@ core.dat]
+simulate model_core core.dat
+analysis core $place
+deck model_mirror [concat $common @CORE@ core.inc @OUT@ mirror.dat @LINE@ mirror_line.dat]
+simulate model_mirror {mirror.dat mirror_line.dat}
+deck model_bias [concat $common @CORE@ core.inc @OUT@ bias.dat]
+simulate model_bias bias.dat
+puts [analysis fit $place --vdd $vdd --corner $env(SIGNOFF_CORNER)]
+
+# the model over temperature
+if {[catch {exec iverilog -g2012 -o model.vvp -DHALFVOLT_PARAMS="fit.svh" -I $place -I [file join $root model] \
+        [file join $root model halfvolt.sv] [file join $root benches model_tb.sv] 2>@ stderr} message]} {
+    fail "iverilog: $message"
+}
+file delete -force model.dat
+if {[catch {exec vvp -n model.vvp +vdd=$vdd +out=model.dat 2>@ stderr} message]} {
+    fail "vvp: $message"
+}
+
+# the whole circuit, core extracted
+deck model_circuit [concat $common @NETLIST@ $env(SIGNOFF_NETLIST) @OUT@ circuit.dat]
+simulate model_circuit circuit.dat
+
+puts [analysis compare model.dat circuit.dat]

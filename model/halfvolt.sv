@@ -1,0 +1,139 @@
+`timescale 1ns / 1ps
+
+// parameters of one corner, fitted by the model bench; typical unless the chip's build names another
+`ifndef HALFVOLT_PARAMS
+`define HALFVOLT_PARAMS "halfvolt_tt.svh"
+`endif
+
+module halfvolt #(
+`include `HALFVOLT_PARAMS
+  ,
+  // start-up row's worst settling with the core extracted, rounded up
+  parameter real START_US = 20.0
+) (
+  input  real  VDD,
+  input  real  VSS,
+  input  logic EN,
+  input  logic TRIM0,
+  input  logic TRIM1,
+  input  logic TRIM2,
+  output real  VREF,
+  output real  IBIAS
+);
+
+  localparam real BOLTZMANN = 1.380649e-23;
+  localparam real CHARGE = 1.602176634e-19;
+  localparam real ZERO_CELSIUS = 273.15;
+  localparam real REFERENCE = 27.0;
+  localparam real SHARE_UNITS = 4.0;
+
+  // operating conditions; below VDD_OFF the block is unpowered
+  localparam real VDD_OFF = 0.5;
+  localparam real VDD_MIN = 1.62;
+  localparam real VDD_MAX = 1.98;
+
+  // die temperature in C, set by the chip's testbench
+  real temperature = 27.0;
+
+  real supply;
+  logic running;
+  logic ready = 1'b0;
+  realtime rise_time;
+  integer starts = 0;
+  integer wake = 0;
+
+  function automatic real r1_at(input integer code);
+    case (code)
+      0: r1_at = R1_0;
+      1: r1_at = R1_1;
+      2: r1_at = R1_2;
+      3: r1_at = R1_3;
+      4: r1_at = R1_4;
+      5: r1_at = R1_5;
+      6: r1_at = R1_6;
+      default: r1_at = R1_7;
+    endcase
+  endfunction
+
+  function automatic real drift(input real delta, input real first, input real second);
+    drift = 1.0 + first * delta + second * delta * delta;
+  endfunction
+
+  function automatic real thermal_voltage(input real celsius);
+    thermal_voltage = BOLTZMANN * (celsius + ZERO_CELSIUS) / CHARGE;
+  endfunction
+
+  // PTAT current, VT ln(N k1) / R1(code)
+  function automatic real ptat_current(input real celsius, input integer code);
+    real delta;
+    delta = celsius - REFERENCE;
+    ptat_current = thermal_voltage(celsius) * (LNN_0 + LNN_1 * delta + $ln(K1_0 + K1_1 * delta))
+                   / (r1_at(code) * drift(delta, R1_TC1, R1_TC2));
+  endfunction
+
+  // VREF = (R3 + R4) (kc VBE / R2 + kp PTAT)
+  function automatic real settled_vref(input real celsius, input real vdd, input integer code);
+    real kelvin, delta, thermal, ptat, block, vbe, r2, r34, kp, kc;
+    kelvin = celsius + ZERO_CELSIUS;
+    delta = celsius - REFERENCE;
+    thermal = thermal_voltage(celsius);
+    ptat = ptat_current(celsius, code);
+
+    // D1's VBE was fitted at the current that R1 at code 100 sets, with equal copies
+    block = thermal * (LNN_0 + LNN_1 * delta) / (R1_4 * drift(delta, R1_TC1, R1_TC2));
+    vbe = VBE_A + VBE_B * kelvin + VBE_C * kelvin * $ln(kelvin / (REFERENCE + ZERO_CELSIUS))
+          + thermal * $ln((K1_0 + K1_1 * delta) * ptat / block);
+
+    r2 = R2_0 * drift(delta, R2_TC1, R2_TC2);
+    r34 = R34_0 * drift(delta, R34_TC1, R34_TC2);
+    kp = KP_0 + KP_1 * delta + KP_LINE * (vdd - VDD_FIT);
+    kc = KC_0 + KC_1 * delta + KC_LINE * (vdd - VDD_FIT);
+    settled_vref = r34 * (kc * vbe / r2 + kp * ptat);
+  endfunction
+
+  // IBIAS = 4 (VREF / R_B + share)
+  function automatic real settled_ibias(input real celsius, input real vref, input integer code);
+    real delta;
+    delta = celsius - REFERENCE;
+    settled_ibias = SHARE_UNITS * (vref / (RB_0 * drift(delta, RB_TC1, RB_TC2))
+                                   + (SHARE_0 + SHARE_1 * delta) * ptat_current(celsius, code));
+  endfunction
+
+  always @* begin
+    supply = VDD - VSS;
+    running = (EN === 1'b1) && (supply >= VDD_MIN) && (supply <= VDD_MAX);
+  end
+
+  // start-up delay from each rising edge of EN or supply, restarted by any drop
+  always @(running) begin
+    ready = 1'b0;
+    if (running) begin
+      rise_time = $realtime;
+      starts = starts + 1;
+      wake <= #(START_US * 1000.0) starts;
+    end
+  end
+
+  always @(wake)
+    if (running && ($realtime - rise_time) >= START_US * 1000.0 * 0.999)
+      ready = 1'b1;
+
+  always @* begin
+    real vref;
+    if (supply < VDD_OFF || EN === 1'b0) begin
+      VREF = VSS;
+      IBIAS = 0.0;
+    end else if (EN !== 1'b1 || (^{TRIM2, TRIM1, TRIM0} === 1'bx) || !running) begin
+      VREF = 0.0 / 0.0;
+      IBIAS = 0.0 / 0.0;
+    end else if (!ready) begin
+      VREF = VSS;
+      IBIAS = 0.0;
+    end else begin
+      vref = settled_vref(temperature, supply, {TRIM2, TRIM1, TRIM0});
+      VREF = VSS + vref;
+      IBIAS = settled_ibias(temperature, vref, {TRIM2, TRIM1, TRIM0});
+    end
+  end
+
+endmodule
