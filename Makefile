@@ -4,8 +4,10 @@ CORNER ?= tt
 PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := hv_array hv_mirror hv_a1
+comma := ,
+space := $(subst ,, )
 
-.PHONY: all setup cells layout picture test sim powerup signoff crossings mismatch plain pending clean
+.PHONY: all setup cells layout picture test sim powerup signoff model-params crossings mismatch plain pending clean
 
 all: cells layout test
 
@@ -43,6 +45,15 @@ powerup: setup cells layout
 
 signoff: setup cells layout
 	signoff run $(CONFIG)
+
+# the model's parameter sets of the three corners, from the model bench with the core extracted
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-params: setup cells layout
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --samples 0 --out build/model-params
+	for corner in $(MODEL_CORNERS); do \
+	    sed '1s|$$|; written by make model-params|' build/model-params/spec/model/$$corner/fit.svh >model/halfvolt_$$corner.svh || exit 1; \
+	done
 
 # 300 mismatch samples of the power-up at ss_cold, outside CI; the typical-only rows that the tool
 # also judges at this corner are left out of the verdict

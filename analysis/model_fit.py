@@ -121,10 +121,10 @@ def mirror_ratios(path, core):
     for block, current, ctat in zip(blocks(table, MIRROR_COLUMNS), core["ip"], core["vbe"] / core["r2"]):
         gate = block["v-sweep"]
         ptat = crossing(gate, block["i(vt0p)"], current)
-        ratios["k1"].append(at(gate, block["i(vap)"] / block["i(vt0p)"], ptat))
-        ratios["kp"].append(at(gate, block["i(vtopp)"] / block["i(vt0p)"], ptat))
+        ratios["k1"].append(at(gate, block["i(vap)"], ptat) / current)
+        ratios["kp"].append(at(gate, block["i(vtopp)"], ptat) / current)
         ctat_gate = crossing(gate, block["i(vr2tc)"], ctat)
-        ratios["kc"].append(at(gate, block["i(vtopc)"] / block["i(vr2tc)"], ctat_gate))
+        ratios["kc"].append(at(gate, block["i(vtopc)"], ctat_gate) / ctat)
     ratios = {name: np.array(values) for name, values in ratios.items()}
     for name, values in ratios.items():
         if np.any(values < MIRROR_SPAN[0]) or np.any(values > MIRROR_SPAN[1]):
@@ -199,9 +199,13 @@ def read_sweep(path, column):
     return table
 
 
-def compare(model_path, circuit_path):
-    """Largest distance in mV between the model's VREF and the circuit's, over the same temperatures."""
+def compare(model_path, room_path, circuit_path):
+    """Largest distance in mV between the model's VREF and the circuit's, over the same temperatures,
+    and the model's VREF at 27 C."""
     model = read_sweep(model_path, "vref")
+    room = measure.read_table(room_path, ["temperature", "vref"], least_rows=1)
+    if room["temperature"].size != 1 or room["temperature"][0] != REFERENCE:
+        raise measure.MeasureError(f"{room_path} does not hold one row at {REFERENCE:g} C")
     circuit = measure.read_table(circuit_path, ["temp-sweep", "v(vref)", "id1"], least_rows=len(TEMPERATURES))
     if not np.allclose(circuit["temp-sweep"], TEMPERATURES):
         raise measure.MeasureError(f"{circuit_path} does not hold -40 to 85 C by 5 C")
@@ -209,11 +213,10 @@ def compare(model_path, circuit_path):
     if measure.zero_state(circuit["v(vref)"], circuit["id1"]):
         print("note: the circuit's VREF left 450 to 550 mV or D1 carried under 0.5 uA, so the error is the failing one")
         error = measure.FAILING["max"]
-    reference = int(np.argmin(np.abs(TEMPERATURES - REFERENCE)))
     return {
         "vref_error_mv": error,
-        "vref_mv": float(model["vref"][reference]) * 1e3,
-        "circuit_vref_mv": float(circuit["v(vref)"][reference]) * 1e3,
+        "vref_mv": float(room["vref"][0]) * 1e3,
+        "circuit_vref_mv": float(np.interp(REFERENCE, TEMPERATURES, circuit["v(vref)"])) * 1e3,
     }
 
 
@@ -228,6 +231,7 @@ def main(arguments=None):
     fitting.add_argument("--corner", required=True)
     comparing = commands.add_parser("compare")
     comparing.add_argument("model", type=Path)
+    comparing.add_argument("room", type=Path)
     comparing.add_argument("circuit", type=Path)
     options = parser.parse_args(arguments)
     try:
@@ -238,7 +242,7 @@ def main(arguments=None):
             source = f"fitted by the model bench at {options.corner} from its block simulations"
             write_params(params, options.place / "fit.svh", source)
         else:
-            for name, value in compare(options.model, options.circuit).items():
+            for name, value in compare(options.model, options.room, options.circuit).items():
                 print(f"{name} = {value:.6g}")
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

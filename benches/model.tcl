@@ -78,8 +78,8 @@ if {[catch {exec iverilog -g2012 -o model.vvp -DHALFVOLT_PARAMS="fit.svh" -I $pl
         [file join $root model halfvolt.sv] [file join $root benches model_tb.sv] 2>@ stderr} message]} {
     fail "iverilog: $message"
 }
-file delete -force model.dat
-if {[catch {exec vvp -n model.vvp +vdd=$vdd +out=model.dat 2>@ stderr} message]} {
+file delete -force model.dat model_room.dat
+if {[catch {exec vvp -n model.vvp +vdd=$vdd +out=model.dat +room=model_room.dat 2>@ stderr} message]} {
     fail "vvp: $message"
 }
 
@@ -87,4 +87,4 @@ if {[catch {exec vvp -n model.vvp +vdd=$vdd +out=model.dat 2>@ stderr} message]}
 deck model_circuit [concat $common @NETLIST@ $env(SIGNOFF_NETLIST) @OUT@ circuit.dat]
 simulate model_circuit circuit.dat
 
-puts [analysis compare model.dat circuit.dat]
+puts [analysis compare model.dat model_room.dat circuit.dat]

@@ -5,7 +5,7 @@ module model_tb;
   logic enable;
   logic [2:0] trim;
   integer out, temperature;
-  string path;
+  string path, room;
 
   halfvolt dut (
     .VDD(vdd), .VSS(vss), .EN(enable), .TRIM0(trim[0]), .TRIM1(trim[1]), .TRIM2(trim[2]),
@@ -13,8 +13,9 @@ module model_tb;
   );
 
   initial begin
-    if (!$value$plusargs("vdd=%f", vdd) || !$value$plusargs("out=%s", path)) begin
-      $fatal(1, "model_tb needs +vdd= and +out=");
+    if (!$value$plusargs("vdd=%f", vdd) || !$value$plusargs("out=%s", path)
+        || !$value$plusargs("room=%s", room)) begin
+      $fatal(1, "model_tb needs +vdd=, +out= and +room=");
     end
     vss = 0.0;
     trim = 3'b100;
@@ -27,6 +28,13 @@ module model_tb;
       #10;
       $fdisplay(out, "%0d %.9e %.9e", temperature, vref, ibias);
     end
+    $fclose(out);
+
+    dut.temperature = 27.0;
+    #10;
+    out = $fopen(room, "w");
+    $fdisplay(out, "temperature vref ibias");
+    $fdisplay(out, "27 %.9e %.9e", vref, ibias);
     $fclose(out);
     $finish;
   end

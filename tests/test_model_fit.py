@@ -1,0 +1,179 @@
+import numpy as np
+import pytest
+
+from analysis import measure, model_fit
+
+TEMPERATURES = model_fit.TEMPERATURES
+
+
+def write(path, header, rows):
+    lines = [" ".join(header)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def core_file(path, ip=1.5e-6):
+    delta = TEMPERATURES - 27.0
+    vbe = 0.68 - 1.8e-3 * delta
+    dvbe = model_fit.thermal_voltage(TEMPERATURES) * np.log(4.0)
+    r1 = 25e3 * (1 + 0.5e-3 * delta)
+    rows = []
+    for temperature, base, drop, resistance in zip(TEMPERATURES, vbe, dvbe, r1):
+        taps = [resistance * (1 + 0.025 * (4 - code)) for code in range(8)]
+        rows.append([temperature, ip, base, drop, base + 0.004, 15.2 * resistance, 6.0 * resistance, *taps])
+    write(path / "core.dat", model_fit.CORE_COLUMNS, rows)
+    return model_fit.read_core(path / "core.dat")
+
+
+def test_vbe_fit_is_exact_on_its_own_form():
+    kelvin = TEMPERATURES + 273.15
+    vbe = 1.2 - 2.0e-3 * kelvin - 3.0e-4 * kelvin * np.log(kelvin / 300.15)
+    assert model_fit.fit_vbe(TEMPERATURES, vbe) == pytest.approx((1.2, -2.0e-3, -3.0e-4), rel=1e-6)
+
+
+def test_temperature_coefficients_are_exact_on_a_quadratic():
+    delta = TEMPERATURES - 27.0
+    values = 2e5 * (1 + 4.8e-4 * delta + 1.1e-6 * delta**2)
+    assert model_fit.fit_tc(TEMPERATURES, values) == pytest.approx((2e5, 4.8e-4, 1.1e-6), rel=1e-6)
+
+
+def test_crossing_interpolates_and_refuses_two_or_none():
+    x = np.linspace(0.0, 1.0, 11)
+    assert model_fit.crossing(x, 3.0 * x, 1.5) == pytest.approx(0.5)
+    assert model_fit.crossing(x, 1.0 - 2.0 * x, 0.25) == pytest.approx(0.375)
+    with pytest.raises(measure.MeasureError):
+        model_fit.crossing(x, (x - 0.5) ** 2, 0.1)
+    with pytest.raises(measure.MeasureError):
+        model_fit.crossing(x, x, 2.0)
+
+
+def mirror_file(path, name, core, ratios):
+    """Copies linear in the gate's overdrive, ratios kept exactly."""
+    gate = np.linspace(0.2, 1.0, 81)
+    rows = []
+    for ip, ic in zip(core["ip"], core["vbe"] / core["r2"]):
+        unit = (1.0 - gate) * 4e-6
+        for index, volts in enumerate(gate):
+            d2 = unit[index]
+            r2copy = 2 * unit[index] * ic / ip
+            rows.append([volts, ratios["k1"] * d2, d2, ratios["kp"] * d2, r2copy, ratios["kc"] * r2copy])
+    write(path / name, model_fit.MIRROR_COLUMNS, rows)
+
+
+def test_mirror_ratios_are_recovered(tmp_path):
+    core = core_file(tmp_path)
+    known = {"k1": 1.002, "kp": 0.995, "kc": 1.007}
+    mirror_file(tmp_path, "mirror.dat", core, known)
+    ratios = model_fit.mirror_ratios(tmp_path / "mirror.dat", core)
+    for name, value in known.items():
+        assert ratios[name] == pytest.approx(np.full(len(TEMPERATURES), value), rel=1e-9)
+
+
+def test_mirror_ratio_of_two_is_refused(tmp_path):
+    core = core_file(tmp_path)
+    mirror_file(tmp_path, "mirror.dat", core, {"k1": 1.0, "kp": 2.0, "kc": 1.0})
+    with pytest.raises(measure.MeasureError):
+        model_fit.mirror_ratios(tmp_path / "mirror.dat", core)
+
+
+def test_bias_terms_are_recovered(tmp_path):
+    core = core_file(tmp_path)
+    resistance, share = 2.35e5, 0.24
+    gate = np.linspace(0.3, 1.2, 91)
+    rows = []
+    for ip in core["ip"]:
+        for volts in gate:
+            top = 1.2 - volts
+            rows.append([volts, top, 4 * (top / resistance + share * ip)])
+    write(tmp_path / "bias.dat", model_fit.BIAS_COLUMNS, rows)
+    found, shares = model_fit.bias_terms(tmp_path / "bias.dat", core)
+    assert found == pytest.approx(np.full(len(TEMPERATURES), resistance), rel=1e-6)
+    assert shares == pytest.approx(np.full(len(TEMPERATURES), share), rel=1e-6)
+
+
+def test_sweep_that_does_not_split_into_temperatures_fails(tmp_path):
+    core = core_file(tmp_path)
+    write(tmp_path / "bias.dat", model_fit.BIAS_COLUMNS, [[0.1 * index, 0.5, 1e-5] for index in range(53)])
+    with pytest.raises(measure.MeasureError):
+        model_fit.bias_terms(tmp_path / "bias.dat", core)
+
+
+def test_core_params_reproduce_their_series(tmp_path):
+    core = core_file(tmp_path)
+    text = model_fit.core_params(core)
+    values = dict(item.split("=") for line in text.splitlines() for item in line.split()[1:])
+    coefficients = [float(values[f"va_{order}"]) for order in range(4)]
+    delta = TEMPERATURES - 27.0
+    rebuilt = sum(value * delta**order for order, value in enumerate(coefficients))
+    assert rebuilt == pytest.approx(core["vbe"], abs=1e-9)
+
+
+def comparison_files(path, model_vref, circuit_vref, current=1.4e-6, room=0.5):
+    write(path / "model.dat", ["temperature", "vref", "ibias"], [(t, v, 1e-5) for t, v in zip(TEMPERATURES, model_vref)])
+    write(path / "room.dat", ["temperature", "vref", "ibias"], [(27.0, room, 1e-5)])
+    write(path / "circuit.dat", ["temp-sweep", "v(vref)", "id1", "ibias"],
+          [(t, v, current, 1e-5) for t, v in zip(TEMPERATURES, circuit_vref)])
+    return model_fit.compare(path / "model.dat", path / "room.dat", path / "circuit.dat")
+
+
+@pytest.mark.parametrize("first, second", [(0.0012, -0.0007), (-0.0012, 0.0007), (0.0007, -0.0012)])
+def test_compare_takes_the_largest_distance_of_either_sign(tmp_path, first, second):
+    circuit = np.full(len(TEMPERATURES), 0.5)
+    model = circuit.copy()
+    model[3] += first
+    model[20] += second
+    figures = comparison_files(tmp_path, model, circuit)
+    assert figures["vref_error_mv"] == pytest.approx(max(abs(first), abs(second)) * 1e3)
+    assert figures["vref_mv"] == pytest.approx(500.0)
+
+
+def test_compare_reads_vref_at_27_c(tmp_path):
+    circuit = 0.5 + 1e-4 * (TEMPERATURES - 27.0)
+    figures = comparison_files(tmp_path, circuit, circuit, room=0.452)
+    assert figures["vref_mv"] == pytest.approx(452.0)
+    assert figures["circuit_vref_mv"] == pytest.approx(500.0)
+
+
+@pytest.mark.parametrize("vref, current", [(0.3, 1.4e-6), (0.5, 0.1e-6), (0.6, 1.4e-6)])
+def test_circuit_outside_its_working_state_gives_the_failing_figure(tmp_path, vref, current):
+    circuit = np.full(len(TEMPERATURES), vref)
+    figures = comparison_files(tmp_path, circuit, circuit, current)
+    assert figures["vref_error_mv"] == measure.FAILING["max"]
+
+
+def test_compare_refuses_missing_and_garbled_files(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        model_fit.compare(tmp_path / "model.dat", tmp_path / "room.dat", tmp_path / "circuit.dat")
+    comparison_files(tmp_path, np.full(len(TEMPERATURES), 0.5), np.full(len(TEMPERATURES), 0.5))
+    (tmp_path / "model.dat").write_text("temperature vref ibias\n-40 nan 1e-5\n")
+    with pytest.raises(measure.MeasureError):
+        model_fit.compare(tmp_path / "model.dat", tmp_path / "room.dat", tmp_path / "circuit.dat")
+    (tmp_path / "model.dat").write_text("temperature vref ibias\n" + "\n".join(f"{t} 0.5" for t in TEMPERATURES))
+    with pytest.raises(measure.MeasureError):
+        model_fit.compare(tmp_path / "model.dat", tmp_path / "room.dat", tmp_path / "circuit.dat")
+
+
+def test_compare_refuses_another_temperature_grid(tmp_path):
+    comparison_files(tmp_path, np.full(len(TEMPERATURES), 0.5), np.full(len(TEMPERATURES), 0.5))
+    rows = [(t + 1.0, 0.5, 1e-5) for t in TEMPERATURES]
+    write(tmp_path / "model.dat", ["temperature", "vref", "ibias"], rows)
+    with pytest.raises(measure.MeasureError):
+        model_fit.compare(tmp_path / "model.dat", tmp_path / "room.dat", tmp_path / "circuit.dat")
+
+
+def test_command_line_fails_on_a_missing_core_run(tmp_path, capsys):
+    assert model_fit.main(["core", str(tmp_path)]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+def test_parameters_are_written_as_a_parameter_list(tmp_path):
+    model_fit.write_params({"VBE_A": 1.1, "R2_0": 3.7e5}, tmp_path / "fit.svh", "test")
+    lines = (tmp_path / "fit.svh").read_text().splitlines()
+    assert lines[1] == "parameter real VBE_A = 1.1,"
+    assert lines[2] == "parameter real R2_0 = 370000"
+
+
+def test_compare_refuses_a_room_file_at_another_temperature(tmp_path):
+    comparison_files(tmp_path, np.full(len(TEMPERATURES), 0.5), np.full(len(TEMPERATURES), 0.5))
+    write(tmp_path / "room.dat", ["temperature", "vref", "ibias"], [(25.0, 0.5, 1e-5)])
+    with pytest.raises(measure.MeasureError):
+        model_fit.compare(tmp_path / "model.dat", tmp_path / "room.dat", tmp_path / "circuit.dat")
