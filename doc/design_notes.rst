@@ -146,3 +146,34 @@ the mirror's degeneration resistors scale as one over the square root of the cur
 which takes the supply current close to its 45 uA limit. With the core extracted the row reads
 320.6 to 356.1 nV/rtHz (sign-off runs named in the README). The row is printed as missed and
 gates nothing.
+
+Model block simulations with closed loops
+-----------------------------------------
+
+The first block deck of the model bench held the diodes, the resistors, both mirror halves and
+the bias branch in one netlist, with A1, A2 and A3 replaced by behavioural sources of high gain.
+At -40 C every operating point failed gmin and source stepping and left NaN on every node, and
+the points that did converge took about 0.9 s each, 2.5 minutes for the deck (tt, schematic
+cells). The blocks are now three decks. The core has no loop at all: D1 and D2 are fed by
+current sources, and the control loop sets that current to the fixed point dvbe/R1 at code 100 in
+four operating points per temperature. The mirror and bias decks sweep the gate in a nested
+``.dc`` with temperature outside, and the fit reads each ratio where the swept copy carries the
+core's current. The three decks take about 4 s together.
+
+Unknown trim in Icarus
+----------------------
+
+The first model gave NaN at every temperature with EN high and a known trim code. Icarus
+Verilog 13.0 returned true for ``$isunknown`` of a concatenation of three one-bit ports. The model
+tests the reduction XOR of the code against ``1'bx`` instead, and its testbench checks both a
+known code and one with an x bit.
+
+Model level against the circuit
+-------------------------------
+
+The model omits the amplifiers' offsets and finite gain, and takes its resistor values from the
+schematic cells. At tt it reads 0.29 mV above the circuit with a schematic core (0.32 mV largest
+distance) and 0.71 mV above it with the core extracted (0.84 mV largest distance), from
+``signoff sim signoff/halfvolt.toml model --corner tt`` with and without ``--schematic``. The
+extracted core's lower VREF is the larger part, and both lie within the 2 mV of
+model_agreement.
