@@ -5,7 +5,7 @@ PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := hv_array hv_mirror hv_a1
 
-.PHONY: all setup cells layout picture test sim powerup signoff crossings mismatch plain pending clean
+.PHONY: all setup cells layout picture test sim powerup signoff crossings mismatch plain plots pending clean
 
 all: cells layout test
 
@@ -68,6 +68,20 @@ crossings: setup cells layout
 	        signoff sim crossings.toml $$bench --corner $$corner --samples 0 | grep -v '^row' || exit 1; \
 	    done; \
 	done
+
+# datasheet plots in doc/, outside CI: each bench in a folder of its own under build/plots, two
+# corners at a time
+PLOT_BENCHES := drift powerup enable line noise psrr
+PLOT_TT_BENCHES := ibias stability
+
+plots: setup cells layout
+	for bench in $(PLOT_BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner tt,ss_cold,ff_hot --samples 0 --out build/plots/$$bench -j 2 || exit 1; \
+	done
+	for bench in $(PLOT_TT_BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/plots/$$bench -j 2 || exit 1; \
+	done
+	$(PYTHON) -m analysis.plots --runs build/plots --to doc
 
 pending:
 	@cat signoff/pending

@@ -69,8 +69,11 @@ def ibias(place):
     show("change_pct", guarded(table["v(vref)"], table["id1"], value, "max"))
 
 
-def drift(place, temperatures):
-    """drift.dat holds every code at each temperature, codes swept 4 to 11 and taken modulo 8."""
+def drift_table(place, temperatures):
+    """VREF and D1's current of drift.dat, a row per temperature and a column per code 0 to 7.
+
+    drift.dat holds every code at each temperature, codes swept 4 to 11 and taken modulo 8.
+    """
     table = measure.read_table(place / "drift.dat", ["v-sweep", "v(vref)", "id1"])
     steps = table["v-sweep"].size // temperatures.size
     if steps != 8 or table["v-sweep"].size != 8 * temperatures.size:
@@ -78,8 +81,13 @@ def drift(place, temperatures):
     sweep = table["v-sweep"].reshape(temperatures.size, 8)
     if not np.allclose(sweep, sweep[0]) or not np.allclose(sweep[0], np.arange(4, 12)):
         raise measure.MeasureError("drift.dat does not sweep the codes 4 to 11 at each temperature")
-    vref, current = table["v(vref)"].reshape(temperatures.size, 8), table["id1"].reshape(temperatures.size, 8)
-    curves = {int(sweep[0, step]) % 8: (temperatures, vref[:, step]) for step in range(8)}
+    order = np.argsort(sweep[0] % 8)
+    return table["v(vref)"].reshape(temperatures.size, 8)[:, order], table["id1"].reshape(temperatures.size, 8)[:, order]
+
+
+def drift(place, temperatures):
+    vref, current = drift_table(place, temperatures)
+    curves = {code: (temperatures, vref[:, code]) for code in range(8)}
     stuck = measure.zero_state(vref, current)
     code, ppm = measure.best_code(curves)
     confirm = measure.read_table(place / "drift_confirm.dat", ["temperature", "code", "vref", "id1"], least_rows=2)
@@ -98,18 +106,24 @@ def drift(place, temperatures):
     show("within_120ppm", 0.0 if stuck or ppm > 120 else 1.0)
 
 
+def loop_gain(place, name):
+    """Frequency and complex loop gain of one amplifier from its two injections."""
+    ratios = {}
+    for kind in ("voltage", "current"):
+        columns = ["frequency", f"{kind}_re", f"{kind}_im"]
+        ratios[kind] = measure.read_table(place / f"stability_{name}_{kind}.dat", columns)
+    frequency = ratios["voltage"]["frequency"]
+    if not np.array_equal(frequency, ratios["current"]["frequency"]):
+        raise measure.MeasureError(f"the two injections of {name} were swept at different frequencies")
+    loop = measure.middlebrook(*(ratios[kind][f"{kind}_re"] + 1j * ratios[kind][f"{kind}_im"] for kind in ratios))
+    return frequency, loop
+
+
 def stability(place):
     point = measure.read_table(place / "stability_op.dat", ["v(vref)", "id1"], least_rows=1)
     stuck = measure.zero_state(point["v(vref)"], point["id1"])
     for name in LOOPS:
-        ratios = {}
-        for kind in ("voltage", "current"):
-            columns = ["frequency", f"{kind}_re", f"{kind}_im"]
-            ratios[kind] = measure.read_table(place / f"stability_{name}_{kind}.dat", columns)
-        frequency = ratios["voltage"]["frequency"]
-        if not np.array_equal(frequency, ratios["current"]["frequency"]):
-            raise measure.MeasureError(f"the two injections of {name} were swept at different frequencies")
-        loop = measure.middlebrook(*(ratios[kind][f"{kind}_re"] + 1j * ratios[kind][f"{kind}_im"] for kind in ratios))
+        frequency, loop = loop_gain(place, name)
         margin = measure.phase_margin(frequency, loop)
         gain = measure.gain_margin(frequency, loop)
         show(f"crossover_{name}_khz", measure.crossover(frequency, loop) / 1e3)
@@ -124,13 +138,34 @@ def noise(place, at):
     show("vref_nv", guarded(point["v(vref)"], point["id1"], density, "max"))
 
 
+def at_frequency(frequency, values, at):
+    """values interpolated on a logarithmic frequency axis; at must lie within the sweep."""
+    frequency, values = np.asarray(frequency, dtype=float), np.asarray(values, dtype=float)
+    if frequency.size < 2 or not np.all(np.diff(frequency) > 0) or frequency[0] <= 0:
+        raise measure.MeasureError("frequency must rise through at least two positive points")
+    if not frequency[0] * (1 - 1e-9) <= at <= frequency[-1] * (1 + 1e-9):
+        raise measure.MeasureError(f"{at:g} Hz lies outside the sweep of {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return float(np.interp(np.log10(at), np.log10(frequency), values))
+
+
+def psrr(place):
+    point = measure.read_table(place / "psrr_op.dat", ["v(vref)", "id1"], least_rows=1)
+    table = measure.read_table(place / "psrr.dat", ["frequency", "vref_db", "ibias_db"])
+    stuck = measure.zero_state(point["v(vref)"], point["id1"])
+    if stuck:
+        print("note: VREF left 450 to 550 mV or D1 carried under 0.5 uA, so the figures are the failing ones")
+    for name, at in (("psrr_10hz_db", 10.0), ("psrr_1mhz_db", 1e6)):
+        value = at_frequency(table["frequency"], table["vref_db"], at)
+        show(name, measure.FAILING["min"] if stuck else value)
+
+
 def numbers(text):
     return [float(word) for word in text.split(",")]
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="figures of a halfvolt bench from the files its deck wrote")
-    parser.add_argument("bench", choices=["powerup", "enable", "line", "ibias", "drift", "stability", "noise"])
+    parser.add_argument("bench", choices=["powerup", "enable", "line", "ibias", "drift", "stability", "noise", "psrr"])
     parser.add_argument("--rising", type=numbers, help="enable: rising edges of EN, s")
     parser.add_argument("--ends", type=numbers, help="enable: ends of the high windows, s")
     parser.add_argument("--ramp", type=numbers, help="line: start and end of the supply ramp, s")

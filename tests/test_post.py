@@ -128,3 +128,42 @@ def test_stability_with_unequal_sweeps_fails(tmp_path, monkeypatch):
     stability_files(tmp_path, 2, frequency_shift=1.01)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["stability"]) == 1
+
+
+def psrr_files(path, vref=0.5, current=1.5e-6, last=10e6):
+    frequency = np.logspace(1, np.log10(last), 121)
+    # one pole at 1 kHz under 70 dB
+    rejection = 70 - 10 * np.log10(1 + (frequency / 1e3) ** 2)
+    write(path / "psrr_op.dat", ["code", "v(vref)", "id1", "iload"], [(4, vref, current, 10e-6)])
+    write(path / "psrr.dat", ["frequency", "vref_db", "ibias_db"], [(f, r, r - 6) for f, r in zip(frequency, rejection)])
+
+
+def test_psrr_of_a_known_pole(tmp_path, monkeypatch, capsys):
+    psrr_files(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["psrr"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["psrr_10hz_db"] == pytest.approx(70, abs=0.01)
+    assert found["psrr_1mhz_db"] == pytest.approx(10, abs=0.05)
+
+
+@pytest.mark.parametrize("vref, current", [(0.0, 0.0), (0.5, 0.1e-6), (0.6, 1.5e-6)])
+def test_psrr_zero_state_fails(tmp_path, monkeypatch, capsys, vref, current):
+    psrr_files(tmp_path, vref, current)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["psrr"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["psrr_10hz_db"] == 0 and found["psrr_1mhz_db"] == 0
+
+
+def test_psrr_short_sweep_fails(tmp_path, monkeypatch):
+    psrr_files(tmp_path, last=100e3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["psrr"]) == 1
+
+
+def test_psrr_missing_data_fails(tmp_path, monkeypatch):
+    psrr_files(tmp_path)
+    (tmp_path / "psrr.dat").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["psrr"]) == 1

@@ -1,0 +1,309 @@
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from analysis import measure, post
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+LOOP_COLOURS = {"a1": "tab:blue", "a2": "tab:orange", "a3": "tab:green"}
+TEMPERATURES = np.arange(-40, 86, 5.0)
+LOADS = np.array([0.3, 0.6, 0.9, 1.2])
+UNTRIMMED = 4
+SOURCE = "hv_core extracted from its layout, other blocks schematic"
+
+# windows of the decks and of their posts in signoff/halfvolt.toml
+LINE_RAMP = (150e-6, 350e-6)
+EN_LOW = ((0.0, 60.1e-6), (160e-6, 162.1e-6), (262e-6, 462.1e-6))
+POWERUP_TAIL = (140e-6, 150e-6)
+ENABLE_TAIL = (552e-6, 562e-6)
+
+
+def run_folder(root, bench, corner):
+    """Folder of one run that `signoff sim CONFIG BENCH --out ROOT/BENCH` leaves."""
+    place = Path(root) / bench / "spec" / bench / corner
+    if not place.is_dir():
+        raise measure.MeasureError(f"no run folder {place}; make plots runs the benches first")
+    return place
+
+
+def working(place, vref, current):
+    if measure.zero_state(vref, current):
+        raise measure.MeasureError(f"{place}: VREF left 450 to 550 mV or D1 carried under 0.5 uA")
+
+
+def operating_point(place, name):
+    point = measure.read_table(place / name, ["v(vref)", "id1"], least_rows=1)
+    working(place, point["v(vref)"], point["id1"])
+
+
+def drift_curves(place):
+    """VREF at each temperature, a column per code 0 to 7."""
+    vref, current = post.drift_table(place, TEMPERATURES)
+    working(place, vref, current)
+    return vref
+
+
+def ibias_curves(place):
+    """IBIAS at each temperature, a column per load node voltage of LOADS."""
+    table = measure.read_table(place / "ibias.dat", ["v-sweep", "v(vref)", "id1", "iload"])
+    if table["v-sweep"].size != TEMPERATURES.size * LOADS.size:
+        raise measure.MeasureError(f"{place / 'ibias.dat'} has {table['v-sweep'].size} rows, not {LOADS.size} loads at {TEMPERATURES.size} temperatures")
+    sweep = table["v-sweep"].reshape(TEMPERATURES.size, LOADS.size)
+    if not np.allclose(sweep, LOADS):
+        raise measure.MeasureError(f"{place / 'ibias.dat'} does not sweep the load node over {LOADS.tolist()} V at each temperature")
+    working(place, table["v(vref)"], table["id1"])
+    return table["iload"].reshape(TEMPERATURES.size, LOADS.size)
+
+
+def waveform(place, name, tail):
+    """Time and VREF of a transient, the block working over the tail window."""
+    table = measure.read_table(place / name, ["time", "v(vref)", "id1"])
+    time = table["time"]
+    if not np.all(np.diff(time) > 0) or time[-1] < tail[1] * (1 - 1e-6):
+        raise measure.MeasureError(f"{place / name} does not run to {tail[1] * 1e6:g} us")
+    window = (time >= tail[0]) & (time <= tail[1])
+    if window.sum() < 2:
+        raise measure.MeasureError(f"{place / name} has too few samples in its final window")
+    working(place, table["v(vref)"][window], table["id1"][window])
+    return time, table["v(vref)"]
+
+
+def line_curve(place):
+    """VDD and VREF along the slow supply ramp."""
+    table = measure.read_table(place / "line.dat", ["time", "v(vdd)", "v(vref)", "id1"])
+    ramp = (table["time"] >= LINE_RAMP[0]) & (table["time"] <= LINE_RAMP[1])
+    supply = table["v(vdd)"][ramp]
+    if ramp.sum() < 10 or supply.min() > 1.621 or supply.max() < 1.979:
+        raise measure.MeasureError(f"{place / 'line.dat'} does not ramp VDD over 1.62 to 1.98 V")
+    working(place, table["v(vref)"][ramp], table["id1"][ramp])
+    return supply, table["v(vref)"][ramp]
+
+
+def loop_curves(place):
+    """Frequency, magnitude and phase in degrees of each loop gain."""
+    operating_point(place, "stability_op.dat")
+    curves = {}
+    for name in post.LOOPS:
+        frequency, loop = post.loop_gain(place, name)
+        shape = measure.polar(frequency, loop)
+        if shape is None:
+            raise measure.MeasureError(f"{place}: the loop gain of {name.upper()} starts below unity")
+        curves[name] = (frequency, *shape, measure.phase_margin(frequency, loop))
+    return curves
+
+
+def noise_curve(place):
+    operating_point(place, "noise_op.dat")
+    table = measure.read_table(place / "noise.dat", ["frequency", "onoise_spectrum"])
+    return table["frequency"], table["onoise_spectrum"]
+
+
+def psrr_curves(place):
+    operating_point(place, "psrr_op.dat")
+    table = measure.read_table(place / "psrr.dat", ["frequency", "vref_db", "ibias_db"])
+    return table["frequency"], table["vref_db"], table["ibias_db"]
+
+
+def code_name(code):
+    return format(code, "03b")
+
+
+def runs(root, bench, corners):
+    names = corners[0] if len(corners) == 1 else "{" + ",".join(corners) + "}"
+    return f"{SOURCE}; signoff sim, runs {Path(root) / bench / 'spec' / bench / names}"
+
+
+def figure(title, caption, rows=1, height=4.2):
+    sheet, axes = plt.subplots(rows, 1, figsize=(7, height), sharex=True, squeeze=False)
+    sheet.suptitle(title, fontsize=10)
+    sheet.text(0.01, 0.01, caption, fontsize=6.5, color="dimgray")
+    return sheet, axes[:, 0]
+
+
+def save(sheet, path):
+    sheet.tight_layout(rect=(0, 0.04, 1, 1))
+    sheet.savefig(path, dpi=100)
+    plt.close(sheet)
+    print(f"wrote {path}")
+
+
+def draw_drift_corners(data, root, path):
+    sheet, (axis,) = figure(f"VREF against temperature, code 100, extracted core, {', '.join(CORNERS)}",
+                            runs(root, "drift", CORNERS))
+    for corner in CORNERS:
+        axis.plot(TEMPERATURES, data[corner][:, UNTRIMMED] * 1e3, marker=".", color=COLOURS[corner], label=corner)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("VREF (mV)")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    save(sheet, path)
+
+
+def draw_drift_codes(vref, root, path):
+    sheet, (axis,) = figure("VREF against temperature at each trim code, extracted core, tt", runs(root, "drift", ["tt"]))
+    colours = plt.get_cmap("viridis")(np.linspace(0, 0.9, 8))
+    for code in range(8):
+        width = 2.2 if code == UNTRIMMED else 1.0
+        axis.plot(TEMPERATURES, vref[:, code] * 1e3, color=colours[code], linewidth=width, label=code_name(code))
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("VREF (mV)")
+    axis.legend(title="TRIM[2:0]", fontsize=7, title_fontsize=7, ncol=2, loc="best")
+    axis.grid(alpha=0.3)
+    save(sheet, path)
+
+
+def draw_ibias(current, root, path):
+    sheet, (axis,) = figure("IBIAS against temperature and load node voltage, extracted core, tt",
+                            runs(root, "ibias", ["tt"]))
+    colours = plt.get_cmap("plasma")(np.linspace(0, 0.8, LOADS.size))
+    for index, load in enumerate(LOADS):
+        axis.plot(TEMPERATURES, current[:, index] * 1e6, marker=".", color=colours[index], label=f"{load:.1f} V")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("IBIAS (uA)")
+    axis.legend(title="load node", fontsize=8, title_fontsize=8)
+    axis.grid(alpha=0.3)
+    save(sheet, path)
+
+
+def draw_powerup(data, root, path):
+    sheet, (axis,) = figure(f"VREF at power-up, 10 us supply ramp from zero, extracted core, {', '.join(CORNERS)}",
+                            runs(root, "powerup", CORNERS))
+    for corner in CORNERS:
+        time, vref = data[corner]
+        axis.plot(time * 1e6, vref * 1e3, color=COLOURS[corner], label=corner)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("VREF (mV)")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    save(sheet, path)
+
+
+def draw_enable(data, root, path):
+    sheet, (axis,) = figure(f"VREF as EN rises, falls for 2 us and for 200 us, extracted core, {', '.join(CORNERS)}",
+                            runs(root, "enable", CORNERS))
+    for start, end in EN_LOW:
+        axis.axvspan(start * 1e6, end * 1e6, color="lightgray", alpha=0.6, linewidth=0)
+    for corner in CORNERS:
+        time, vref = data[corner]
+        axis.plot(time * 1e6, vref * 1e3, color=COLOURS[corner], label=corner)
+    axis.set_xlabel("time (us), EN low where shaded")
+    axis.set_ylabel("VREF (mV)")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    save(sheet, path)
+
+
+def draw_loops(curves, root, path):
+    sheet, (upper, lower) = figure("Loop gain of A1, A2 and A3 (voltage and current injection), extracted core, tt",
+                                   runs(root, "stability", ["tt"]), rows=2, height=5.2)
+    for name, (frequency, magnitude, phase, margin) in curves.items():
+        label = f"{name.upper()}, phase margin {margin:.1f} deg"
+        upper.semilogx(frequency, 20 * np.log10(magnitude), color=LOOP_COLOURS[name], label=label)
+        lower.semilogx(frequency, phase, color=LOOP_COLOURS[name])
+    upper.axhline(0, color="gray", linewidth=0.8)
+    lower.axhline(-180, color="gray", linewidth=0.8)
+    upper.set_ylabel("magnitude (dB)")
+    lower.set_ylabel("phase (deg)")
+    lower.set_xlabel("frequency (Hz)")
+    upper.legend(fontsize=7)
+    for axis in (upper, lower):
+        axis.grid(alpha=0.3, which="both")
+    save(sheet, path)
+
+
+def draw_noise(data, root, path):
+    sheet, (axis,) = figure(f"VREF noise density, extracted core, {', '.join(CORNERS)}", runs(root, "noise", CORNERS))
+    for corner in CORNERS:
+        frequency, density = data[corner]
+        axis.loglog(frequency, density * 1e9, color=COLOURS[corner], label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("noise density (nV/rtHz)")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3, which="both")
+    save(sheet, path)
+
+
+def draw_line(data, root, path):
+    sheet, (axis,) = figure(f"VREF against supply, change from 1.62 V, extracted core, {', '.join(CORNERS)}",
+                            runs(root, "line", CORNERS))
+    for corner in CORNERS:
+        supply, vref = data[corner]
+        start = vref[np.argmin(supply)]
+        label = f"{corner}, {start * 1e3:.2f} mV at 1.62 V"
+        axis.plot(supply, (vref - start) * 1e6, color=COLOURS[corner], label=label)
+    axis.set_xlabel("VDD (V)")
+    axis.set_ylabel("VREF change (uV)")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    save(sheet, path)
+
+
+def draw_psrr(data, root, path):
+    sheet, (axis,) = figure(f"Supply rejection, 20 log10 |vdd / vref|, extracted core, {', '.join(CORNERS)}",
+                            runs(root, "psrr", CORNERS))
+    for corner in CORNERS:
+        frequency, vref_db, ibias_db = data[corner]
+        axis.semilogx(frequency, vref_db, color=COLOURS[corner], label=f"VREF, {corner}")
+        axis.semilogx(frequency, ibias_db, color=COLOURS[corner], linestyle="--", label=f"IBIAS, {corner}")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("rejection (dB)")
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(alpha=0.3, which="both")
+    sheet.text(0.01, 0.045, "IBIAS: its ripple relative to IBIAS, referred to VREF's level", fontsize=6.5, color="dimgray")
+    save(sheet, path)
+
+
+def read_all(root):
+    def each(bench, reader, corners=CORNERS):
+        return {corner: reader(run_folder(root, bench, corner)) for corner in corners}
+
+    return {
+        "drift": each("drift", drift_curves),
+        "ibias": each("ibias", ibias_curves, ["tt"]),
+        "powerup": each("powerup", lambda place: waveform(place, "powerup.dat", POWERUP_TAIL)),
+        "enable": each("enable", lambda place: waveform(place, "enable.dat", ENABLE_TAIL)),
+        "stability": each("stability", loop_curves, ["tt"]),
+        "noise": each("noise", noise_curve),
+        "line": each("line", line_curve),
+        "psrr": each("psrr", psrr_curves),
+    }
+
+
+def draw_all(data, root, to):
+    to = Path(to)
+    to.mkdir(parents=True, exist_ok=True)
+    draw_drift_corners(data["drift"], root, to / "vref_temperature_corners.png")
+    draw_drift_codes(data["drift"]["tt"], root, to / "vref_temperature_codes.png")
+    draw_ibias(data["ibias"]["tt"], root, to / "ibias_temperature.png")
+    draw_powerup(data["powerup"], root, to / "powerup.png")
+    draw_enable(data["enable"], root, to / "enable.png")
+    draw_loops(data["stability"]["tt"], root, to / "loop_gain.png")
+    draw_noise(data["noise"], root, to / "noise.png")
+    draw_line(data["line"], root, to / "line.png")
+    draw_psrr(data["psrr"], root, to / "psrr.png")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="datasheet plots of halfvolt from the runs of make plots")
+    parser.add_argument("--runs", default="build/plots", help="folder holding one signoff sim folder a bench")
+    parser.add_argument("--to", default="doc", help="folder for the PNG files")
+    options = parser.parse_args(arguments)
+    # every file is read before any plot is drawn, so a bad run leaves the old plots in place
+    try:
+        data = read_all(options.runs)
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    draw_all(data, options.runs, options.to)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

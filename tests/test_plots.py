@@ -1,0 +1,214 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from analysis import measure, plots
+
+CASES = Path(__file__).parent / "cases"
+
+
+def write(path, header, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [" ".join(header)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def place(root, bench, corner="tt"):
+    folder = root / bench / "spec" / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def operating_point(folder, name, vref=0.5, current=1.5e-6):
+    write(folder / name, ["code", "v(vref)", "id1"], [(4, vref, current)])
+
+
+def drift_run(folder, current=1.5e-6):
+    # level 1 mV a code, slope 10 uV/C a code
+    rows = []
+    for temperature in plots.TEMPERATURES:
+        for step in range(4, 12):
+            code = step % 8
+            rows.append((step, 0.5 + 1e-3 * code + 10e-6 * code * (temperature - 25), current))
+    write(folder / "drift.dat", ["v-sweep", "v(vref)", "id1"], rows)
+
+
+def ibias_run(folder, loads=plots.LOADS):
+    rows = [(load, 0.5, 1.5e-6, 10e-6 + 1e-9 * temperature + 1e-10 * load)
+            for temperature in plots.TEMPERATURES for load in loads]
+    write(folder / "ibias.dat", ["v-sweep", "v(vref)", "id1", "iload"], rows)
+
+
+def waveform_run(folder, name, end, final=0.5):
+    time = np.linspace(1e-9, end, 2001)
+    write(folder / name, ["time", "v(vref)", "id1"], [(t, final * (1 - np.exp(-t / 5e-6)), 1.5e-6) for t in time])
+
+
+def line_run(folder, top=1.98):
+    time = np.linspace(0, 360e-6, 1801)
+    supply = np.interp(time, [0, 10e-6, 100e-6, 110e-6, 150e-6, 350e-6, 360e-6], [0, 1.8, 1.8, 1.62, 1.62, top, top])
+    vref = 0.5 + 0.2e-3 * (supply - 1.62)
+    write(folder / "line.dat", ["time", "v(vdd)", "v(vref)", "id1"], [row + (1.5e-6,) for row in zip(time, supply, vref)])
+
+
+def stability_run(folder, gain=2000):
+    frequency = np.logspace(-2, 8, 201)
+    forward = gain / (1 + 2j * np.pi * frequency / (2 * np.pi * 10)) / (1 + 2j * np.pi * frequency / (2 * np.pi * 1e6))
+    # output impedance equal to the load's, which halves the loop gain
+    voltage, current = forward + 1, 1 + forward
+    operating_point(folder, "stability_op.dat")
+    for name in ("a1", "a2", "a3"):
+        write(folder / f"stability_{name}_voltage.dat", ["frequency", "voltage_re", "voltage_im"],
+              [(f, v.real, v.imag) for f, v in zip(frequency, voltage)])
+        write(folder / f"stability_{name}_current.dat", ["frequency", "current_re", "current_im"],
+              [(f, c.real, c.imag) for f, c in zip(frequency, current)])
+
+
+def noise_run(folder):
+    frequency = np.logspace(3, 6, 31)
+    operating_point(folder, "noise_op.dat")
+    write(folder / "noise.dat", ["frequency", "onoise_spectrum"], [(f, 300e-9 * (1 + 1e4 / f)) for f in frequency])
+
+
+def psrr_run(folder):
+    frequency = np.logspace(1, 7, 121)
+    rejection = 70 - 10 * np.log10(1 + (frequency / 1e3) ** 2)
+    operating_point(folder, "psrr_op.dat")
+    write(folder / "psrr.dat", ["frequency", "vref_db", "ibias_db"], [(f, r, r - 6) for f, r in zip(frequency, rejection)])
+
+
+def every_run(root):
+    for corner in plots.CORNERS:
+        drift_run(place(root, "drift", corner))
+        waveform_run(place(root, "powerup", corner), "powerup.dat", 150e-6)
+        waveform_run(place(root, "enable", corner), "enable.dat", 562e-6)
+        line_run(place(root, "line", corner))
+        noise_run(place(root, "noise", corner))
+        psrr_run(place(root, "psrr", corner))
+    ibias_run(place(root, "ibias"))
+    stability_run(place(root, "stability"))
+
+
+# reading the runs
+
+def test_drift_columns_are_codes(tmp_path):
+    drift_run(place(tmp_path, "drift"))
+    vref = plots.drift_curves(tmp_path / "drift" / "spec" / "drift" / "tt")
+    assert vref.shape == (26, 8)
+    # code 100 at -40 C: 4 mV up, 65 C below 25 C at 40 uV/C
+    assert vref[0, 4] == pytest.approx(0.5 + 4e-3 - 65 * 40e-6)
+    assert vref[-1, 7] == pytest.approx(0.5 + 7e-3 + 60 * 70e-6)
+
+
+def test_drift_in_the_zero_state_fails(tmp_path):
+    drift_run(place(tmp_path, "drift"), current=0.1e-6)
+    with pytest.raises(measure.MeasureError):
+        plots.drift_curves(tmp_path / "drift" / "spec" / "drift" / "tt")
+
+
+def test_ibias_rows_are_temperatures(tmp_path):
+    folder = place(tmp_path, "ibias")
+    ibias_run(folder)
+    current = plots.ibias_curves(folder)
+    assert current.shape == (26, 4)
+    assert current[0, 3] == pytest.approx(10e-6 - 40e-9 + 1.2e-10)
+    assert current[-1, 0] == pytest.approx(10e-6 + 85e-9 + 0.3e-10)
+
+
+def test_ibias_with_other_loads_fails(tmp_path):
+    folder = place(tmp_path, "ibias")
+    ibias_run(folder, loads=[0.3, 0.6, 0.9, 1.5])
+    with pytest.raises(measure.MeasureError):
+        plots.ibias_curves(folder)
+
+
+def test_waveform_cut_short_fails(tmp_path):
+    folder = place(tmp_path, "powerup")
+    waveform_run(folder, "powerup.dat", 100e-6)
+    with pytest.raises(measure.MeasureError):
+        plots.waveform(folder, "powerup.dat", plots.POWERUP_TAIL)
+
+
+def test_waveform_in_the_zero_state_fails(tmp_path):
+    folder = place(tmp_path, "powerup")
+    waveform_run(folder, "powerup.dat", 150e-6, final=0.0)
+    with pytest.raises(measure.MeasureError):
+        plots.waveform(folder, "powerup.dat", plots.POWERUP_TAIL)
+
+
+def test_line_takes_the_slow_ramp(tmp_path):
+    folder = place(tmp_path, "line")
+    line_run(folder)
+    supply, vref = plots.line_curve(folder)
+    assert supply.min() == pytest.approx(1.62) and supply.max() == pytest.approx(1.98)
+    assert (vref.max() - vref.min()) * 1e6 == pytest.approx(72, rel=1e-3)
+
+
+def test_line_short_of_the_range_fails(tmp_path):
+    folder = place(tmp_path, "line")
+    line_run(folder, top=1.9)
+    with pytest.raises(measure.MeasureError):
+        plots.line_curve(folder)
+
+
+def test_loop_gain_of_a_known_loop(tmp_path):
+    folder = place(tmp_path, "stability")
+    stability_run(folder)
+    curves = plots.loop_curves(folder)
+    frequency, magnitude, phase, margin = curves["a2"]
+    assert 20 * np.log10(magnitude[0]) == pytest.approx(60, abs=0.01)
+    assert phase[0] == pytest.approx(0, abs=0.1)
+    # crossover near 10 kHz, a decade under the second pole
+    assert margin == pytest.approx(90 - np.degrees(np.arctan(0.01)), abs=0.5)
+
+
+def test_noise_and_psrr_are_read(tmp_path):
+    noise_run(place(tmp_path, "noise"))
+    psrr_run(place(tmp_path, "psrr"))
+    frequency, density = plots.noise_curve(tmp_path / "noise" / "spec" / "noise" / "tt")
+    assert density[0] == pytest.approx(3.3e-6)
+    frequency, vref_db, ibias_db = plots.psrr_curves(tmp_path / "psrr" / "spec" / "psrr" / "tt")
+    assert vref_db[0] == pytest.approx(70, abs=1e-3) and ibias_db[0] == pytest.approx(64, abs=1e-3)
+
+
+def test_psrr_without_its_operating_point_fails(tmp_path):
+    folder = place(tmp_path, "psrr")
+    psrr_run(folder)
+    (folder / "psrr_op.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        plots.psrr_curves(folder)
+
+
+def test_garbled_line_file_fails(tmp_path):
+    folder = place(tmp_path, "line")
+    shutil.copy(CASES / "line_cut.dat", folder / "line.dat")
+    with pytest.raises(measure.MeasureError):
+        plots.line_curve(folder)
+
+
+def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no run folder"):
+        plots.run_folder(tmp_path, "drift", "tt")
+
+
+# whole script
+
+def test_plots_of_every_run(tmp_path):
+    every_run(tmp_path / "runs")
+    assert plots.main(["--runs", str(tmp_path / "runs"), "--to", str(tmp_path / "doc")]) == 0
+    pictures = sorted((tmp_path / "doc").glob("*.png"))
+    assert len(pictures) == 9
+    for picture in pictures:
+        header = picture.read_bytes()[:24]
+        assert header[:8] == b"\x89PNG\r\n\x1a\n"
+        assert int.from_bytes(header[16:20], "big") == 700
+
+
+def test_no_plot_from_a_missing_run(tmp_path, capsys):
+    every_run(tmp_path / "runs")
+    shutil.rmtree(tmp_path / "runs" / "psrr" / "spec" / "psrr" / "ff_hot")
+    assert plots.main(["--runs", str(tmp_path / "runs"), "--to", str(tmp_path / "doc")]) == 1
+    assert "psrr" in capsys.readouterr().err
+    assert not list((tmp_path / "doc").glob("*.png"))
