@@ -44,10 +44,12 @@ def operating_point(place, name):
 
 
 def drift_curves(place):
-    """VREF at each temperature, a column per code 0 to 7."""
+    """VREF at each temperature, a column per code 0 to 7, and the power-ups that confirm the best code."""
     vref, current = post.drift_table(place, TEMPERATURES)
     working(place, vref, current)
-    return vref
+    confirm = measure.read_table(place / "drift_confirm.dat", ["temperature", "code", "vref", "id1"])
+    working(place, confirm["vref"], confirm["id1"])
+    return vref, confirm
 
 
 def ibias_curves(place):
@@ -87,7 +89,7 @@ def line_curve(place):
 
 
 def loop_curves(place):
-    """Frequency, magnitude and phase in degrees of each loop gain."""
+    """Frequency, magnitude, phase in degrees and phase margin of each loop gain."""
     operating_point(place, "stability_op.dat")
     curves = {}
     for name in post.LOOPS:
@@ -138,10 +140,14 @@ def draw_drift_corners(data, root, path):
     sheet, (axis,) = figure(f"VREF against temperature, code 100, extracted core, {', '.join(CORNERS)}",
                             runs(root, "drift", CORNERS))
     for corner in CORNERS:
-        axis.plot(TEMPERATURES, data[corner][:, UNTRIMMED] * 1e3, marker=".", color=COLOURS[corner], label=corner)
+        vref, confirm = data[corner]
+        axis.plot(TEMPERATURES, vref[:, UNTRIMMED] * 1e3, marker=".", color=COLOURS[corner], label=f"{corner}, .dc sweep")
+        confirmed = np.round(confirm["code"]) == UNTRIMMED
+        axis.plot(confirm["temperature"][confirmed], confirm["vref"][confirmed] * 1e3, linestyle="none", marker="o",
+                  markersize=8, markerfacecolor="none", color=COLOURS[corner], label=f"{corner}, power-up")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("VREF (mV)")
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=7, ncol=3)
     axis.grid(alpha=0.3)
     save(sheet, path)
 
@@ -178,7 +184,8 @@ def draw_powerup(data, root, path):
     for corner in CORNERS:
         time, vref = data[corner]
         axis.plot(time * 1e6, vref * 1e3, color=COLOURS[corner], label=corner)
-    axis.set_xlabel("time (us)")
+    axis.set_xlim(0, 40)
+    axis.set_xlabel("time (us), the first 40 us of 150 us")
     axis.set_ylabel("VREF (mV)")
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
@@ -280,7 +287,7 @@ def draw_all(data, root, to):
     to = Path(to)
     to.mkdir(parents=True, exist_ok=True)
     draw_drift_corners(data["drift"], root, to / "vref_temperature_corners.png")
-    draw_drift_codes(data["drift"]["tt"], root, to / "vref_temperature_codes.png")
+    draw_drift_codes(data["drift"]["tt"][0], root, to / "vref_temperature_codes.png")
     draw_ibias(data["ibias"]["tt"], root, to / "ibias_temperature.png")
     draw_powerup(data["powerup"], root, to / "powerup.png")
     draw_enable(data["enable"], root, to / "enable.png")

@@ -33,6 +33,8 @@ def drift_run(folder, current=1.5e-6):
             code = step % 8
             rows.append((step, 0.5 + 1e-3 * code + 10e-6 * code * (temperature - 25), current))
     write(folder / "drift.dat", ["v-sweep", "v(vref)", "id1"], rows)
+    write(folder / "drift_confirm.dat", ["temperature", "code", "vref", "id1"],
+          [(-40, 4, 0.5 + 4e-3 - 65 * 40e-6, current), (85, 4, 0.5 + 4e-3 + 60 * 40e-6, current)])
 
 
 def ibias_run(folder, loads=plots.LOADS):
@@ -95,11 +97,21 @@ def every_run(root):
 
 def test_drift_columns_are_codes(tmp_path):
     drift_run(place(tmp_path, "drift"))
-    vref = plots.drift_curves(tmp_path / "drift" / "spec" / "drift" / "tt")
+    vref, confirm = plots.drift_curves(tmp_path / "drift" / "spec" / "drift" / "tt")
     assert vref.shape == (26, 8)
     # code 100 at -40 C: 4 mV up, 65 C below 25 C at 40 uV/C
     assert vref[0, 4] == pytest.approx(0.5 + 4e-3 - 65 * 40e-6)
     assert vref[-1, 7] == pytest.approx(0.5 + 7e-3 + 60 * 70e-6)
+    assert confirm["temperature"].tolist() == [-40, 85]
+    assert confirm["vref"][1] == pytest.approx(vref[-1, 4])
+
+
+def test_drift_without_its_power_ups_fails(tmp_path):
+    folder = place(tmp_path, "drift")
+    drift_run(folder)
+    (folder / "drift_confirm.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        plots.drift_curves(folder)
 
 
 def test_drift_in_the_zero_state_fails(tmp_path):
