@@ -169,6 +169,39 @@ module) from the built GDS.
 | A1 | nfet_01v8_lvt pair of 2 x 20/5 a side at 3 uA each, 4.1 pF Miller capacitor, output sink gate filtered by 100 kohm and about 1.3 pF |
 | A2, A3 | two-stage Miller; A2 with an nfet_01v8_lvt pair, A3 with a pfet_01v8_lvt pair |
 
+## Plots
+
+`make plots` runs drift, powerup, enable, line, noise and psrr at tt, ss_cold and ff_hot and ibias
+and stability at tt, each bench with `signoff sim --samples 0 -j 2` into a folder of its own under
+`build/plots`, and `analysis/plots.py` draws the PNGs below from the data the decks wrote. In those
+runs hv_core is extracted from its layout and the other blocks are schematics; each plot names its
+run folders. The plots in `doc/` are drawn from the runs of one `make plots` on 2026-12-25, which
+took 307 s.
+
+![VREF against temperature at the corners](doc/vref_temperature_corners.png)
+![VREF against temperature at each code](doc/vref_temperature_codes.png)
+![IBIAS against temperature](doc/ibias_temperature.png)
+![Power-up](doc/powerup.png)
+![Enable](doc/enable.png)
+![Loop gains](doc/loop_gain.png)
+![Noise](doc/noise.png)
+![Line](doc/line.png)
+![Supply rejection](doc/psrr.png)
+
+Supply rejection is 20 log10 |vdd / vref| with the ripple at the VDD pin; the static pins follow
+it. At 10 Hz, where the curve is flat, it is 75.9 dB at tt, 82.8 dB at ss_cold and 72.5 dB at
+ff_hot, and at 1 MHz 19.1, 19.9 and 18.2 dB. IBIAS's curve is its ripple relative to IBIAS,
+referred to VREF's 500 mV; it falls from 68 to 70 dB at 10 Hz as A3's loop gain falls.
+
+At ss_cold the drift sweep at code 100 steps down by 0.35 mV between -25 and -20 C, right after
+the sweep's one transient-op fallback at -25 C (code 110), and stays low: power-ups at ss_cold give
+500.43, 500.57 and 500.91 mV at -20, -15 and 85 C against the sweep's 499.92, 500.06 and 500.20 mV.
+The sweep there follows a second operating point; the confirming power-up at 85 C lies 0.71 mV
+above it, inside the post's 1 mV, so the ss_cold drift figure of 14.7 ppm/C reads low.
+
+The line plot starts with a blip of about 50 uV where the ramp leaves 1.62 V. At ss_cold the
+blip, not the slope, sets mv_per_v (0.148 mV/V against about 0.11 mV/V from the ends of the ramp).
+
 ## Use
 
 The sign-off tool `signoff` is needed; it is installed on the project's machines, and its last line
@@ -187,8 +220,8 @@ The tests:
 Both install the Python packages of `requirements.txt` first. Other targets: `make layout` draws
 hv_core, `make sim BENCH=drift CORNER=ss_cold` runs one bench at one corner, `make signoff` runs
 the whole sign-off of the block, `make mismatch`, `make plain` and `make crossings` run the checks
-above that stay outside CI, `make picture` redraws the layout picture, and `make pending` prints
-the open items. CI runs `.ci/run`, which builds the generated netlist and the layout, runs `make
+above that stay outside CI, `make picture` redraws the layout picture, `make plots` redraws the
+plots below, and `make pending` prints the open items. CI runs `.ci/run`, which builds the generated netlist and the layout, runs `make
 test` and then `signoff run` on every configuration in `signoff/`.
 
 ## Benches
@@ -212,3 +245,4 @@ of halfvolt_open.
 | drift | .dc over -40 to 85 C by 5 C at every code, box method, best code confirmed by power-up at -40 and 85 C | ppm, code, within_120ppm |
 | stability | loop gain of each amplifier on halfvolt_open, from a series voltage and a shunt current injection at its output combined (Middlebrook's method) | pm_a1_deg, pm_a2_deg, pm_a3_deg, gm_a1_db, gm_a2_db, gm_a3_db |
 | noise | .noise on VREF | vref_nv |
+| psrr | .ac with the ripple on the supply, 10 Hz to 10 MHz, for the datasheet and without a row | psrr_10hz_db, psrr_1mhz_db |
