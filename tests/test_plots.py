@@ -195,7 +195,7 @@ def test_psrr_without_its_operating_point_fails(tmp_path):
 
 def test_garbled_line_file_fails(tmp_path):
     folder = place(tmp_path, "line")
-    shutil.copy(CASES / "line_cut.dat", folder / "line.dat")
+    shutil.copy(CASES / "line_cut.txt", folder / "line.dat")
     with pytest.raises(measure.MeasureError):
         plots.line_curve(folder)
 
