@@ -2,6 +2,7 @@ CONFIG := signoff/halfvolt.toml
 BENCH ?= powerup
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := hv_array hv_mirror hv_a1
 comma := ,
