@@ -84,7 +84,7 @@ crossings: setup cells layout
 # datasheet plots in doc/, outside CI: each bench in a folder of its own under build/plots, two
 # corners at a time. The typical-only rows are judged at every corner given and miss there, so the
 # tool's exit status is left aside; analysis/plots.py refuses a missing or garbled run.
-PLOT_BENCHES := drift powerup enable line noise psrr
+PLOT_BENCHES := drift powerup enable line noise psrr model
 PLOT_TT_BENCHES := ibias stability
 
 plots: setup cells layout

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from analysis import measure, post
+from analysis import measure, model_fit, post
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
@@ -111,6 +111,16 @@ def psrr_curves(place):
     operating_point(place, "psrr_op.dat")
     table = measure.read_table(place / "psrr.dat", ["frequency", "vref_db", "ibias_db"])
     return table["frequency"], table["vref_db"], table["ibias_db"]
+
+
+def model_curves(place):
+    """The model's VREF and the circuit's over temperature at code 100, from one run of the model bench."""
+    model = model_fit.read_sweep(place / "model.dat", "vref")
+    circuit = measure.read_table(place / "circuit.dat", ["temp-sweep", "v(vref)", "id1"], least_rows=TEMPERATURES.size)
+    if not np.allclose(circuit["temp-sweep"], TEMPERATURES):
+        raise measure.MeasureError(f"{place / 'circuit.dat'} does not hold -40 to 85 C by 5 C")
+    working(place, circuit["v(vref)"], circuit["id1"])
+    return model["vref"], circuit["v(vref)"]
 
 
 def code_name(code):
@@ -267,6 +277,24 @@ def draw_psrr(data, root, path):
     save(sheet, path)
 
 
+def draw_model(data, root, path):
+    sheet, axes = figure(f"Real-number model in Icarus against the transistors, code 100, {', '.join(CORNERS)}",
+                         runs(root, "model", CORNERS), rows=2, height=5.6)
+    for corner in CORNERS:
+        model, circuit = data[corner]
+        axes[0].plot(TEMPERATURES, circuit * 1e3, color=COLOURS[corner], label=f"circuit, {corner}")
+        axes[0].plot(TEMPERATURES, model * 1e3, color=COLOURS[corner], linestyle="--", label=f"model, {corner}")
+        axes[1].plot(TEMPERATURES, (model - circuit) * 1e3, color=COLOURS[corner], marker=".", label=corner)
+    axes[0].set_ylabel("VREF (mV)")
+    axes[0].legend(fontsize=7, ncol=3)
+    axes[1].set_ylabel("model - circuit (mV)")
+    axes[1].set_xlabel("temperature (C)")
+    axes[1].legend(fontsize=7, ncol=3)
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    save(sheet, path)
+
+
 def read_all(root):
     def each(bench, reader, corners=CORNERS):
         return {corner: reader(run_folder(root, bench, corner)) for corner in corners}
@@ -280,6 +308,7 @@ def read_all(root):
         "noise": each("noise", noise_curve),
         "line": each("line", line_curve),
         "psrr": each("psrr", psrr_curves),
+        "model": each("model", model_curves),
     }
 
 
@@ -295,6 +324,7 @@ def draw_all(data, root, to):
     draw_noise(data["noise"], root, to / "noise.png")
     draw_line(data["line"], root, to / "line.png")
     draw_psrr(data["psrr"], root, to / "psrr.png")
+    draw_model(data["model"], root, to / "model_agreement.png")
 
 
 def main(arguments=None):

@@ -81,6 +81,14 @@ def psrr_run(folder):
     write(folder / "psrr.dat", ["frequency", "vref_db", "ibias_db"], [(f, r, r - 6) for f, r in zip(frequency, rejection)])
 
 
+def model_run(folder, offset=0.7e-3, current=1.5e-6):
+    circuit = 0.5 + 1e-6 * (plots.TEMPERATURES - 27)
+    write(folder / "model.dat", ["temperature", "vref", "ibias"],
+          [(t, v + offset, 1e-5) for t, v in zip(plots.TEMPERATURES, circuit)])
+    write(folder / "circuit.dat", ["temp-sweep", "v(vref)", "id1", "ibias"],
+          [(t, v, current, 1e-5) for t, v in zip(plots.TEMPERATURES, circuit)])
+
+
 def every_run(root):
     for corner in plots.CORNERS:
         drift_run(place(root, "drift", corner))
@@ -89,6 +97,7 @@ def every_run(root):
         line_run(place(root, "line", corner))
         noise_run(place(root, "noise", corner))
         psrr_run(place(root, "psrr", corner))
+        model_run(place(root, "model", corner))
     ibias_run(place(root, "ibias"))
     stability_run(place(root, "stability"))
 
@@ -205,13 +214,35 @@ def test_missing_run_folder_fails(tmp_path):
         plots.run_folder(tmp_path, "drift", "tt")
 
 
+def test_model_against_circuit_keeps_the_sign(tmp_path):
+    folder = place(tmp_path, "model")
+    model_run(folder, offset=-0.4e-3)
+    model, circuit = plots.model_curves(folder)
+    assert model - circuit == pytest.approx(np.full(plots.TEMPERATURES.size, -0.4e-3))
+
+
+def test_model_run_without_the_circuit_fails(tmp_path):
+    folder = place(tmp_path, "model")
+    model_run(folder)
+    (folder / "circuit.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        plots.model_curves(folder)
+
+
+def test_model_run_in_the_zero_state_fails(tmp_path):
+    folder = place(tmp_path, "model")
+    model_run(folder, current=0.1e-6)
+    with pytest.raises(measure.MeasureError):
+        plots.model_curves(folder)
+
+
 # whole script
 
 def test_plots_of_every_run(tmp_path):
     every_run(tmp_path / "runs")
     assert plots.main(["--runs", str(tmp_path / "runs"), "--to", str(tmp_path / "doc")]) == 0
     pictures = sorted((tmp_path / "doc").glob("*.png"))
-    assert len(pictures) == 9
+    assert len(pictures) == 10
     for picture in pictures:
         header = picture.read_bytes()[:24]
         assert header[:8] == b"\x89PNG\r\n\x1a\n"
