@@ -69,8 +69,12 @@ def ibias(place):
     show("change_pct", guarded(table["v(vref)"], table["id1"], value, "max"))
 
 
-def drift(place, temperatures):
-    """drift.dat holds every code at each temperature, codes swept 4 to 11 and taken modulo 8."""
+def drift_curves(place, temperatures):
+    """drift.dat holds every code at each temperature, codes swept 4 to 11 and taken modulo 8.
+
+    Gives the curves by code, as measure.best_code takes them, and whether the sweep left the
+    working state.
+    """
     table = measure.read_table(place / "drift.dat", ["v-sweep", "v(vref)", "id1"])
     steps = table["v-sweep"].size // temperatures.size
     if steps != 8 or table["v-sweep"].size != 8 * temperatures.size:
@@ -80,7 +84,11 @@ def drift(place, temperatures):
         raise measure.MeasureError("drift.dat does not sweep the codes 4 to 11 at each temperature")
     vref, current = table["v(vref)"].reshape(temperatures.size, 8), table["id1"].reshape(temperatures.size, 8)
     curves = {int(sweep[0, step]) % 8: (temperatures, vref[:, step]) for step in range(8)}
-    stuck = measure.zero_state(vref, current)
+    return curves, measure.zero_state(vref, current)
+
+
+def drift(place, temperatures):
+    curves, stuck = drift_curves(place, temperatures)
     code, ppm = measure.best_code(curves)
     confirm = measure.read_table(place / "drift_confirm.dat", ["temperature", "code", "vref", "id1"], least_rows=2)
     for temperature, confirmed, vref, current in zip(*confirm.values()):
