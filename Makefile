@@ -5,7 +5,7 @@ PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := hv_array hv_mirror hv_a1
 
-.PHONY: all setup cells layout picture test sim powerup signoff crossings mismatch plain pending clean
+.PHONY: all setup cells layout picture test sim powerup signoff crossings mismatch split plain pending clean
 
 all: cells layout test
 
@@ -51,6 +51,28 @@ mismatch: setup cells layout
 	signoff sim $(CONFIG) powerup --corner ss_cold --samples 300 >build/mismatch.log 2>&1 || true
 	grep -E '^powerup ss_cold mismatch|^row vref_spread' build/mismatch.log
 	grep -q '^row vref_spread, met' build/mismatch.log
+
+# VREF spread at ss_cold split into groups of cells, outside CI: one copy of the project a group
+# under build/split, with the kit's mismatch switched off in every cell outside the group, and a
+# whole run in which every cell varies; schematic core, since the extracted one is flat
+SPLIT_SAMPLES ?= 100
+SPLIT_GROUPS := amplifiers copies diodes resistors other
+CELLS_amplifiers := hv_a1 hv_a2 hv_a3
+CELLS_copies := hv_mirror
+CELLS_diodes := hv_diodes
+CELLS_resistors := hv_resistors hv_trim
+CELLS_other := hv_decoder hv_ibias hv_startup hv_enable
+LEAF_CELLS := $(foreach group,$(SPLIT_GROUPS),$(CELLS_$(group)))
+CELLS_whole := $(LEAF_CELLS)
+
+split: setup cells
+	$(foreach group,whole $(SPLIT_GROUPS),tclsh scripts/mismatch_copy.tcl build/split/$(group) $(filter-out $(CELLS_$(group)),$(LEAF_CELLS)) &&) true
+	for group in whole $(SPLIT_GROUPS); do \
+	    (cd build/split/$$group && signoff sim $(CONFIG) powerup --corner ss_cold --schematic --samples $(SPLIT_SAMPLES) -j 4 --out build/powerup >sim.log 2>&1); \
+	    grep -E '^powerup ss_cold mismatch' build/split/$$group/sim.log | sed "s/^/$$group: /"; \
+	done
+	$(PYTHON) -m analysis.split $(addprefix build/split/,$(SPLIT_GROUPS)) --whole build/split/whole --samples $(SPLIT_SAMPLES) \
+	    --record doc/mismatch_split.txt --command "make split SPLIT_SAMPLES=$(SPLIT_SAMPLES)"
 
 # the kit's own library and parameter checks, as a user's simulator reads the IP, outside signoff
 plain: cells
