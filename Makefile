@@ -5,7 +5,7 @@ PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := hv_array hv_mirror hv_a1
 
-.PHONY: all setup cells layout picture test sim powerup signoff crossings mismatch split plain pending clean
+.PHONY: all setup cells layout picture test sim powerup signoff crossings mismatch split trim plain pending clean
 
 all: cells layout test
 
@@ -73,6 +73,14 @@ split: setup cells
 	done
 	$(PYTHON) -m analysis.split $(addprefix build/split/,$(SPLIT_GROUPS)) --whole build/split/whole --samples $(SPLIT_SAMPLES) \
 	    --record doc/mismatch_split.txt --command "make split SPLIT_SAMPLES=$(SPLIT_SAMPLES)"
+
+# trim code from one VREF reading at 27 C and code 100, tried on the drift_yield row's 20 samples
+# at tt with the core extracted, outside CI; about 10 minutes on 4 cores
+trim: setup cells layout
+	mkdir -p build/split
+	signoff sim $(CONFIG) drift --corner tt --samples 20 -j 4 --out build/split/trim >build/split/trim.log 2>&1 || true
+	grep -E '^drift tt' build/split/trim.log
+	$(PYTHON) -m analysis.trim build/split/trim/spec/drift --samples 20 --record doc/trim_procedure.txt --command "make trim"
 
 # the kit's own library and parameter checks, as a user's simulator reads the IP, outside signoff
 plain: cells
