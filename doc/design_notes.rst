@@ -146,3 +146,14 @@ the mirror's degeneration resistors scale as one over the square root of the cur
 which takes the supply current close to its 45 uA limit. With the core extracted the row reads
 320.6 to 356.1 nV/rtHz (sign-off runs named in the README). The row is printed as missed and
 gates nothing.
+
+Mismatch switched off inside the core's cells
+---------------------------------------------
+
+``make split`` switches the kit's mismatch off cell by cell with ``.param MC_MM_SWITCH=0`` after
+the ``.subckt`` line. For the cells of hv_core every run then stopped with a formula error on
+``mc_mm_switch`` (``signoff sim`` of the powerup bench at ss_cold on the schematic, 2026-12-25).
+signoff drops the deck's own copies of the library cells but not of hv_core's five cells, which
+``benches/dut.inc`` includes again; ngspice ignores such a second definition, but not cleanly once
+it holds a ``.param``. ``scripts/mismatch_copy.tcl`` leaves those includes out of each copy's
+``dut.inc``, for the cells that it changes.

@@ -134,6 +134,83 @@ These runs were made outside CI, on 2026-12-25, with the core extracted:
 A2's phase margin comes within 2 degrees of its row at the cold crossings with low passives, and
 A3's gain margin within 1 dB of its own row at the hot one with high passives.
 
+## Mismatch split
+
+`make split` (outside CI, 6.5 minutes on 4 cores) splits the VREF spread at ss_cold into groups of
+cells. For each group it copies the project to `build/split/GROUP/`, where
+`scripts/mismatch_copy.tcl` puts `.param MC_MM_SWITCH=0` after the `.subckt` line of every cell
+outside the group, and runs `signoff sim signoff/halfvolt.toml powerup --corner ss_cold --schematic
+--samples 100 -j 4` in the copy. `analysis/split.py` reads each sample's vref_mv from its run log and
+writes `doc/mismatch_split.txt`. ngspice scopes the parameter by subcircuit and the kit still draws
+every random number, so the devices that vary keep their draws of the whole run. hv_core is
+simulated from its schematics, because the extracted core is flat. The product's cells are not
+changed. The run of 2026-12-25, code 100, 100 samples a group:
+
+| group | cells that vary | mean | sigma | share of the variance |
+|---|---|---|---|---|
+| amplifiers | hv_a1, hv_a2, hv_a3 | 500.07 mV | 4.48 mV | 71% |
+| PMOS copies | hv_mirror | 499.84 mV | 2.72 mV | 26% |
+| diode ratio | hv_diodes | 500.13 mV | 0.63 mV | 1% |
+| resistor ratios | hv_resistors, hv_trim | 500.12 mV | 0.63 mV | 1% |
+| other | hv_decoder, hv_ibias, hv_startup, hv_enable | 500.18 mV | 0.00 mV | 0% |
+| root sum of squares | | | 5.32 mV | |
+| whole run | every cell | 499.62 mV | 4.99 mV | |
+
+Sample by sample, the groups' deviations from the run without mismatch (500.18 mV) add up to the
+whole run's within 0.03 mV rms. The 6% between the root sum of squares and the whole run's sigma
+is therefore chance correlation between the groups' draws in 100 samples, not an interaction; a
+sigma from 100 samples is itself uncertain by about 7%. The cells of the group other do not move
+VREF at all.
+
+A1 is the dominant part. A one-off run with hv_a1 alone varying, in a copy made by
+`tclsh scripts/mismatch_copy.tcl build/split/a1` with the ten other cells named and the same `signoff
+sim` command, gave 4.46 mV over 100 samples, so A2 and A3 add almost nothing. A1's offset adds to VT ln 4 across R1 and
+reaches VREF multiplied by (R3 + R4)/R1 = 31/5.125 = 6.05, so 4.46 mV is 0.74 mV of offset at its
+input. From the kit's constants the input pair (2 x 20/5 nfet_01v8_lvt a side, 200 um2) gives
+sqrt(2) x 5.46 / sqrt(200) = 0.55 mV. The remaining 0.5 mV is the mirror load's (2 x 10/10
+pfet_01v8_lvt a side, 200 um2), whose 1.09 mV at its gates thus reaches the input scaled by about
+0.45, the ratio of its transconductance to the pair's. Both terms fall with the square root of the gate area, so halving the
+amplifiers' 4.48 mV takes four times the gate area of the pair and of the load, 800 um2 a side
+each. That adds 2,400 um2 of gate, a tenth of the core's 23,921 um2, and four times the
+capacitance on A1's first-stage nodes, so A1's compensation has to be checked again. The whole
+spread would then be about 3.6 mV, with the PMOS copies (20/2 pfet_01v8 at 0.93 mV a unit under
+100 kohm of res_high_po at 0.35% a unit) as its largest part. A larger diode ratio lowers the gain
+instead: 24 D2 units in a 5 x 5 array would lengthen R1 by ln 24 / ln 4 = 2.3 and bring the
+gain to 2.6.
+
+## Trim procedure
+
+`make trim` (outside CI, 10.5 minutes on 4 cores) runs the drift bench at tt with the core extracted,
+without mismatch and with the 20 samples of the drift_yield row (`signoff sim
+signoff/halfvolt.toml drift --corner tt --samples 20 -j 4 --out build/split/trim`).
+`analysis/trim.py` applies the procedure below to each sample and writes
+`doc/trim_procedure.txt`.
+
+1. Power the block up with TRIM = 100 at 27 C and VDD = 1.8 V, and read VREF once.
+2. Add each code's step to that reading and set the code whose sum lies nearest 500 mV.
+
+| code | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
+|---|---|---|---|---|---|---|---|---|
+| step at 27 C, mV | -20.43 | -15.67 | -10.68 | -5.46 | 0 | +5.73 | +11.75 | +18.08 |
+
+The steps come from the run without mismatch. VREF at 27 C is read between the sweep's points at
+25 and 30 C, and drift is the box method of `analysis/measure.py`. Over the 20 samples of the run
+of 2026-12-25:
+
+| code set | drift, mean | drift, worst | over 80 ppm/C | VREF - 500 mV at 27 C, mean, sigma, worst |
+|---|---|---|---|---|
+| by the procedure | 44.4 ppm/C | 91.7 ppm/C | 2 | -0.36, 1.72, -2.74 mV |
+| 100, untrimmed | 34.1 ppm/C | 85.7 ppm/C | 1 | +0.73, 4.26, +9.67 mV |
+| each sample's flattest | 19.1 ppm/C | 25.1 ppm/C | 0 | |
+
+The procedure picks the sample's flattest code in 5 of the 20 samples. It trims the level, but it
+leaves more drift than code 100, because the reading tells little about the slope: the two
+correlate by -0.28 at code 100. A step of R1 moves the slope by about 19 uV/C together with the
+level, whereas A1's offset, the largest part of the spread, adds a level that hardly changes with
+temperature, and an error of the copies on CG moves level and slope in opposite directions.
+Finding the flattest code needs a reading at a second temperature; no such procedure has been
+tried.
+
 ## Layout
 
 hv_core is drawn by `layout/hv_core.tcl` in Magic from three blocks, each drawn by a script of its
@@ -186,9 +263,9 @@ The tests:
 
 Both install the Python packages of `requirements.txt` first. Other targets: `make layout` draws
 hv_core, `make sim BENCH=drift CORNER=ss_cold` runs one bench at one corner, `make signoff` runs
-the whole sign-off of the block, `make mismatch`, `make plain` and `make crossings` run the checks
-above that stay outside CI, `make picture` redraws the layout picture, and `make pending` prints
-the open items. CI runs `.ci/run`, which builds the generated netlist and the layout, runs `make
+the whole sign-off of the block, `make mismatch`, `make plain`, `make crossings`, `make split`
+and `make trim` run the checks above that stay outside CI, `make picture` redraws the layout
+picture, and `make pending` prints the open items. CI runs `.ci/run`, which builds the generated netlist and the layout, runs `make
 test` and then `signoff run` on every configuration in `signoff/`.
 
 ## Benches
