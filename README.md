@@ -140,9 +140,9 @@ A3's gain margin within 1 dB of its own row at the hot one with high passives.
 cells. For each group it copies the project to `build/split/GROUP/`, where
 `scripts/mismatch_copy.tcl` puts `.param MC_MM_SWITCH=0` after the `.subckt` line of every cell
 outside the group, and runs `signoff sim signoff/halfvolt.toml powerup --corner ss_cold --schematic
---samples 100 -j 4` in the copy. `analysis/split.py` reads each sample's vref_mv from its run log and
-writes `doc/mismatch_split.txt`. ngspice scopes the parameter by subcircuit and the kit still draws
-every random number, so the devices that vary keep their draws of the whole run. hv_core is
+--samples 100 -j 4` in the copy. `analysis/split.py` reads each sample's vref_mv from its run log
+and writes `doc/mismatch_split.txt`. ngspice scopes the parameter by subcircuit and the kit still
+draws every random number, so the devices that vary keep their draws of the whole run. hv_core is
 simulated from its schematics, because the extracted core is flat. The product's cells are not
 changed. The run of 2026-12-25, code 100, 100 samples a group:
 
@@ -162,29 +162,28 @@ is therefore chance correlation between the groups' draws in 100 samples, not an
 sigma from 100 samples is itself uncertain by about 7%. The cells of the group other do not move
 VREF at all.
 
-A1 is the dominant part. A one-off run with hv_a1 alone varying, in a copy made by
-`tclsh scripts/mismatch_copy.tcl build/split/a1` with the ten other cells named and the same `signoff
-sim` command, gave 4.46 mV over 100 samples, so A2 and A3 add almost nothing. A1's offset adds to VT ln 4 across R1 and
-reaches VREF multiplied by (R3 + R4)/R1 = 31/5.125 = 6.05, so 4.46 mV is 0.74 mV of offset at its
-input. From the kit's constants the input pair (2 x 20/5 nfet_01v8_lvt a side, 200 um2) gives
-sqrt(2) x 5.46 / sqrt(200) = 0.55 mV. The remaining 0.5 mV is the mirror load's (2 x 10/10
-pfet_01v8_lvt a side, 200 um2), whose 1.09 mV at its gates thus reaches the input scaled by about
-0.45, the ratio of its transconductance to the pair's. Both terms fall with the square root of the gate area, so halving the
-amplifiers' 4.48 mV takes four times the gate area of the pair and of the load, 800 um2 a side
-each. That adds 2,400 um2 of gate, a tenth of the core's 23,921 um2, and four times the
-capacitance on A1's first-stage nodes, so A1's compensation has to be checked again. The whole
-spread would then be about 3.6 mV, with the PMOS copies (20/2 pfet_01v8 at 0.93 mV a unit under
-100 kohm of res_high_po at 0.35% a unit) as its largest part. A larger diode ratio lowers the gain
-instead: 24 D2 units in a 5 x 5 array would lengthen R1 by ln 24 / ln 4 = 2.3 and bring the
+A1 is the dominant part. A one-off run with hv_a1 alone varying, in a copy made by `tclsh
+scripts/mismatch_copy.tcl build/split/a1` with the ten other cells named and the same `signoff sim`
+command, gave 4.46 mV over 100 samples, so A2 and A3 add almost nothing. A1's offset adds to VT ln 4
+across R1 and reaches VREF multiplied by (R3 + R4)/R1 = 31/5.125 = 6.05, so 4.46 mV is 0.74 mV of
+offset at its input. From the kit's constants the input pair (2 x 20/5 nfet_01v8_lvt a side, 200
+um2) gives sqrt(2) x 5.46 / sqrt(200) = 0.55 mV. The remaining 0.5 mV is the mirror load's (2 x
+10/10 pfet_01v8_lvt a side, 200 um2), whose 1.09 mV at its gates thus reaches the input scaled by
+about 0.45, the ratio of its transconductance to the pair's. Both terms fall with the square root of
+the gate area, so halving the amplifiers' 4.48 mV takes four times the gate area of the pair and of
+the load, 800 um2 a side each. That adds 2,400 um2 of gate, a tenth of the core's 23,921 um2, and
+four times the capacitance on A1's first-stage nodes, so A1's compensation has to be checked again.
+The whole spread would then be about 3.6 mV, with the PMOS copies (20/2 pfet_01v8 at 0.93 mV a unit
+under 100 kohm of res_high_po at 0.35% a unit) as its largest part. A larger diode ratio lowers the
+gain instead: 24 D2 units in a 5 x 5 array would lengthen R1 by ln 24 / ln 4 = 2.3 and bring the
 gain to 2.6.
 
 ## Trim procedure
 
-`make trim` (outside CI, 10.5 minutes on 4 cores) runs the drift bench at tt with the core extracted,
-without mismatch and with the 20 samples of the drift_yield row (`signoff sim
+`make trim` (outside CI, 10.5 minutes on 4 cores) runs the drift bench at tt with the core
+extracted, without mismatch and with the 20 samples of the drift_yield row (`signoff sim
 signoff/halfvolt.toml drift --corner tt --samples 20 -j 4 --out build/split/trim`).
-`analysis/trim.py` applies the procedure below to each sample and writes
-`doc/trim_procedure.txt`.
+`analysis/trim.py` applies the procedure below to each sample and writes `doc/trim_procedure.txt`.
 
 1. Power the block up with TRIM = 100 at 27 C and VDD = 1.8 V, and read VREF once.
 2. Add each code's step to that reading and set the code whose sum lies nearest 500 mV.
@@ -262,11 +261,11 @@ The tests:
     make test
 
 Both install the Python packages of `requirements.txt` first. Other targets: `make layout` draws
-hv_core, `make sim BENCH=drift CORNER=ss_cold` runs one bench at one corner, `make signoff` runs
-the whole sign-off of the block, `make mismatch`, `make plain`, `make crossings`, `make split`
-and `make trim` run the checks above that stay outside CI, `make picture` redraws the layout
-picture, and `make pending` prints the open items. CI runs `.ci/run`, which builds the generated netlist and the layout, runs `make
-test` and then `signoff run` on every configuration in `signoff/`.
+hv_core, `make sim BENCH=drift CORNER=ss_cold` runs one bench at one corner, `make signoff` runs the
+whole sign-off of the block, `make mismatch`, `make plain`, `make crossings`, `make split` and `make
+trim` run the checks above that stay outside CI, `make picture` redraws the layout picture, and
+`make pending` prints the open items. CI runs `.ci/run`, which builds the generated netlist and the
+layout, runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
 ## Benches
 
