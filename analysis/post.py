@@ -85,10 +85,15 @@ def drift_table(place, temperatures):
     return table["v(vref)"].reshape(temperatures.size, 8)[:, order], table["id1"].reshape(temperatures.size, 8)[:, order]
 
 
-def drift(place, temperatures):
+def drift_curves(place, temperatures):
+    """Curves by code, as measure.best_code takes them, and whether the sweep left the working state."""
     vref, current = drift_table(place, temperatures)
     curves = {code: (temperatures, vref[:, code]) for code in range(8)}
-    stuck = measure.zero_state(vref, current)
+    return curves, measure.zero_state(vref, current)
+
+
+def drift(place, temperatures):
+    curves, stuck = drift_curves(place, temperatures)
     code, ppm = measure.best_code(curves)
     confirm = measure.read_table(place / "drift_confirm.dat", ["temperature", "code", "vref", "id1"], least_rows=2)
     for temperature, confirmed, vref, current in zip(*confirm.values()):

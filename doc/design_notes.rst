@@ -177,3 +177,14 @@ distance) and 0.71 mV above it with the core extracted (0.84 mV largest distance
 ``signoff sim signoff/halfvolt.toml model --corner tt`` with and without ``--schematic``. The
 extracted core's lower VREF is the larger part, and both lie within the 2 mV of
 model_agreement.
+
+Mismatch switched off inside the core's cells
+---------------------------------------------
+
+``make split`` switches the kit's mismatch off cell by cell with ``.param MC_MM_SWITCH=0`` after
+the ``.subckt`` line. For the cells of hv_core every run then stopped with a formula error on
+``mc_mm_switch`` (``signoff sim`` of the powerup bench at ss_cold on the schematic, 2026-12-25).
+signoff drops the deck's own copies of the library cells but not of hv_core's five cells, which
+``benches/dut.inc`` includes again; ngspice ignores such a second definition, but not cleanly once
+it holds a ``.param``. ``scripts/mismatch_copy.tcl`` leaves those includes out of each copy's
+``dut.inc``, for the cells that it changes.
