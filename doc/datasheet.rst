@@ -64,9 +64,98 @@ IBIAS node               0.3 to 1.2 V
 EN, TRIM levels          VSS and VDD             static; TRIM is read continuously
 ======================== ======================= =====================================
 
-@ELECTRICAL@
+Electrical characteristics
+--------------------------
 
-@SPLIT@
+Trim code 100, VREF loaded by 5 pF and a gate, IBIAS into 0.75 V. Typical is the corner tt (1.8 V,
+27 C); minimum and maximum are taken over tt, ss_cold (ss, 1.62 V, -40 C, passives high) and
+ff_hot (ff, 1.98 V, 85 C, passives low). Every figure is from the sign-off run
+``signoff run signoff/halfvolt.toml`` of 2026-12-25 that the README records, in which hv_core is
+simulated from the netlist that Magic extracts from its layout and the other blocks are schematics
+with estimated wire loads, unless the note says otherwise.
+
+============================================ ======= ======= ======= ========== ===================
+Parameter                                    Min     Typ     Max     Unit       Limit, note
+============================================ ======= ======= ======= ========== ===================
+VREF                                         499.31  500.55  500.55  mV         485 to 515
+VREF, 30 mismatch samples at ss_cold         490.93          511.20  mV         475 to 525
+VREF sigma, 300 samples at ss_cold                   5.14            mV         ``make mismatch`` [1]
+VREF drift, box method, code 100             14.7    23.8    23.8    ppm/C      80 [2]
+Line regulation, 1.62 to 1.98 V              0.148   0.150   0.246   mV/V       5 [3]
+Supply rejection at 10 Hz                    72.5    75.9    82.8    dB         psrr bench [4]
+Supply rejection at 1 MHz                    18.2    19.1    19.9    dB         psrr bench [4]
+VREF noise at 100 kHz                        320.6   343.7   356.1   nV/rtHz    300, stretch, missed
+IBIAS                                        8.854   9.952   11.327  uA         7.5 to 12.5
+IBIAS change, -40 to 85 C, node 0.3 to 1.2 V 0.644   0.705   0.764   %          10
+Supply current less IBIAS                    22.62   29.88   38.61   uA         45 at tt [5]
+Supply current, EN low for 200 us            0.008   0.008   0.049   uA         [6]
+Start-up from a 10 us supply ramp            12.98   14.34   16.57   us         50
+Settling from EN rising                      4.96    5.88    16.64   us         50
+Phase margin, A1, A2, A3                     73.4,   75.0,   75.0,   deg        50
+                                             59.3,   61.5,   66.0,
+                                             82.1    88.5    88.5
+Gain margin, A1, A2, A3                      18.4,   18.4,   19.4,   dB         10
+                                             16.3,   17.2,   18.6,
+                                             12.0    12.0    12.5
+Model against transistors, largest distance  0.753   0.790   0.835   mV         2, model_agreement
+Model VREF at 27 C                           500.35  501.20  501.88  mV         485 to 515
+============================================ ======= ======= ======= ========== ===================
+
+[1] 300 samples of the powerup bench at ss_cold, core extracted, outside CI: mean 500.60 mV,
+which leaves 4.98 sigma to 475 mV and 4.74 sigma to 525 mV.
+
+[2] The drift bench's minimum at ss_cold reads low because its sweep leaves the power-up branch
+there (see Known limits). The model bench's temperature sweep of the same circuit at code 100,
+which stays on the power-up branch, gives 23.8, 24.4 and 22.6 ppm/C at tt, ss_cold and ff_hot.
+
+[3] At ss_cold the figure is set by a step of about 50 uV where the bench's ramp leaves 1.62 V;
+the ends of the ramp give about 0.11 mV/V.
+
+[4] 20 log10 of the magnitude of vdd/vref from the psrr bench, run by ``make plots`` on 2026-12-25 (folders
+``build/plots/psrr``), core extracted. The sign-off run does not run it, as no row uses it.
+
+[5] The specification states supply current at tt; ss_cold and ff_hot are the same run's power-up
+figures.
+
+[6] After 200 us with EN low. 50 to 60 us after a supply ramp with EN low the block still draws
+0.55 uA at ss_cold, against 0.03 to 0.04 uA at the other corners, as its nodes settle.
+
+VREF error split
+----------------
+
+The spread of VREF before trim is split into groups of cells by ``make split``: for each group a
+copy of the project is made in which the kit's mismatch is switched off in every cell outside the
+group (``scripts/mismatch_copy.tcl``), and the powerup bench runs 100 mismatch samples at ss_cold
+(code 100) on the schematics, because the extracted core is flat and has no cells to switch. The
+kit still draws every random number, so each group's devices keep the draws of the whole run.
+The record is ``doc/mismatch_split.txt``, run of 2026-12-25.
+
+===================== ============================================ ========= ========= ========
+Group                 Cells that vary                              Mean      Sigma     Variance
+===================== ============================================ ========= ========= ========
+amplifiers' offsets   hv_a1, hv_a2, hv_a3                          500.07 mV 4.48 mV   71%
+PMOS copies           hv_mirror                                    499.84 mV 2.72 mV   26%
+diode ratio           hv_diodes                                    500.13 mV 0.63 mV   1%
+resistor ratios       hv_resistors, hv_trim                        500.12 mV 0.63 mV   1%
+other                 hv_decoder, hv_ibias, hv_startup, hv_enable  500.18 mV 0.00 mV   0%
+root sum of squares                                                          5.32 mV
+whole run             every cell                                   499.62 mV 4.99 mV
+===================== ============================================ ========= ========= ========
+
+Sample by sample, the groups' deviations from the run without mismatch (500.18 mV) add up to the
+whole run's within 0.03 mV rms, so the 6% between the root sum of squares and the whole run's
+sigma is chance correlation between the groups' draws in 100 samples. With the core extracted,
+``make mismatch`` (300 samples of the powerup bench at ss_cold) gives a sigma of 5.14 mV.
+
+A1's offset dominates. A run with hv_a1 alone varying gave 4.46 mV over 100 samples. The offset
+adds to VT ln 4 across R1 and reaches VREF multiplied by (R3 + R4)/R1 = 31/5.125 = 6.05, which
+makes 0.74 mV at A1's input: 0.55 mV from the input pair (2 x 20/5 nfet_01v8_lvt a side, 200 um2)
+by the kit's constants, and about 0.5 mV from the load pair (2 x 10/10 pfet_01v8_lvt a side).
+Halving the amplifiers' part takes four times the gate area of both pairs, 800 um2 a side each.
+That adds about 2,400 um2, a tenth of the core, and four times the capacitance on A1's first-stage
+nodes, so A1's compensation must be checked again. The whole spread would then be about 3.6 mV,
+with the PMOS copies as its largest part. A larger diode ratio lowers the gain instead: 24 D2
+units would bring it from 6.05 to 2.6.
 
 Typical curves
 --------------
@@ -115,11 +204,47 @@ VREF against supply from 1.62 to 1.98 V.
 
 .. image:: psrr.png
 
-Supply rejection of VREF, 20 log10 |vdd/vref| with the ripple at the VDD pin and the static pins
+Supply rejection of VREF, 20 log10 of the magnitude of vdd/vref with the ripple at the VDD pin and the static pins
 following it, from the psrr bench (no row). IBIAS's curve is its ripple relative to IBIAS,
 referred to VREF's 500 mV.
 
-@TRIM@
+Trim procedure
+--------------
+
+The code selects R1's sense tap, so it moves the PTAT term's level and slope together. From one
+reading at room temperature the level can be trimmed but not the slope:
+
+1. Power the block up with TRIM = 100 at 27 C and VDD = 1.8 V, and read VREF once.
+2. Add each code's step from the table to that reading, and set the code whose sum lies nearest
+   500 mV.
+
+==================== ======= ======= ======= ======= ===== ======= ======= =======
+Code                 000     001     010     011     100   101     110     111
+==================== ======= ======= ======= ======= ===== ======= ======= =======
+Step at 27 C, mV     -20.43  -15.67  -10.68  -5.46   0     +5.73   +11.75  +18.08
+Drift, ppm/C         122.3   88.4    54.2    25.4    23.8  55.1    93.1    132.2
+==================== ======= ======= ======= ======= ===== ======= ======= =======
+
+The steps and drifts are from the drift bench at tt without mismatch, core extracted. ``make
+trim`` applies the procedure to the drift bench's 20 mismatch samples at tt (``signoff sim
+signoff/halfvolt.toml drift --corner tt --samples 20``, core extracted; record
+``doc/trim_procedure.txt``, run of 2026-12-25):
+
+======================== =========== ============ ============== ====================================
+Code set                 Drift, mean Drift, worst Over 80 ppm/C  VREF - 500 mV at 27 C, mean, sigma,
+                                                                 worst
+======================== =========== ============ ============== ====================================
+by the procedure         44.4 ppm/C  91.7 ppm/C   2 of 20        -0.36, 1.72, -2.74 mV
+100, untrimmed           34.1 ppm/C  85.7 ppm/C   1 of 20        +0.73, 4.26, +9.67 mV
+each sample's flattest   19.1 ppm/C  25.1 ppm/C   0 of 20
+======================== =========== ============ ============== ====================================
+
+The procedure leaves VREF within 2.74 mV of 500 mV at 27 C, but it picks the flattest code in only
+5 of the 20 samples and leaves more drift than code 100. A1's offset, the largest part of the
+spread, adds a level that hardly changes with temperature, and a step of R1 that corrects it adds
+slope, so the reading correlates with the slope at code 100 by only -0.28. Where the drift limit
+matters more than the level, keep code 100, or pick the flattest code from readings at two
+temperatures (no such procedure has been run here).
 
 Real-number model
 -----------------
@@ -167,7 +292,7 @@ The model bench (``benches/model.tcl``, bench ``model`` of ``signoff/halfvolt.to
 blocks, fits the parameters (``analysis/model_fit.py``), runs the model in Icarus over -40 to
 85 C by 5 C at code 100, runs the whole circuit with the core extracted over the same
 temperatures, and prints the largest distance (model.vref_error_mv) and the model's VREF at 27 C
-(model.vref_mv). @MODELFIGURES@ The model's level sits 0.3 to 0.8 mV above the circuit's: it
+(model.vref_mv). In the sign-off run the largest distance is 0.790, 0.835 and 0.753 mV at tt, ss_cold and ff_hot against the 2 mV of model_agreement. The model's level sits 0.3 to 0.8 mV above the circuit's: it
 leaves out the amplifiers' offsets and finite gain and reads its resistors from the schematic
 cells, while the extracted core reads about 0.4 mV lower than its schematic. Its temperature
 curvature follows the circuit's, and its IBIAS lies within 0.23% of the circuit's at every corner
@@ -193,4 +318,26 @@ one row with D2, D1 and the PTAT string copy at its centre, and A1's input and l
 drawn ABBA. Every port is on metal3 at the bottom edge, A1O at the top. The other blocks are not
 drawn yet.
 
-@LIMITS@
+Known limits and open items
+---------------------------
+
+The list of open items is ``signoff/pending``; CI prints it at the end of every run.
+
+- VREF noise at 100 kHz misses its stretch row (300 nV/rtHz): 320.6 to 356.1 nV/rtHz after three
+  recorded attempts (design notes). The remainder is set by the core's 1.5 uA branches, and
+  meeting the row would take about 1.5 times the core currents, near the 45 uA supply limit. The
+  row gates nothing.
+- The drift bench's nested ``.dc`` sweep at ss_cold leaves the power-up branch from -20 C on and
+  reads 0.35 to 0.71 mV low there, so its ss_cold drift of 14.7 ppm/C is optimistic; the same
+  circuit swept at code 100 alone, on the power-up branch, gives 24.4 ppm/C. The drift row holds
+  either way.
+- The line bench's figure at ss_cold is set by a step at the start of its window and errs high.
+- The drift limit holds at each part's flattest code. A one-reading trim at room temperature
+  trims the level only, and at code 100 one of the 20 mismatch samples at tt reads 85.7 ppm/C,
+  over 80 ppm/C (Trim procedure).
+- The model leaves out the amplifiers' offsets and finite gain and reads 0.3 to 0.8 mV above the
+  circuit; its start-up is a fixed delay, and it has no noise, no supply ripple response and no
+  mismatch.
+- Only hv_core is drawn. The decoder, A2, A3, the bias branch, the start-up and the enable
+  circuits are simulated as schematics with estimated wire loads.
+- The block has no clocked logic, so it has no logic flow or logic fault.

@@ -188,3 +188,23 @@ signoff drops the deck's own copies of the library cells but not of hv_core's fi
 ``benches/dut.inc`` includes again; ngspice ignores such a second definition, but not cleanly once
 it holds a ``.param``. ``scripts/mismatch_copy.tcl`` leaves those includes out of each copy's
 ``dut.inc``, for the cells that it changes.
+
+Drift sweep off the power-up branch at ss_cold
+----------------------------------------------
+
+The drift bench's nested sweep (code inside temperature) follows another operating point at
+ss_cold from -20 C on, right after a transient-op fallback at -25 C, and reads code 100 0.35 to
+0.71 mV under the power-up transients at -20, -15 and 85 C (``make plots`` runs, core extracted).
+Its ss_cold drift of 14.7 ppm/C is therefore optimistic; the model bench's single temperature
+sweep at code 100 stays on the power-up branch and gives 24.4 ppm/C. Two rearrangements of the
+deck were simulated at ss_cold with the core extracted, and neither is kept:
+
+1. Each code swept over temperature in turn, by continuation from -40 C. Code 100 followed the
+   power-up branch exactly (24.4 ppm/C) and the deck ran in about 20 s instead of two minutes,
+   but the codes after it started from the previous code's state at 85 C, and each of them left
+   its curve at some temperature, two of them for the zero-current state.
+2. The same with ``reset`` before each code, so that each starts from the node sets. Codes 110 and
+   111 still lost their operating point at some temperatures (gmin and source stepping failed,
+   and the transient fallback came back with VREF at zero).
+
+The drift row (80 ppm/C) holds on either branch, and the item stays open in ``signoff/pending``.

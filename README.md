@@ -59,17 +59,18 @@ with estimated wire loads between the blocks) and halfvolt.
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | substrate and the diodes' collectors |
 | EN | input | 1 runs the block; 0 turns every branch off, pulls VREF to VSS and stops IBIAS |
-| TRIM0, TRIM1, TRIM2 | input | static code, 100 untrimmed; one step moves R1 by about 2.5% |
+| TRIM0, TRIM1, TRIM2 | input | static code, 100 untrimmed; one step moves R1 by about 2.4% and VREF by about 5.5 mV at 27 C |
 | VREF | output | 500 mV into 5 pF and a comparator gate |
 | IBIAS | output | 10 uA sourced into a node held between 0.3 and 1.2 V |
 
 ## Results
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone on 2026-12-25
-(`signoff run signoff/halfvolt.toml`, verdict SIGNOFF OPEN with model_agreement open). In that run
-hv_core is simulated from the netlist that Magic extracts from its layout, with its wiring
-capacitance, and the other blocks are schematics with estimated wire loads. The whole of
-`.ci/run` took 426 s on 8 cores, of which the halfvolt sign-off's simulations took 404 s. Worst is
+(`signoff run signoff/halfvolt.toml`, verdict SIGNOFF PASS). In that run hv_core is simulated from
+the netlist that Magic extracts from its layout, with its wiring capacitance, and the other blocks
+are schematics with estimated wire loads. @CITIME@ The datasheet, `doc/datasheet.rst`, gives the
+same run's figures as minimum, typical and maximum, with the curves, the VREF error split and the
+trim procedure. Worst is
 the value furthest towards the limit over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low).
 
@@ -93,7 +94,8 @@ the value furthest towards the limit over the corners tt (1.8 V, 27 C), ss_cold 
 | gm_a1 (own row) | at least 10 dB | 18.4 dB | tt | 18.4 to 19.4 dB |
 | gm_a2 (own row) | at least 10 dB | 16.3 dB | ff_hot | 16.3 to 18.6 dB |
 | gm_a3 (own row) | at least 10 dB | 12.0 dB | tt | 12.0 to 12.5 dB |
-| model_agreement | at most 2 mV | not measured | | the model is not built yet |
+| model_agreement | at most 2 mV | 0.835 mV | ss_cold | 0.753 to 0.835 mV |
+| model_vref (own row) | 485 to 515 mV | 501.88 mV | ss_cold | 500.35 to 501.88 mV |
 | drift_yield, stretch, 20 samples | at least 0.95 | 1.0 | tt | |
 | noise at 100 kHz, stretch | at most 300 nV/rtHz | 356.1 nV/rtHz, missed | ff_hot | 320.6 to 356.1 nV/rtHz |
 
@@ -101,17 +103,25 @@ The drawn core has a configuration of its own, `signoff/hv_core.toml`, in which 
 Magic and KLayout DRC and LVS (191 devices and 21 ports) and its one row, vref_extracted (485 to
 515 mV), reads 500.55 mV at tt, 499.72 mV at ss_cold and 499.31 mV at ff_hot in the same CI run.
 
-Two planted faults are caught. a2_inputs_swapped (A2's inputs exchanged in halfvolt_open, a block
-that stays schematic) is caught by vref_typical: VREF falls to 219.2 mV at tt.
-d2_emitter_open (the via from one D2 emitter to its ring left out of the layout script, the GDS
-rebuilt) is caught by the LVS of `signoff/hv_core.toml`, which finds three pnp groups against two
-and a floating emitter. The noise stretch row is missed after three recorded attempts (design
+Three planted faults are caught. a2_inputs_swapped (A2's inputs exchanged in halfvolt_open, a
+block that stays schematic) is caught by vref_typical: VREF falls to 219.2 mV at tt.
+d2_unit_missing (one D2 unit drawn and netlisted as a dummy, in the layout script and hv_diodes
+together, the GDS rebuilt) is caught by model_vref: the model's ln N follows the diode block's
+simulation, and its VREF at 27 C falls to 452.32 to 453.73 mV. model_agreement alone would not
+catch it, as the model and the transistors move together (their distance stays 0.76 to 0.83 mV);
+the model bench prints its failing figure there only because the faulty circuit's VREF leaves
+450 to 550 mV. d2_emitter_open (the via from one D2 emitter to its ring left out of the layout
+script, the GDS rebuilt) is caught by the LVS of `signoff/hv_core.toml`, which finds three pnp
+groups against two and a floating emitter. The noise stretch row is missed after three recorded attempts (design
 notes); it gates nothing. Every open item is listed in `signoff/pending`.
 
 signoff notes of the drift bench that an operating point converged only by ngspice's transient
 fallback. The drift deck's logs show dynamic gmin stepping failing and true gmin stepping then
 completing at each temperature point, and the drift post checks the chosen code against power-up
-transients at -40 and 85 C within 1 mV, which held at every corner and sample.
+transients at -40 and 85 C within 1 mV, which held at every corner and sample. At ss_cold,
+however, the sweep leaves the power-up branch from -20 C on and reads up to 0.71 mV low, so its
+ss_cold drift of 14.7 ppm/C is optimistic; the model bench's sweep of the same circuit at code 100
+gives 24.4 ppm/C there. This is listed in `signoff/pending`.
 
 These runs were made outside CI, on 2026-12-25, with the core extracted:
 
@@ -121,6 +131,9 @@ These runs were made outside CI, on 2026-12-25, with the core extracted:
   with ngspice's BSIM4 parameter checks): VREF 499.84 mV, IBIAS 10.10 uA, and one warning, a
   negative Eta0 on the trim switches' bin, which is no error.
 - `make crossings`, the shortest benches at the crossings of the ranges. Every figure held its row.
+- `make split` (schematic core) and `make trim` (core extracted), the VREF error split into its
+  groups of cells and the room-temperature trim procedure, both given in the datasheet. A1's
+  offset is 71% of the spread's variance.
 
 | crossing | VREF | IBIAS | settling | pm A1, A2, A3 | gm A1, A2, A3 |
 |---|---|---|---|---|---|
@@ -134,81 +147,26 @@ These runs were made outside CI, on 2026-12-25, with the core extracted:
 A2's phase margin comes within 2 degrees of its row at the cold crossings with low passives, and
 A3's gain margin within 1 dB of its own row at the hot one with high passives.
 
-## Mismatch split
+## Model
 
-`make split` (outside CI, 6.5 minutes on 4 cores) splits the VREF spread at ss_cold into groups of
-cells. For each group it copies the project to `build/split/GROUP/`, where
-`scripts/mismatch_copy.tcl` puts `.param MC_MM_SWITCH=0` after the `.subckt` line of every cell
-outside the group, and runs `signoff sim signoff/halfvolt.toml powerup --corner ss_cold --schematic
---samples 100 -j 4` in the copy. `analysis/split.py` reads each sample's vref_mv from its run log
-and writes `doc/mismatch_split.txt`. ngspice scopes the parameter by subcircuit and the kit still
-draws every random number, so the devices that vary keep their draws of the whole run. hv_core is
-simulated from its schematics, because the extracted core is flat. The product's cells are not
-changed. The run of 2026-12-25, code 100, 100 samples a group:
+`model/halfvolt.sv` is a real-number SystemVerilog model of halfvolt for the radio's chip
+simulations, with the block's ports (VDD, VSS, VREF and IBIAS real, EN and TRIM logic) and the die
+temperature as its variable `temperature`. It computes VREF = (R3 + R4)(kc VBE/R2 + kp VT ln(N k1)/R1)
+and IBIAS = 4 (VREF/R_B + share) from parameters that the model bench fits, at each corner, to
+simulations of the blocks: D1 and the D2 array at the core current over temperature, R1 at each
+tap, R2 and the string, the PMOS copies' ratios at two supplies, and the bias branch. `make
+model-params` writes the three parameter sets in `model/`; tt is the default. EN low gives zero,
+and an unknown EN or trim bit, or a supply outside 1.62 to 1.98 V, gives NaN. The model bench
+(`benches/model.tcl`) runs the blocks, the fit (`analysis/model_fit.py`), the model in Icarus and
+the whole circuit with the core extracted over -40 to 85 C at code 100, and prints the largest
+distance (model_agreement) and the model's VREF at 27 C (model_vref). The model's own
+self-checking testbench, `tests/model/halfvolt_tb.sv`, runs in Icarus under `make test` for each
+parameter set. The datasheet describes its behaviour in full.
 
-| group | cells that vary | mean | sigma | share of the variance |
-|---|---|---|---|---|
-| amplifiers | hv_a1, hv_a2, hv_a3 | 500.07 mV | 4.48 mV | 71% |
-| PMOS copies | hv_mirror | 499.84 mV | 2.72 mV | 26% |
-| diode ratio | hv_diodes | 500.13 mV | 0.63 mV | 1% |
-| resistor ratios | hv_resistors, hv_trim | 500.12 mV | 0.63 mV | 1% |
-| other | hv_decoder, hv_ibias, hv_startup, hv_enable | 500.18 mV | 0.00 mV | 0% |
-| root sum of squares | | | 5.32 mV | |
-| whole run | every cell | 499.62 mV | 4.99 mV | |
-
-Sample by sample, the groups' deviations from the run without mismatch (500.18 mV) add up to the
-whole run's within 0.03 mV rms. The 6% between the root sum of squares and the whole run's sigma
-is therefore chance correlation between the groups' draws in 100 samples, not an interaction; a
-sigma from 100 samples is itself uncertain by about 7%. The cells of the group other do not move
-VREF at all.
-
-A1 is the dominant part. A one-off run with hv_a1 alone varying, in a copy made by `tclsh
-scripts/mismatch_copy.tcl build/split/a1` with the ten other cells named and the same `signoff sim`
-command, gave 4.46 mV over 100 samples, so A2 and A3 add almost nothing. A1's offset adds to VT ln 4
-across R1 and reaches VREF multiplied by (R3 + R4)/R1 = 31/5.125 = 6.05, so 4.46 mV is 0.74 mV of
-offset at its input. From the kit's constants the input pair (2 x 20/5 nfet_01v8_lvt a side, 200
-um2) gives sqrt(2) x 5.46 / sqrt(200) = 0.55 mV. The remaining 0.5 mV is the mirror load's (2 x
-10/10 pfet_01v8_lvt a side, 200 um2), whose 1.09 mV at its gates thus reaches the input scaled by
-about 0.45, the ratio of its transconductance to the pair's. Both terms fall with the square root of
-the gate area, so halving the amplifiers' 4.48 mV takes four times the gate area of the pair and of
-the load, 800 um2 a side each. That adds 2,400 um2 of gate, a tenth of the core's 23,921 um2, and
-four times the capacitance on A1's first-stage nodes, so A1's compensation has to be checked again.
-The whole spread would then be about 3.6 mV, with the PMOS copies (20/2 pfet_01v8 at 0.93 mV a unit
-under 100 kohm of res_high_po at 0.35% a unit) as its largest part. A larger diode ratio lowers the
-gain instead: 24 D2 units in a 5 x 5 array would lengthen R1 by ln 24 / ln 4 = 2.3 and bring the
-gain to 2.6.
-
-## Trim procedure
-
-`make trim` (outside CI, 10.5 minutes on 4 cores) runs the drift bench at tt with the core
-extracted, without mismatch and with the 20 samples of the drift_yield row (`signoff sim
-signoff/halfvolt.toml drift --corner tt --samples 20 -j 4 --out build/split/trim`).
-`analysis/trim.py` applies the procedure below to each sample and writes `doc/trim_procedure.txt`.
-
-1. Power the block up with TRIM = 100 at 27 C and VDD = 1.8 V, and read VREF once.
-2. Add each code's step to that reading and set the code whose sum lies nearest 500 mV.
-
-| code | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
-|---|---|---|---|---|---|---|---|---|
-| step at 27 C, mV | -20.43 | -15.67 | -10.68 | -5.46 | 0 | +5.73 | +11.75 | +18.08 |
-
-The steps come from the run without mismatch. VREF at 27 C is read between the sweep's points at
-25 and 30 C, and drift is the box method of `analysis/measure.py`. Over the 20 samples of the run
-of 2026-12-25:
-
-| code set | drift, mean | drift, worst | over 80 ppm/C | VREF - 500 mV at 27 C, mean, sigma, worst |
-|---|---|---|---|---|
-| by the procedure | 44.4 ppm/C | 91.7 ppm/C | 2 | -0.36, 1.72, -2.74 mV |
-| 100, untrimmed | 34.1 ppm/C | 85.7 ppm/C | 1 | +0.73, 4.26, +9.67 mV |
-| each sample's flattest | 19.1 ppm/C | 25.1 ppm/C | 0 | |
-
-The procedure picks the sample's flattest code in 5 of the 20 samples. It trims the level, but it
-leaves more drift than code 100, because the reading tells little about the slope: the two
-correlate by -0.28 at code 100. A step of R1 moves the slope by about 19 uV/C together with the
-level, whereas A1's offset, the largest part of the spread, adds a level that hardly changes with
-temperature, and an error of the copies on CG moves level and slope in opposite directions.
-Finding the flattest code needs a reading at a second temperature; no such procedure has been
-tried.
+rosa-halfvolt has no clocked logic: the trim code is static and the decoder is combinational
+CMOS. The specification's items for logic (the OpenROAD flow, the reset test of synthesised logic
+and the logic fault) therefore do not apply. The model's Icarus testbench is the project's only
+Verilog simulation.
 
 ## Layout
 
@@ -245,44 +203,11 @@ module) from the built GDS.
 | A1 | nfet_01v8_lvt pair of 2 x 20/5 a side at 3 uA each, 4.1 pF Miller capacitor, output sink gate filtered by 100 kohm and about 1.3 pF |
 | A2, A3 | two-stage Miller; A2 with an nfet_01v8_lvt pair, A3 with a pfet_01v8_lvt pair |
 
-## Plots
-
-`make plots` runs drift, powerup, enable, line, noise and psrr at tt, ss_cold and ff_hot and ibias
-and stability at tt, each bench with `signoff sim --samples 0 -j 2` into a folder of its own under
-`build/plots`, and `analysis/plots.py` draws the PNGs below from the data the decks wrote. In those
-runs hv_core is extracted from its layout and the other blocks are schematics; each plot names its
-run folders. The plots in `doc/` are drawn from the runs of one `make plots` on 2026-12-25, which
-took 307 s.
-
-![VREF against temperature at the corners](doc/vref_temperature_corners.png)
-![VREF against temperature at each code](doc/vref_temperature_codes.png)
-![IBIAS against temperature](doc/ibias_temperature.png)
-![Power-up](doc/powerup.png)
-![Enable](doc/enable.png)
-![Loop gains](doc/loop_gain.png)
-![Noise](doc/noise.png)
-![Line](doc/line.png)
-![Supply rejection](doc/psrr.png)
-
-Supply rejection is 20 log10 |vdd / vref| with the ripple at the VDD pin; the static pins follow
-it. At 10 Hz, where the curve is flat, it is 75.9 dB at tt, 82.8 dB at ss_cold and 72.5 dB at
-ff_hot, and at 1 MHz 19.1, 19.9 and 18.2 dB. IBIAS's curve is its ripple relative to IBIAS,
-referred to VREF's 500 mV; it falls from 68 to 70 dB at 10 Hz as A3's loop gain falls.
-
-At ss_cold the drift sweep at code 100 steps down by 0.35 mV between -25 and -20 C, right after
-the sweep's one transient-op fallback at -25 C (code 110), and stays low: power-ups at ss_cold give
-500.43, 500.57 and 500.91 mV at -20, -15 and 85 C against the sweep's 499.92, 500.06 and 500.20 mV.
-The sweep there follows a second operating point; the confirming power-up at 85 C lies 0.71 mV
-above it, inside the post's 1 mV, so the ss_cold drift figure of 14.7 ppm/C reads low.
-
-The line plot starts with a blip of about 50 uV where the ramp leaves 1.62 V. At ss_cold the
-blip, not the slope, sets mv_per_v (0.148 mV/V against about 0.11 mV/V from the ends of the ramp).
-
 ## Use
 
 The sign-off tool `signoff` is needed; it is installed on the project's machines, and its last line
 is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the
-list of open items in `signoff/pending`. ngspice, Magic, Tcl and Python 3 are needed as well, with
+list of open items in `signoff/pending`. ngspice, Magic, netgen, KLayout, Icarus Verilog, Tcl and Python 3 are needed as well, with
 the kit under PDK_ROOT.
 
 Power-up at the typical corner, printing VREF and IBIAS:
@@ -323,3 +248,4 @@ of halfvolt_open.
 | stability | loop gain of each amplifier on halfvolt_open, from a series voltage and a shunt current injection at its output combined (Middlebrook's method) | pm_a1_deg, pm_a2_deg, pm_a3_deg, gm_a1_db, gm_a2_db, gm_a3_db |
 | noise | .noise on VREF | vref_nv |
 | psrr | .ac with the ripple on the supply, 10 Hz to 10 MHz, for the datasheet and without a row | psrr_10hz_db, psrr_1mhz_db |
+| model | command bench `benches/model.tcl`: block simulations and fit at the corner, the model in Icarus and the whole circuit by .dc over -40 to 85 C by 5 C at code 100 | vref_error_mv, vref_mv, circuit_vref_mv |
