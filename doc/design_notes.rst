@@ -172,10 +172,10 @@ Model level against the circuit
 -------------------------------
 
 The model omits the amplifiers' offsets and finite gain, and takes its resistor values from the
-schematic cells. At tt it reads 0.29 mV above the circuit with a schematic core (0.32 mV largest
-distance) and 0.71 mV above it with the core extracted (0.84 mV largest distance), from
-``signoff sim signoff/halfvolt.toml model --corner tt`` with and without ``--schematic``. The
-extracted core's lower VREF is the larger part, and both lie within the 2 mV of
+schematic cells. At tt it reads on average 0.26 mV above the circuit with a schematic core (0.32 mV
+largest distance) and 0.64 mV above it with the core extracted (0.79 mV largest distance), from
+``signoff sim signoff/halfvolt.toml model --corner tt`` with ``--schematic`` and the sign-off run.
+The extracted core's lower VREF is the larger part, and both lie within the 2 mV of
 model_agreement.
 
 Mismatch switched off inside the core's cells
