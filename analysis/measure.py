@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -172,3 +173,13 @@ def crossover(frequency, loop):
     index = below[0]
     position = np.log10(magnitude[index - 1]) / (np.log10(magnitude[index - 1]) - np.log10(magnitude[index]))
     return float(10 ** (np.log10(frequency[index - 1]) + position * (np.log10(frequency[index]) - np.log10(frequency[index - 1]))))
+
+
+def sample_runs(folder, corner, samples):
+    """Run folders of a corner and of its samples 1 to N, as signoff sim leaves them; all must be there."""
+    folder = Path(folder)
+    found = sorted(path.name for path in folder.glob(f"{corner}_sample_*"))
+    names = [f"{corner}_sample_{index}" for index in range(1, samples + 1)]
+    if found != sorted(names):
+        raise MeasureError(f"{folder} holds {len(found)} sample runs of {corner}, not samples 1 to {samples}")
+    return folder / corner, [folder / name for name in names]

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from analysis.measure import MeasureError
+from analysis.measure import MeasureError, sample_runs
 
 # where `make split` has signoff write the runs inside each copy
 RUNS = Path("build/powerup/spec/powerup")
@@ -34,14 +34,8 @@ def vref_mv(run):
 
 def read_runs(folder, corner, samples):
     """VREF of the run without mismatch and of samples 1 to N, each from its own run folder."""
-    folder = Path(folder)
-    found = sorted(path.name for path in folder.glob(f"{corner}_sample_*"))
-    expected = sorted(f"{corner}_sample_{index}" for index in range(1, samples + 1))
-    if found != expected:
-        raise MeasureError(f"{folder} holds {len(found)} sample runs of {corner}, not samples 1 to {samples}")
-    nominal = vref_mv(folder / corner)
-    values = np.array([vref_mv(folder / f"{corner}_sample_{index}") for index in range(1, samples + 1)])
-    return nominal, values
+    nominal, sampled = sample_runs(folder, corner, samples)
+    return vref_mv(nominal), np.array([vref_mv(place) for place in sampled])
 
 
 def varying_cells(copy):

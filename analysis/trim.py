@@ -65,16 +65,12 @@ def evaluate(curves, steps):
 
 def read_runs(folder, corner, samples):
     """Curves of the run without mismatch and of samples 1 to N, from signoff's drift run folders."""
-    folder = Path(folder)
-    found = sorted(path.name for path in folder.glob(f"{corner}_sample_*"))
-    expected = sorted(f"{corner}_sample_{index}" for index in range(1, samples + 1))
-    if found != expected:
-        raise MeasureError(f"{folder} holds {len(found)} sample runs of {corner}, not samples 1 to {samples}")
+    nominal, sampled = measure.sample_runs(folder, corner, samples)
     runs = []
-    for name in [corner] + [f"{corner}_sample_{index}" for index in range(1, samples + 1)]:
-        curves, stuck = post.drift_curves(folder / name, TEMPERATURES)
+    for place in [nominal] + sampled:
+        curves, stuck = post.drift_curves(place, TEMPERATURES)
         if stuck:
-            raise MeasureError(f"{folder / name} left the working state in its sweep")
+            raise MeasureError(f"{place} left the working state in its sweep")
         runs.append(curves)
     return runs[0], runs[1:]
 
