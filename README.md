@@ -68,12 +68,11 @@ with estimated wire loads between the blocks) and halfvolt.
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone on 2026-12-25
 (`signoff run signoff/halfvolt.toml`, verdict SIGNOFF PASS). In that run hv_core is simulated from
 the netlist that Magic extracts from its layout, with its wiring capacitance, and the other blocks
-are schematics with estimated wire loads. The whole of `.ci/run` took 539 s on 8 cores, of which the halfvolt sign-off's
-simulations took 473 s. The datasheet, `doc/datasheet.rst`, gives the
-same run's figures as minimum, typical and maximum, with the curves, the VREF error split and the
-trim procedure. Worst is
-the value furthest towards the limit over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low).
+are schematics with estimated wire loads. The whole of `.ci/run` took 539 s on 8 cores, of which the
+halfvolt sign-off's simulations took 473 s. The datasheet, `doc/datasheet.rst`, gives the same run's
+figures as minimum, typical and maximum, with the curves, the VREF error split and the trim
+procedure. Worst is the value furthest towards the limit over the corners tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low).
 
 | row | limit | worst | at | range over corners or samples |
 |---|---|---|---|---|
