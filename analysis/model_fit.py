@@ -47,12 +47,6 @@ def fit_tc(celsius, values):
     return float(constant), float(first / constant), float(second / constant)
 
 
-def tc_curve(celsius, fitted):
-    constant, first, second = fitted
-    delta = np.asarray(celsius) - REFERENCE
-    return constant * (1 + first * delta + second * delta**2)
-
-
 def fit_line(celsius, values):
     """value(T) = v0 + slope dT about 27 C."""
     slope, constant = np.polyfit(np.asarray(celsius) - REFERENCE, np.asarray(values), 1)
@@ -199,17 +193,23 @@ def read_sweep(path, column):
     return table
 
 
-def compare(model_path, room_path, circuit_path):
-    """Largest distance in mV between the model's VREF and the circuit's, over the same temperatures,
-    and the model's VREF at 27 C."""
+def read_comparison(model_path, circuit_path):
+    """The model's VREF and the circuit's table over -40 to 85 C by 5 C."""
     model = read_sweep(model_path, "vref")
-    room = measure.read_table(room_path, ["temperature", "vref"], least_rows=1)
-    if room["temperature"].size != 1 or room["temperature"][0] != REFERENCE:
-        raise measure.MeasureError(f"{room_path} does not hold one row at {REFERENCE:g} C")
     circuit = measure.read_table(circuit_path, ["temp-sweep", "v(vref)", "id1"], least_rows=len(TEMPERATURES))
     if not np.allclose(circuit["temp-sweep"], TEMPERATURES):
         raise measure.MeasureError(f"{circuit_path} does not hold -40 to 85 C by 5 C")
-    error = float(np.max(np.abs(model["vref"] - circuit["v(vref)"]))) * 1e3
+    return model["vref"], circuit
+
+
+def compare(model_path, room_path, circuit_path):
+    """Largest distance in mV between the model's VREF and the circuit's, over the same temperatures,
+    and the model's VREF at 27 C."""
+    model, circuit = read_comparison(model_path, circuit_path)
+    room = measure.read_table(room_path, ["temperature", "vref"], least_rows=1)
+    if room["temperature"].size != 1 or room["temperature"][0] != REFERENCE:
+        raise measure.MeasureError(f"{room_path} does not hold one row at {REFERENCE:g} C")
+    error = float(np.max(np.abs(model - circuit["v(vref)"]))) * 1e3
     if measure.zero_state(circuit["v(vref)"], circuit["id1"]):
         print("note: the circuit's VREF left 450 to 550 mV or D1 carried under 0.5 uA, so the error is the failing one")
         error = measure.FAILING["max"]

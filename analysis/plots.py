@@ -115,12 +115,9 @@ def psrr_curves(place):
 
 def model_curves(place):
     """The model's VREF and the circuit's over temperature at code 100, from one run of the model bench."""
-    model = model_fit.read_sweep(place / "model.dat", "vref")
-    circuit = measure.read_table(place / "circuit.dat", ["temp-sweep", "v(vref)", "id1"], least_rows=TEMPERATURES.size)
-    if not np.allclose(circuit["temp-sweep"], TEMPERATURES):
-        raise measure.MeasureError(f"{place / 'circuit.dat'} does not hold -40 to 85 C by 5 C")
+    model, circuit = model_fit.read_comparison(place / "model.dat", place / "circuit.dat")
     working(place, circuit["v(vref)"], circuit["id1"])
-    return model["vref"], circuit["v(vref)"]
+    return model, circuit["v(vref)"]
 
 
 def code_name(code):

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# block simulations at the corner, the fit, the model in Icarus and the whole circuit over temperature
 
 set root [pwd]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
