@@ -286,24 +286,27 @@ EN = 1 and VDD in range              VREF = VSS and IBIAS = 0 for START_US (20 u
 ==================================== ==========================================================
 
 A drop of EN or of the supply restarts the start-up delay. START_US is the start-up row's worst
-settling (16.6 us, extracted core) rounded up, and is not fitted.
+settling (16.6 us at ss_cold in the sign-off run, extracted core) rounded up, and is not fitted.
 
 The model bench (``benches/model.tcl``, bench ``model`` of ``signoff/halfvolt.toml``) runs the
-blocks, fits the parameters (``analysis/model_fit.py``), runs the model in Icarus over -40 to
-85 C by 5 C at code 100, runs the whole circuit with the core extracted over the same
-temperatures, and prints the largest distance (model.vref_error_mv) and the model's VREF at 27 C
-(model.vref_mv). In the sign-off run the largest distance is 0.790, 0.835 and 0.753 mV at tt, ss_cold and ff_hot against the 2 mV of model_agreement. The model's level sits 0.3 to 0.8 mV above the circuit's: it
-leaves out the amplifiers' offsets and finite gain and reads its resistors from the schematic
-cells, while the extracted core reads about 0.4 mV lower than its schematic. Its temperature
-curvature follows the circuit's, and its IBIAS lies within 0.23% of the circuit's at every corner
-and temperature (same runs).
+blocks, fits the parameters (``analysis/model_fit.py``), runs the model in Icarus over -40 to 85 C
+by 5 C at code 100, runs the whole circuit with the core extracted over the same temperatures, and
+prints the largest distance (model.vref_error_mv) and the model's VREF at 27 C (model.vref_mv). In
+the sign-off run, with the core extracted, the largest distance is 0.790, 0.835 and 0.753 mV at tt,
+ss_cold and ff_hot against the 2 mV of model_agreement, and the model's level sits 0.3 to 0.8 mV
+above the circuit's. The model leaves out the amplifiers' offsets and finite gain and reads its
+resistors from the schematic cells, and the extracted core reads 0.36 mV lower than its schematic at
+tt (500.55 against 500.91 mV at 27 C, model bench with and without ``--schematic``). Its temperature curvature follows the
+circuit's, and its IBIAS lies within 0.23% of the extracted circuit's at every corner and
+temperature (the model bench's runs of ``make plots``, which give the same distances as the sign-off
+run).
 
-The model's own testbench (``tests/model/halfvolt_tb.sv``) runs under ``make test`` for each of
-the three parameter sets. It checks the start-up delay, that the codes move VREF in order by
-about one step each (5.5 mV at 27 C), that EN low gives zero and an unknown or floating EN an
-unknown output, that a supply step moves VREF by the line sensitivity and restarts nothing, that
-an unknown trim bit and an out-of-range supply give an unknown output, and that VREF stays within
-the drift limit over temperature.
+The model's own testbench (``tests/model/halfvolt_tb.sv``) runs under ``make test`` for each of the
+three parameter sets. It checks the start-up delay, that the codes move VREF in order by about one
+step each (5.5 mV at 27 C in the model with the tt parameters), that EN low gives zero and an
+unknown or floating EN an unknown output, that a supply step moves VREF by the line sensitivity and
+restarts nothing, that an unknown trim bit and an out-of-range supply give an unknown output, and
+that VREF stays within the drift limit over temperature.
 
 Layout
 ------

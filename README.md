@@ -59,7 +59,7 @@ with estimated wire loads between the blocks) and halfvolt.
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | substrate and the diodes' collectors |
 | EN | input | 1 runs the block; 0 turns every branch off, pulls VREF to VSS and stops IBIAS |
-| TRIM0, TRIM1, TRIM2 | input | static code, 100 untrimmed; one step moves R1 by about 2.4% and VREF by about 5.5 mV at 27 C |
+| TRIM0, TRIM1, TRIM2 | input | static code, 100 untrimmed; one step moves R1 by about 2.4% and VREF by about 5.5 mV at 27 C (`make trim` run, core extracted) |
 | VREF | output | 500 mV into 5 pF and a comparator gate |
 | IBIAS | output | 10 uA sourced into a node held between 0.3 and 1.2 V |
 
@@ -132,8 +132,8 @@ These runs were made outside CI, on 2026-12-25, with the core extracted:
   negative Eta0 on the trim switches' bin, which is no error.
 - `make crossings`, the shortest benches at the crossings of the ranges. Every figure held its row.
 - `make split` (schematic core) and `make trim` (core extracted), the VREF error split into its
-  groups of cells and the room-temperature trim procedure, both given in the datasheet. A1's
-  offset is 71% of the spread's variance.
+  groups of cells (schematic core) and the room-temperature trim procedure (core extracted), both
+  given in the datasheet. In the split run A1's offset is 71% of the spread's variance.
 
 | crossing | VREF | IBIAS | settling | pm A1, A2, A3 | gm A1, A2, A3 |
 |---|---|---|---|---|---|
