@@ -1,6 +1,6 @@
 * drives and loads shared by the benches
 * trim code from one source, taken modulo 8, 4 (100) untrimmed, so that .dc can sweep it
-.param code=4 vload=0.75
+.param code=4 vload=0.75 vsel=0
 vcode code 0 {code}
 
 * gear integration: trapezoidal ringing fakes currents after each step
@@ -20,6 +20,10 @@ rtrim2 trim2_s trim2 1k
 * EN follows the supply while en_logic is 1, with the logic's edges
 ben en_s 0 v = v(vdd_s) * v(en_logic)
 ren en_s en 1k
+
+* VSEL likewise, from vsel_logic
+bvsel vsel_s 0 v = v(vdd_s) * v(vsel_logic)
+rvsel vsel_s vsel 1k
 
 * 5 pF and a comparator gate on VREF
 xcload vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50

@@ -10,6 +10,7 @@
 .include ../cells/hv_ibias.spice
 .include ../cells/hv_startup.spice
 .include ../cells/hv_enable.spice
+.include ../cells/hv_select.spice
 .include ../cells/halfvolt.spice
 
 .include drives.inc

@@ -1,9 +1,10 @@
 ibias: IBIAS over -40 to 85 C and a load node of 0.3 to 1.2 V
 .include dut.inc
 .include nodeset.inc
-xdut vdd 0 en trim0 trim1 trim2 vref ibias halfvolt
+xdut vdd 0 en vsel trim0 trim1 trim2 vref ibias halfvolt
 vsup vdd_s 0 dc {vdd} pwl(0 0 10u {vdd})
 ven en_logic 0 1
+vvsel vsel_logic 0 {vsel}
 
 .control
 save v(vref) i(vload) i(vreplica) v(vdd) v(xdut.sd1)

@@ -1,8 +1,9 @@
 line: VDD from 1.62 to 1.98 V after power-up
 .include dut.inc
-xdut vdd 0 en trim0 trim1 trim2 vref ibias halfvolt
+xdut vdd 0 en vsel trim0 trim1 trim2 vref ibias halfvolt
 vsup vdd_s 0 dc {vdd} pwl(0 0 10u {vdd} 100u {vdd} 110u 1.62 150u 1.62 350u 1.98 360u 1.98)
 ven en_logic 0 1
+vvsel vsel_logic 0 {vsel}
 
 .control
 save v(vref) v(vdd) i(vreplica) v(xdut.sd1)

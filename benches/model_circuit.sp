@@ -4,9 +4,10 @@ model circuit: VREF and IBIAS over -40 to 85 C at code 100, for the model's comp
 .include @ROOT@/cells/halfvolt.spice
 .include @ROOT@/benches/drives.inc
 .include @ROOT@/benches/nodeset.inc
-xdut vdd 0 en trim0 trim1 trim2 vref ibias halfvolt
+xdut vdd 0 en vsel trim0 trim1 trim2 vref ibias halfvolt
 vsup vdd_s 0 dc {vdd} pwl(0 0 10u {vdd})
 ven en_logic 0 1
+vvsel vsel_logic 0 {vsel}
 
 .control
 set num_threads=1

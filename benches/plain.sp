@@ -4,9 +4,10 @@ plain: power-up at ss, 1.62 V and -40 C from the kit's own library, with its par
 .temp -40
 .param vdd=1.62
 .include dut.inc
-xdut vdd 0 en trim0 trim1 trim2 vref ibias halfvolt
+xdut vdd 0 en vsel trim0 trim1 trim2 vref ibias halfvolt
 vsup vdd_s 0 dc {vdd} pwl(0 0 10u {vdd})
 ven en_logic 0 1
+vvsel vsel_logic 0 {vsel}
 
 .control
 set num_threads=1

@@ -1,8 +1,9 @@
 powerup: 10 us supply ramp from zero, 150 us
 .include dut.inc
-xdut vdd 0 en trim0 trim1 trim2 vref ibias halfvolt
+xdut vdd 0 en vsel trim0 trim1 trim2 vref ibias halfvolt
 vsup vdd_s 0 dc {vdd} pwl(0 0 10u {vdd})
 ven en_logic 0 1
+vvsel vsel_logic 0 {vsel}
 
 .control
 save v(vref) i(vsup) i(vload) i(vreplica) v(vdd) v(xdut.sd1)

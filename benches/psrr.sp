@@ -1,9 +1,10 @@
 psrr: rejection of a supply ripple at VREF and IBIAS, 10 Hz to 10 MHz
 .include dut.inc
 .include nodeset.inc
-xdut vdd 0 en trim0 trim1 trim2 vref ibias halfvolt
+xdut vdd 0 en vsel trim0 trim1 trim2 vref ibias halfvolt
 vsup vdd_s 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
 ven en_logic 0 1
+vvsel vsel_logic 0 {vsel}
 
 .control
 set num_threads=1

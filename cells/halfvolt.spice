@@ -1,17 +1,22 @@
-.subckt halfvolt_open VDD VSS EN TRIM0 TRIM1 TRIM2 VREF IBIAS A1O PG A2O CG A3O BG SD1
-xcore A1O PG CG A R2T VREF IB2 IB3 ISH ISU SD1 S0 S1 S2 S3 S4 S5 S6 S7 VDD VSS hv_core
+.subckt halfvolt_open VDD VSS EN VSEL TRIM0 TRIM1 TRIM2 VREF IBIAS A1O PG A2O CG A3O BG SD1
+xcore A1O PG CG A R2T VR05 VR09 VREF IB2 IB3 ISH ISU SD1 S0 S1 S2 S3 S4 S5 S6 S7 VDD VSS hv_core
 xdecoder TRIM0 TRIM1 TRIM2 S0 S1 S2 S3 S4 S5 S6 S7 VDD VSS hv_decoder
 xa2 R2T A A2O IB2 VDD VSS hv_a2
-xa3 RB VREF A3O IB3 VDD VSS hv_a3
+xa3 RB VR05 A3O IB3 VDD VSS hv_a3
+xselect VSEL VR05 VR09 VREF VDD VSS hv_select
 xbias RB BG ISH IBIAS VDD VSS hv_ibias
 xstartup PG CG ISU ENN VDD VSS hv_startup
 xenable EN ENN PG CG BG VREF VDD VSS hv_enable
 
 * estimated wire loads between the blocks
 cwcg CG VSS 60f
+cwa1o A1O VSS 40f
 cwa2o A2O VSS 20f
 cwr2t R2T VSS 40f
 cwvref VREF VSS 80f
+cwvr05 VR05 VSS 60f
+cwvr09 VR09 VSS 40f
+cwvsel VSEL VSS 30f
 cwrb RB VSS 40f
 cwbg BG VSS 60f
 cwa3o A3O VSS 20f
@@ -32,6 +37,6 @@ cws7 S7 VSS 10f
 .ends
 
 * each amplifier's output joined to its load
-.subckt halfvolt VDD VSS EN TRIM0 TRIM1 TRIM2 VREF IBIAS
-xopen VDD VSS EN TRIM0 TRIM1 TRIM2 VREF IBIAS PG PG CG CG BG BG SD1 halfvolt_open
+.subckt halfvolt VDD VSS EN VSEL TRIM0 TRIM1 TRIM2 VREF IBIAS
+xopen VDD VSS EN VSEL TRIM0 TRIM1 TRIM2 VREF IBIAS PG PG CG CG BG BG SD1 halfvolt_open
 .ends

@@ -1,5 +1,5 @@
 * written by hv_resistors.tcl
-.subckt hv_resistors T0 T1 T2 T3 T4 T5 T6 T7 E2 R2T VREF VSS
+.subckt hv_resistors T0 T1 T2 T3 T4 T5 T6 T7 E2 R2T VR05 VR09 VSS
 
 * R1 body, four units above D2
 xr1_0 r1_base r1_n1 VSS sky130_fd_pr__res_high_po w=1.41 l=20
@@ -100,8 +100,8 @@ xr2_73 r2_n73 r2_n74 VSS sky130_fd_pr__res_high_po w=1.41 l=20
 xr2_74 r2_n74 r2_n75 VSS sky130_fd_pr__res_high_po w=1.41 l=20
 xr2_75 r2_n75 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=20
 
-* output string R3 + R4
-xr3_0 VREF r3_n1 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+* output string R3 + R4, the 0.5 V tap at its top
+xr3_0 VR05 r3_n1 VSS sky130_fd_pr__res_high_po w=1.41 l=20
 xr3_1 r3_n1 r3_n2 VSS sky130_fd_pr__res_high_po w=1.41 l=20
 xr3_2 r3_n2 r3_n3 VSS sky130_fd_pr__res_high_po w=1.41 l=20
 xr3_3 r3_n3 r3_n4 VSS sky130_fd_pr__res_high_po w=1.41 l=20
@@ -132,4 +132,36 @@ xr4_11 r4_n11 r4_n12 VSS sky130_fd_pr__res_high_po w=1.41 l=20
 xr4_12 r4_n12 r4_n13 VSS sky130_fd_pr__res_high_po w=1.41 l=20
 xr4_13 r4_n13 r4_n14 VSS sky130_fd_pr__res_high_po w=1.41 l=20
 xr4_14 r4_n14 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=20
+
+* R5 above the tap, 24.75 units for 0.9 V at the top
+xr5_0 VR09 r5_n1 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_1 r5_n1 r5_n2 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_2 r5_n2 r5_n3 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_3 r5_n3 r5_n4 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_4 r5_n4 r5_n5 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_5 r5_n5 r5_n6 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_6 r5_n6 r5_n7 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_7 r5_n7 r5_n8 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_8 r5_n8 r5_n9 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_9 r5_n9 r5_n10 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_10 r5_n10 r5_n11 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_11 r5_n11 r5_n12 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_12 r5_n12 r5_n13 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_13 r5_n13 r5_n14 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_14 r5_n14 r5_n15 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_15 r5_n15 r5_n16 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_16 r5_n16 r5_n17 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_17 r5_n17 r5_n18 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_18 r5_n18 r5_n19 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_19 r5_n19 r5_n20 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_20 r5_n20 r5_n21 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_21 r5_n21 r5_n22 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_22 r5_n22 r5_n23 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5_23 r5_n23 r5_base VSS sky130_fd_pr__res_high_po w=1.41 l=20
+xr5f_0 r5_base r5f_n1 VSS sky130_fd_pr__res_high_po w=1.41 l=1.44
+xr5f_1 r5f_n1 r5f_n2 VSS sky130_fd_pr__res_high_po w=1.41 l=1.44
+xr5f_2 r5f_n2 r5f_n3 VSS sky130_fd_pr__res_high_po w=1.41 l=1.44
+xr5f_3 r5f_n3 r5f_n4 VSS sky130_fd_pr__res_high_po w=1.41 l=1.44
+xr5f_4 r5f_n4 r5f_n5 VSS sky130_fd_pr__res_high_po w=1.41 l=1.44
+xr5f_5 r5f_n5 VR05 VSS sky130_fd_pr__res_high_po w=1.41 l=1.44
 .ends
