@@ -13,7 +13,7 @@ ZERO_CELSIUS = 273.15
 REFERENCE = 27.0
 TEMPERATURES = np.arange(-40.0, 86.0, 5.0)
 CODES = 8
-CORE_COLUMNS = ["temperature", "ip", "vbe", "dvbe", "vt0", "r2", "r34"] + [f"r1_{code}" for code in range(CODES)]
+CORE_COLUMNS = ["temperature", "ip", "vbe", "dvbe", "vt0", "r2", "r34", "r5"] + [f"r1_{code}" for code in range(CODES)]
 MIRROR_COLUMNS = ["v-sweep", "i(vap)", "i(vt0p)", "i(vtopp)", "i(vr2tc)", "i(vtopc)"]
 BIAS_COLUMNS = ["v-sweep", "v(rb)", "i(vibias)"]
 BIAS_LEVELS = (0.49, 0.51)
@@ -91,7 +91,7 @@ def read_core(path):
     core = measure.read_table(path, CORE_COLUMNS, least_rows=len(TEMPERATURES))
     if not np.allclose(core["temperature"], TEMPERATURES):
         raise measure.MeasureError(f"{path} does not hold -40 to 85 C by 5 C")
-    if np.any(core["ip"] <= 0) or np.any(core["dvbe"] <= 0) or np.any(core["r2"] <= 0) or np.any(core["r34"] <= 0):
+    if np.any(core["ip"] <= 0) or np.any(core["dvbe"] <= 0) or np.any(core["r2"] <= 0) or np.any(core["r34"] <= 0) or np.any(core["r5"] <= 0):
         raise measure.MeasureError(f"{path} holds a non-positive current, drop or resistance")
     return core
 
@@ -161,6 +161,7 @@ def fit(place, vdd):
     params["R1_TC1"], params["R1_TC2"] = r1_fit[1:]
     params.update(zip(("R2_0", "R2_TC1", "R2_TC2"), fit_tc(temperature, core["r2"])))
     params.update(zip(("R34_0", "R34_TC1", "R34_TC2"), fit_tc(temperature, core["r34"])))
+    params.update(zip(("R5_0", "R5_TC1", "R5_TC2"), fit_tc(temperature, core["r5"])))
     params.update(zip(("K1_0", "K1_1"), fit_line(temperature, ratios["k1"])))
     params.update(zip(("KP_0", "KP_1"), fit_line(temperature, ratios["kp"])))
     params.update(zip(("KC_0", "KC_1"), fit_line(temperature, ratios["kc"])))
@@ -186,35 +187,34 @@ def write_params(params, path, source):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_sweep(path, column):
-    table = measure.read_table(path, ["temperature", column], least_rows=len(TEMPERATURES))
-    if not np.allclose(table["temperature"], TEMPERATURES):
-        raise measure.MeasureError(f"{path} does not hold -40 to 85 C by 5 C")
-    return table
-
-
 def read_comparison(model_path, circuit_path):
-    """The model's VREF and the circuit's table over -40 to 85 C by 5 C."""
-    model = read_sweep(model_path, "vref")
-    circuit = measure.read_table(circuit_path, ["temp-sweep", "v(vref)", "id1"], least_rows=len(TEMPERATURES))
+    """The model's table and the circuit's over -40 to 85 C by 5 C."""
+    model = measure.read_table(model_path, ["temperature", "vref", "ibias"], least_rows=len(TEMPERATURES))
+    if not np.allclose(model["temperature"], TEMPERATURES):
+        raise measure.MeasureError(f"{model_path} does not hold -40 to 85 C by 5 C")
+    circuit = measure.read_table(circuit_path, ["temp-sweep", "v(vref)", "id1", "tap", "ibias"], least_rows=len(TEMPERATURES))
     if not np.allclose(circuit["temp-sweep"], TEMPERATURES):
         raise measure.MeasureError(f"{circuit_path} does not hold -40 to 85 C by 5 C")
-    return model["vref"], circuit
+    return model, circuit
 
 
 def compare(model_path, room_path, circuit_path):
     """Largest distance in mV between the model's VREF and the circuit's, over the same temperatures,
-    and the model's VREF at 27 C."""
+    the largest distance of IBIAS in percent of the circuit's, and the model's VREF at 27 C."""
     model, circuit = read_comparison(model_path, circuit_path)
     room = measure.read_table(room_path, ["temperature", "vref"], least_rows=1)
     if room["temperature"].size != 1 or room["temperature"][0] != REFERENCE:
         raise measure.MeasureError(f"{room_path} does not hold one row at {REFERENCE:g} C")
-    error = float(np.max(np.abs(model - circuit["v(vref)"]))) * 1e3
-    if measure.zero_state(circuit["v(vref)"], circuit["id1"]):
-        print("note: the circuit's VREF left 450 to 550 mV or D1 carried under 0.5 uA, so the error is the failing one")
-        error = measure.FAILING["max"]
+    error = float(np.max(np.abs(model["vref"] - circuit["v(vref)"]))) * 1e3
+    if np.any(circuit["ibias"] <= 0):
+        raise measure.MeasureError(f"{circuit_path} holds an IBIAS that is not positive")
+    current_error = float(np.max(np.abs(model["ibias"] - circuit["ibias"]) / circuit["ibias"])) * 100
+    if measure.zero_state(circuit["tap"], circuit["id1"]):
+        print("note: the circuit's 0.5 V tap left 450 to 550 mV or D1 carried under 0.5 uA, so the errors are the failing ones")
+        error = current_error = measure.FAILING["max"]
     return {
         "vref_error_mv": error,
+        "ibias_error_pct": current_error,
         "vref_mv": float(room["vref"][0]) * 1e3,
         "circuit_vref_mv": float(np.interp(REFERENCE, TEMPERATURES, circuit["v(vref)"])) * 1e3,
     }

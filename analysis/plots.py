@@ -35,12 +35,12 @@ def run_folder(root, bench, corner):
 
 def working(place, vref, current):
     if measure.zero_state(vref, current):
-        raise measure.MeasureError(f"{place}: VREF left 450 to 550 mV or D1 carried under 0.5 uA")
+        raise measure.MeasureError(f"{place}: the 0.5 V tap left 450 to 550 mV or D1 carried under 0.5 uA")
 
 
 def operating_point(place, name):
-    point = measure.read_table(place / name, ["v(vref)", "id1"], least_rows=1)
-    working(place, point["v(vref)"], point["id1"])
+    point = measure.read_table(place / name, ["tap", "id1"], least_rows=1)
+    working(place, point["tap"], point["id1"])
 
 
 def drift_curves(place):
@@ -54,37 +54,37 @@ def drift_curves(place):
 
 def ibias_curves(place):
     """IBIAS at each temperature, a column per load node voltage of LOADS."""
-    table = measure.read_table(place / "ibias.dat", ["v-sweep", "v(vref)", "id1", "iload"])
+    table = measure.read_table(place / "ibias.dat", ["v-sweep", "tap", "id1", "iload"])
     if table["v-sweep"].size != TEMPERATURES.size * LOADS.size:
         raise measure.MeasureError(f"{place / 'ibias.dat'} has {table['v-sweep'].size} rows, not {LOADS.size} loads at {TEMPERATURES.size} temperatures")
     sweep = table["v-sweep"].reshape(TEMPERATURES.size, LOADS.size)
     if not np.allclose(sweep, LOADS):
         raise measure.MeasureError(f"{place / 'ibias.dat'} does not sweep the load node over {LOADS.tolist()} V at each temperature")
-    working(place, table["v(vref)"], table["id1"])
+    working(place, table["tap"], table["id1"])
     return table["iload"].reshape(TEMPERATURES.size, LOADS.size)
 
 
 def waveform(place, name, tail):
     """Time and VREF of a transient, the block working over the tail window."""
-    table = measure.read_table(place / name, ["time", "v(vref)", "id1"])
+    table = measure.read_table(place / name, ["time", "v(vref)", "id1", "tap"])
     time = table["time"]
     if not np.all(np.diff(time) > 0) or time[-1] < tail[1] * (1 - 1e-6):
         raise measure.MeasureError(f"{place / name} does not run to {tail[1] * 1e6:g} us")
     window = (time >= tail[0]) & (time <= tail[1])
     if window.sum() < 2:
         raise measure.MeasureError(f"{place / name} has too few samples in its final window")
-    working(place, table["v(vref)"][window], table["id1"][window])
+    working(place, table["tap"][window], table["id1"][window])
     return time, table["v(vref)"]
 
 
 def line_curve(place):
     """VDD and VREF along the slow supply ramp."""
-    table = measure.read_table(place / "line.dat", ["time", "v(vdd)", "v(vref)", "id1"])
+    table = measure.read_table(place / "line.dat", ["time", "v(vdd)", "v(vref)", "id1", "tap"])
     ramp = (table["time"] >= LINE_RAMP[0]) & (table["time"] <= LINE_RAMP[1])
     supply = table["v(vdd)"][ramp]
     if ramp.sum() < 10 or supply.min() > 1.621 or supply.max() < 1.979:
         raise measure.MeasureError(f"{place / 'line.dat'} does not ramp VDD over 1.62 to 1.98 V")
-    working(place, table["v(vref)"][ramp], table["id1"][ramp])
+    working(place, table["tap"][ramp], table["id1"][ramp])
     return supply, table["v(vref)"][ramp]
 
 
@@ -116,8 +116,8 @@ def psrr_curves(place):
 def model_curves(place):
     """The model's VREF and the circuit's over temperature at code 100, from one run of the model bench."""
     model, circuit = model_fit.read_comparison(place / "model.dat", place / "circuit.dat")
-    working(place, circuit["v(vref)"], circuit["id1"])
-    return model, circuit["v(vref)"]
+    working(place, circuit["tap"], circuit["id1"])
+    return model["vref"], circuit["v(vref)"]
 
 
 def code_name(code):

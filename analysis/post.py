@@ -20,25 +20,27 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def guarded(vref, diode_current, value, kind):
-    """The figure, or the failing one for its kind of row when the block sits outside its working state."""
-    if measure.zero_state(vref, diode_current):
-        print("note: VREF left 450 to 550 mV or D1 carried under 0.5 uA, so the figure is the failing one")
+def guarded(tap, diode_current, value, kind):
+    """The figure, or the failing one for its kind of row when the block sits outside its working state.
+
+    The state is read at the string's 0.5 V tap, which both output modes share."""
+    if measure.zero_state(tap, diode_current):
+        print("note: the 0.5 V tap left 450 to 550 mV or D1 carried under 0.5 uA, so the figure is the failing one")
         return measure.FAILING[kind]
     return value
 
 
 def powerup(place):
-    table = measure.read_table(place / "powerup.dat", ["time", "v(vref)", "id1"])
+    table = measure.read_table(place / "powerup.dat", ["time", "v(vref)", "id1", "tap"])
     time, vref = table["time"], table["v(vref)"]
     tail = time >= time[-1] - 10e-6
     settle = measure.settle_time(time, vref) * 1e6
-    show("settle_us", guarded(vref[tail], table["id1"][tail], min(settle, 1e6), "max"))
+    show("settle_us", guarded(table["tap"][tail], table["id1"][tail], min(settle, 1e6), "max"))
 
 
 def enable(place, rising, ends):
-    table = measure.read_table(place / "enable.dat", ["time", "v(vref)", "id1"])
-    time, vref, current = table["time"], table["v(vref)"], table["id1"]
+    table = measure.read_table(place / "enable.dat", ["time", "v(vref)", "id1", "tap"])
+    time, vref, current, tap = table["time"], table["v(vref)"], table["id1"], table["tap"]
     worst, finals, stuck = 0.0, [], False
     for start, end in zip(rising, ends):
         window = (time >= start) & (time <= end)
@@ -46,27 +48,27 @@ def enable(place, rising, ends):
             raise measure.MeasureError(f"no samples between {start} and {end} s")
         settle = measure.settle_time(time[window], vref[window], start=start) * 1e6
         tail = window & (time >= end - 10e-6)
-        stuck |= measure.zero_state(vref[tail], current[tail])
+        stuck |= measure.zero_state(tap[tail], current[tail])
         finals.append(measure.final_value(time[window], vref[window], 10e-6))
         worst = max(worst, min(settle, 1e6))
     if stuck:
-        print("note: VREF left 450 to 550 mV or D1 carried under 0.5 uA after a rising edge of EN")
+        print("note: the 0.5 V tap left 450 to 550 mV or D1 carried under 0.5 uA after a rising edge of EN")
         worst = measure.FAILING["max"]
     show("settle_us", worst)
     show("vref_final_mv", finals[-1] * 1e3)
 
 
 def line(place, start, end):
-    table = measure.read_table(place / "line.dat", ["time", "v(vdd)", "v(vref)", "id1"])
+    table = measure.read_table(place / "line.dat", ["time", "v(vdd)", "v(vref)", "id1", "tap"])
     ramp = (table["time"] >= start) & (table["time"] <= end)
     value = measure.mv_per_v(table["v(vdd)"][ramp], table["v(vref)"][ramp])
-    show("mv_per_v", guarded(table["v(vref)"][ramp], table["id1"][ramp], value, "max"))
+    show("mv_per_v", guarded(table["tap"][ramp], table["id1"][ramp], value, "max"))
 
 
 def ibias(place):
-    table = measure.read_table(place / "ibias.dat", ["v(vref)", "id1", "iload"])
+    table = measure.read_table(place / "ibias.dat", ["tap", "id1", "iload"])
     value = measure.change_pct(table["iload"])
-    show("change_pct", guarded(table["v(vref)"], table["id1"], value, "max"))
+    show("change_pct", guarded(table["tap"], table["id1"], value, "max"))
 
 
 def drift_table(place, temperatures):
@@ -125,8 +127,8 @@ def loop_gain(place, name):
 
 
 def stability(place):
-    point = measure.read_table(place / "stability_op.dat", ["v(vref)", "id1"], least_rows=1)
-    stuck = measure.zero_state(point["v(vref)"], point["id1"])
+    point = measure.read_table(place / "stability_op.dat", ["tap", "id1"], least_rows=1)
+    stuck = measure.zero_state(point["tap"], point["id1"])
     for name in LOOPS:
         frequency, loop = loop_gain(place, name)
         margin = measure.phase_margin(frequency, loop)
@@ -137,10 +139,10 @@ def stability(place):
 
 
 def noise(place, at):
-    point = measure.read_table(place / "noise_op.dat", ["v(vref)", "id1"], least_rows=1)
+    point = measure.read_table(place / "noise_op.dat", ["tap", "id1"], least_rows=1)
     table = measure.read_table(place / "noise.dat", ["frequency", "onoise_spectrum"])
     density = float(np.interp(np.log10(at), np.log10(table["frequency"]), table["onoise_spectrum"])) * 1e9
-    show("vref_nv", guarded(point["v(vref)"], point["id1"], density, "max"))
+    show("vref_nv", guarded(point["tap"], point["id1"], density, "max"))
 
 
 def at_frequency(frequency, values, at):
@@ -154,11 +156,11 @@ def at_frequency(frequency, values, at):
 
 
 def psrr(place):
-    point = measure.read_table(place / "psrr_op.dat", ["v(vref)", "id1"], least_rows=1)
+    point = measure.read_table(place / "psrr_op.dat", ["tap", "id1"], least_rows=1)
     table = measure.read_table(place / "psrr.dat", ["frequency", "vref_db", "ibias_db"])
-    stuck = measure.zero_state(point["v(vref)"], point["id1"])
+    stuck = measure.zero_state(point["tap"], point["id1"])
     if stuck:
-        print("note: VREF left 450 to 550 mV or D1 carried under 0.5 uA, so the figures are the failing ones")
+        print("note: the 0.5 V tap left 450 to 550 mV or D1 carried under 0.5 uA, so the figures are the failing ones")
     for name, at in (("psrr_10hz_db", 10.0), ("psrr_1mhz_db", 1e6)):
         value = at_frequency(table["frequency"], table["vref_db"], at)
         show(name, measure.FAILING["min"] if stuck else value)

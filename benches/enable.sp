@@ -8,7 +8,7 @@ ven en_logic 0 pwl(0 0 60u 0 60.1u 1 160u 1 160.1u 0 162u 0 162.1u 1 262u 1 262.
 vvsel vsel_logic 0 pwl(0 0 160.5u 0 160.6u 1 300u 1 300.1u 0)
 
 .control
-save v(vref) i(vsup) i(vload) v(vdd) i(vreplica) v(xdut.sd1)
+save v(vref) i(vsup) i(vload) v(vdd) i(vreplica) v(xdut.sd1) v(xdut.xopen.vr05)
 tran 0.2u 562u uic
 
 meas tran vref_v avg v(vref) from=552u to=562u
@@ -22,7 +22,8 @@ let idd_off_late_ua = -off_late_a * 1e6
 print vref_mv vref_09_mv idd_off_ua idd_off_late_ua
 
 let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
+let tap = v(xdut.xopen.vr05)
 set wr_singlescale
 set wr_vecnames
-wrdata enable.dat v(vref) id1
+wrdata enable.dat v(vref) id1 tap
 .endc

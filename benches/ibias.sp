@@ -7,7 +7,7 @@ ven en_logic 0 1
 vvsel vsel_logic 0 {vsel}
 
 .control
-save v(vref) i(vload) i(vreplica) v(vdd) v(xdut.sd1)
+save v(vref) i(vload) i(vreplica) v(vdd) v(xdut.sd1) v(xdut.xopen.vr05)
 tran 0.2u 150u uic
 meas tran ibias_powerup_a avg i(vload) from=140u to=150u
 
@@ -16,7 +16,8 @@ reset
 dc vload 0.3 1.2 0.3 temp -40 85 5
 let iload = i(vload)
 let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
+let tap = v(xdut.xopen.vr05)
 set wr_singlescale
 set wr_vecnames
-wrdata ibias.dat v(vref) id1 iload
+wrdata ibias.dat v(vref) id1 tap iload
 .endc

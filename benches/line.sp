@@ -6,10 +6,11 @@ ven en_logic 0 1
 vvsel vsel_logic 0 {vsel}
 
 .control
-save v(vref) v(vdd) i(vreplica) v(xdut.sd1)
+save v(vref) v(vdd) i(vreplica) v(xdut.sd1) v(xdut.xopen.vr05)
 tran 0.2u 360u uic
 let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
+let tap = v(xdut.xopen.vr05)
 set wr_singlescale
 set wr_vecnames
-wrdata line.dat v(vdd) v(vref) id1
+wrdata line.dat v(vdd) v(vref) id1 tap
 .endc

@@ -60,6 +60,15 @@ proc analysis {args} {
 
 cd $place
 set vdd $env(SIGNOFF_VDD)
+
+# output mode: a row's at = {vsel = 1} sets it, and the circuit deck reads the same parameter from the header
+set select 0
+if {[info exists env(SIGNOFF_VSEL)] && $env(SIGNOFF_VSEL) ne ""} {
+    if {![string is double -strict $env(SIGNOFF_VSEL)] || $env(SIGNOFF_VSEL) ni {0 1 0.0 1.0}} {
+        fail "SIGNOFF_VSEL is $env(SIGNOFF_VSEL), not 0 or 1"
+    }
+    set select [expr {int($env(SIGNOFF_VSEL))}]
+}
 set common [list @HEADER@ $env(SIGNOFF_HEADER) @ROOT@ $root @VDD@ $vdd]
 
 # blocks at the corner
@@ -78,7 +87,7 @@ if {[catch {exec iverilog -g2012 -o model.vvp -DHALFVOLT_PARAMS="fit.svh" -I $pl
     fail "iverilog: $message"
 }
 file delete -force model.dat model_room.dat
-if {[catch {exec vvp -n model.vvp +vdd=$vdd +out=model.dat +room=model_room.dat 2>@ stderr} message]} {
+if {[catch {exec vvp -n model.vvp +vdd=$vdd +vsel=$select +out=model.dat +room=model_room.dat 2>@ stderr} message]} {
     fail "vvp: $message"
 }
 

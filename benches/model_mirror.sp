@@ -10,7 +10,7 @@ vgate gate 0 {vdd - 1.2}
 .func poly(c0, c1, c2, c3) {c0 + (temper - 27) * (c1 + (temper - 27) * (c2 + (temper - 27) * c3))}
 bva va 0 v = poly(va_0, va_1, va_2, va_3)
 bvt0 vt0 0 v = poly(vt0_0, vt0_1, vt0_2, vt0_3)
-vtop top 0 0.5
+vtop top 0 0.9
 vside side 0 0.7
 
 * PTAT units on the swept gate, CTAT units off

@@ -2,20 +2,20 @@
 
 module model_tb;
   real vdd, vss, vref, ibias;
-  logic enable;
+  logic enable, select;
   logic [2:0] trim;
   integer out, temperature;
   string path, room;
 
   halfvolt dut (
-    .VDD(vdd), .VSS(vss), .EN(enable), .TRIM0(trim[0]), .TRIM1(trim[1]), .TRIM2(trim[2]),
+    .VDD(vdd), .VSS(vss), .EN(enable), .VSEL(select), .TRIM0(trim[0]), .TRIM1(trim[1]), .TRIM2(trim[2]),
     .VREF(vref), .IBIAS(ibias)
   );
 
   initial begin
     if (!$value$plusargs("vdd=%f", vdd) || !$value$plusargs("out=%s", path)
-        || !$value$plusargs("room=%s", room)) begin
-      $fatal(1, "model_tb needs +vdd=, +out= and +room=");
+        || !$value$plusargs("room=%s", room) || !$value$plusargs("vsel=%d", select)) begin
+      $fatal(1, "model_tb needs +vdd=, +out=, +room= and +vsel=");
     end
     vss = 0.0;
     trim = 3'b100;

@@ -10,7 +10,7 @@ vvsel vsel_logic 0 {vsel}
 .options sparse
 
 .control
-save v(vref) i(vreplica) v(vdd) v(xdut.sd1)
+save v(vref) i(vreplica) v(vdd) v(xdut.sd1) v(xdut.xopen.vr05)
 tran 0.2u 150u uic
 meas tran vref_powerup_v avg v(vref) from=140u to=150u
 
@@ -18,9 +18,10 @@ meas tran vref_powerup_v avg v(vref) from=140u to=150u
 reset
 op
 let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
+let tap = v(xdut.xopen.vr05)
 set wr_singlescale
 set wr_vecnames
-wrdata noise_op.dat v(vref) id1
+wrdata noise_op.dat v(vref) id1 tap
 noise v(vref) vsup dec 10 1k 1meg
 setplot noise1
 wrdata noise.dat onoise_spectrum

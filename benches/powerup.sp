@@ -6,7 +6,7 @@ ven en_logic 0 1
 vvsel vsel_logic 0 {vsel}
 
 .control
-save v(vref) i(vsup) i(vload) i(vreplica) v(vdd) v(xdut.sd1)
+save v(vref) i(vsup) i(vload) i(vreplica) v(vdd) v(xdut.sd1) v(xdut.xopen.vr05)
 tran 0.2u 150u uic
 
 meas tran vref_v avg v(vref) from=140u to=150u
@@ -18,7 +18,8 @@ let idd_ua = (-supply_a - load_a) * 1e6
 print vref_mv ibias_ua idd_ua
 
 let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
+let tap = v(xdut.xopen.vr05)
 set wr_singlescale
 set wr_vecnames
-wrdata powerup.dat v(vref) id1
+wrdata powerup.dat v(vref) id1 tap
 .endc

@@ -8,7 +8,7 @@ vvsel vsel_logic 0 {vsel}
 
 .control
 set num_threads=1
-save v(vref) i(vload) i(vreplica) v(vdd) v(xdut.sd1)
+save v(vref) i(vload) i(vreplica) v(vdd) v(xdut.sd1) v(xdut.xopen.vr05)
 tran 0.2u 150u uic
 meas tran vref_powerup_v avg v(vref) from=140u to=150u
 
@@ -16,10 +16,11 @@ meas tran vref_powerup_v avg v(vref) from=140u to=150u
 reset
 op
 let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
+let tap = v(xdut.xopen.vr05)
 let iload = i(vload)
 set wr_singlescale
 set wr_vecnames
-wrdata psrr_op.dat v(vref) id1 iload
+wrdata psrr_op.dat v(vref) id1 tap iload
 set vref_dc = "$&v(vref)"
 set ibias_dc = "$&iload"
 

@@ -14,11 +14,11 @@ iinj1 0 pg dc 0 ac 0
 iinj2 0 cg dc 0 ac 0
 iinj3 0 bg dc 0 ac 0
 
-.nodeset v(vref)=0.5 v(pg)={vdd-1.25} v(cg)={vdd-1.2} v(bg)={vdd-1.09}
-.nodeset v(xdut.a)=0.7
+.nodeset v(vref)={0.5 + 0.4 * vsel} v(pg)={vdd-1.25} v(cg)={vdd-1.2} v(bg)={vdd-1.09}
+.nodeset v(xdut.a)=0.7 v(xdut.vr05)=0.5 v(xdut.vr09)=0.9
 
 .control
-save v(vref) i(vreplica) v(vdd) v(sd1) v(a1o) v(pg) v(a2o) v(cg) v(a3o) v(bg) i(vinj1) i(vinj2) i(vinj3)
+save v(vref) i(vreplica) v(vdd) v(sd1) v(a1o) v(pg) v(a2o) v(cg) v(a3o) v(bg) i(vinj1) i(vinj2) i(vinj3) v(xdut.vr05)
 tran 0.2u 150u uic
 meas tran vref_powerup_v avg v(vref) from=140u to=150u
 
@@ -26,9 +26,10 @@ meas tran vref_powerup_v avg v(vref) from=140u to=150u
 reset
 op
 let id1 = (v(vdd) - v(sd1)) * (-i(vreplica))
+let tap = v(xdut.vr05)
 set wr_singlescale
 set wr_vecnames
-wrdata stability_op.dat v(vref) id1
+wrdata stability_op.dat v(vref) id1 tap
 
 * loop 1
 alter @vinj1[acmag] = 1

@@ -14,6 +14,7 @@ module halfvolt #(
   input  real  VDD,
   input  real  VSS,
   input  logic EN,
+  input  logic VSEL,
   input  logic TRIM0,
   input  logic TRIM1,
   input  logic TRIM2,
@@ -41,6 +42,10 @@ module halfvolt #(
   realtime rise_time;
   integer starts = 0;
   integer wake = 0;
+
+  // VSEL changed while EN was high: VREF unknown until EN next falls
+  logic select_upset = 1'b0;
+  logic last_select = 1'bx;
 
   function automatic real r1_at(input integer code);
     case (code)
@@ -71,7 +76,7 @@ module halfvolt #(
                    / (r1_at(code) * drift(delta, R1_TC1, R1_TC2));
   endfunction
 
-  // VREF = (R3 + R4) (kc VBE / R2 + kp PTAT)
+  // the 0.5 V tap, (R3 + R4) (kc VBE / R2 + kp PTAT)
   function automatic real settled_vref(input real celsius, input real vdd, input integer code);
     real kelvin, delta, thermal, ptat, block, vbe, r2, r34, kp, kc;
     kelvin = celsius + ZERO_CELSIUS;
@@ -91,7 +96,17 @@ module halfvolt #(
     settled_vref = r34 * (kc * vbe / r2 + kp * ptat);
   endfunction
 
-  // IBIAS = 4 (VREF / R_B + share)
+  // the pin takes the tap, or the string's top at (R3 + R4 + R5) / (R3 + R4) of it
+  function automatic real pin_vref(input real celsius, input real tap, input logic select);
+    real delta;
+    delta = celsius - REFERENCE;
+    if (select)
+      pin_vref = tap * (1.0 + R5_0 * drift(delta, R5_TC1, R5_TC2) / (R34_0 * drift(delta, R34_TC1, R34_TC2)));
+    else
+      pin_vref = tap;
+  endfunction
+
+  // IBIAS = 4 (VREF / R_B + share), A3 reading the tap in both modes
   function automatic real settled_ibias(input real celsius, input real vref, input integer code);
     real delta;
     delta = celsius - REFERENCE;
@@ -114,6 +129,14 @@ module halfvolt #(
     end
   end
 
+  always @(VSEL, EN) begin
+    if (EN === 1'b0)
+      select_upset = 1'b0;
+    else if (EN === 1'b1 && VSEL !== last_select && (last_select === 1'b0 || last_select === 1'b1))
+      select_upset = 1'b1;
+    last_select = VSEL;
+  end
+
   always @(wake)
     if (running && ($realtime - rise_time) >= START_US * 1000.0 * 0.999)
       ready = 1'b1;
@@ -123,7 +146,7 @@ module halfvolt #(
     if (supply < VDD_OFF || EN === 1'b0) begin
       VREF = VSS;
       IBIAS = 0.0;
-    end else if (EN !== 1'b1 || (^{TRIM2, TRIM1, TRIM0} === 1'bx) || !running) begin
+    end else if (EN !== 1'b1 || (^{TRIM2, TRIM1, TRIM0, VSEL} === 1'bx) || select_upset || !running) begin
       VREF = 0.0 / 0.0;
       IBIAS = 0.0 / 0.0;
     end else if (!ready) begin
@@ -131,7 +154,7 @@ module halfvolt #(
       IBIAS = 0.0;
     end else begin
       vref = settled_vref(temperature, supply, {TRIM2, TRIM1, TRIM0});
-      VREF = VSS + vref;
+      VREF = VSS + pin_vref(temperature, vref, VSEL);
       IBIAS = settled_ibias(temperature, vref, {TRIM2, TRIM1, TRIM0});
     end
   end

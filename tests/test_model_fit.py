@@ -19,7 +19,7 @@ def core_file(path, ip=1.5e-6):
     rows = []
     for temperature, base, drop, resistance in zip(TEMPERATURES, vbe, dvbe, r1):
         taps = [resistance * (1 + 0.025 * (4 - code)) for code in range(8)]
-        rows.append([temperature, ip, base, drop, base + 0.004, 15.2 * resistance, 6.0 * resistance, *taps])
+        rows.append([temperature, ip, base, drop, base + 0.004, 15.2 * resistance, 6.0 * resistance, 4.8 * resistance, *taps])
     write(path / "core.dat", model_fit.CORE_COLUMNS, rows)
     return model_fit.read_core(path / "core.dat")
 
@@ -107,11 +107,14 @@ def test_core_params_reproduce_their_series(tmp_path):
     assert rebuilt == pytest.approx(core["vbe"], abs=1e-9)
 
 
-def comparison_files(path, model_vref, circuit_vref, current=1.4e-6, room=0.5):
-    write(path / "model.dat", ["temperature", "vref", "ibias"], [(t, v, 1e-5) for t, v in zip(TEMPERATURES, model_vref)])
+def comparison_files(path, model_vref, circuit_vref, current=1.4e-6, room=0.5, model_ibias=None, ratio=1.0):
+    if model_ibias is None:
+        model_ibias = np.full(len(TEMPERATURES), 1e-5)
+    write(path / "model.dat", ["temperature", "vref", "ibias"],
+          [(t, v, i) for t, v, i in zip(TEMPERATURES, model_vref, model_ibias)])
     write(path / "room.dat", ["temperature", "vref", "ibias"], [(27.0, room, 1e-5)])
-    write(path / "circuit.dat", ["temp-sweep", "v(vref)", "id1", "ibias"],
-          [(t, v, current, 1e-5) for t, v in zip(TEMPERATURES, circuit_vref)])
+    write(path / "circuit.dat", ["temp-sweep", "v(vref)", "id1", "tap", "ibias"],
+          [(t, v, current, v / ratio, 1e-5) for t, v in zip(TEMPERATURES, circuit_vref)])
     return model_fit.compare(path / "model.dat", path / "room.dat", path / "circuit.dat")
 
 
@@ -124,6 +127,24 @@ def test_compare_takes_the_largest_distance_of_either_sign(tmp_path, first, seco
     figures = comparison_files(tmp_path, model, circuit)
     assert figures["vref_error_mv"] == pytest.approx(max(abs(first), abs(second)) * 1e3)
     assert figures["vref_mv"] == pytest.approx(500.0)
+
+
+@pytest.mark.parametrize("first, second", [(1.02e-5, 0.97e-5), (0.97e-5, 1.02e-5)])
+def test_compare_takes_the_largest_ibias_distance(tmp_path, first, second):
+    circuit = np.full(len(TEMPERATURES), 0.5)
+    current = np.full(len(TEMPERATURES), 1e-5)
+    current[2], current[22] = first, second
+    figures = comparison_files(tmp_path, circuit, circuit, model_ibias=current)
+    assert figures["ibias_error_pct"] == pytest.approx(3.0)
+
+
+def test_compare_in_the_09_v_mode_reads_the_tap_for_the_working_state(tmp_path):
+    circuit = np.full(len(TEMPERATURES), 0.9)
+    model = circuit + 1e-3
+    figures = comparison_files(tmp_path, model, circuit, ratio=1.8)
+    assert figures["vref_error_mv"] == pytest.approx(1.0)
+    figures = comparison_files(tmp_path, model, circuit, ratio=1.0)
+    assert figures["vref_error_mv"] == measure.FAILING["max"]
 
 
 def test_compare_reads_vref_at_27_c(tmp_path):

@@ -22,7 +22,7 @@ def place(root, bench, corner="tt"):
 
 
 def operating_point(folder, name, vref=0.5, current=1.5e-6):
-    write(folder / name, ["code", "v(vref)", "id1"], [(4, vref, current)])
+    write(folder / name, ["code", "v(vref)", "id1", "tap"], [(4, vref, current, vref)])
 
 
 def drift_run(folder, current=1.5e-6):
@@ -38,21 +38,23 @@ def drift_run(folder, current=1.5e-6):
 
 
 def ibias_run(folder, loads=plots.LOADS):
-    rows = [(load, 0.5, 1.5e-6, 10e-6 + 1e-9 * temperature + 1e-10 * load)
+    rows = [(load, 0.5, 1.5e-6, 0.5, 10e-6 + 1e-9 * temperature + 1e-10 * load)
             for temperature in plots.TEMPERATURES for load in loads]
-    write(folder / "ibias.dat", ["v-sweep", "v(vref)", "id1", "iload"], rows)
+    write(folder / "ibias.dat", ["v-sweep", "v(vref)", "id1", "tap", "iload"], rows)
 
 
 def waveform_run(folder, name, end, final=0.5):
     time = np.linspace(1e-9, end, 2001)
-    write(folder / name, ["time", "v(vref)", "id1"], [(t, final * (1 - np.exp(-t / 5e-6)), 1.5e-6) for t in time])
+    write(folder / name, ["time", "v(vref)", "id1", "tap"],
+          [(t, final * (1 - np.exp(-t / 5e-6)), 1.5e-6, final * (1 - np.exp(-t / 5e-6))) for t in time])
 
 
 def line_run(folder, top=1.98):
     time = np.linspace(0, 360e-6, 1801)
     supply = np.interp(time, [0, 10e-6, 100e-6, 110e-6, 150e-6, 350e-6, 360e-6], [0, 1.8, 1.8, 1.62, 1.62, top, top])
     vref = 0.5 + 0.2e-3 * (supply - 1.62)
-    write(folder / "line.dat", ["time", "v(vdd)", "v(vref)", "id1"], [row + (1.5e-6,) for row in zip(time, supply, vref)])
+    write(folder / "line.dat", ["time", "v(vdd)", "v(vref)", "id1", "tap"],
+          [row + (1.5e-6, row[2]) for row in zip(time, supply, vref)])
 
 
 def stability_run(folder, gain=2000):
@@ -85,8 +87,8 @@ def model_run(folder, offset=0.7e-3, current=1.5e-6):
     circuit = 0.5 + 1e-6 * (plots.TEMPERATURES - 27)
     write(folder / "model.dat", ["temperature", "vref", "ibias"],
           [(t, v + offset, 1e-5) for t, v in zip(plots.TEMPERATURES, circuit)])
-    write(folder / "circuit.dat", ["temp-sweep", "v(vref)", "id1", "ibias"],
-          [(t, v, current, 1e-5) for t, v in zip(plots.TEMPERATURES, circuit)])
+    write(folder / "circuit.dat", ["temp-sweep", "v(vref)", "id1", "tap", "ibias"],
+          [(t, v, current, v, 1e-5) for t, v in zip(plots.TEMPERATURES, circuit)])
 
 
 def every_run(root):

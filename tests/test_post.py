@@ -18,10 +18,10 @@ def figures(text):
     return found
 
 
-def powerup_file(path, final, current):
+def powerup_file(path, final, current, ratio=1.0):
     time = np.linspace(0, 150e-6, 15001)
-    vref = final * (1 - np.exp(-time / 8e-6))
-    write(path / "powerup.dat", ["time", "v(vref)", "id1"], [(t, v, current) for t, v in zip(time, vref)])
+    tap = final * (1 - np.exp(-time / 8e-6))
+    write(path / "powerup.dat", ["time", "v(vref)", "id1", "tap"], [(t, v * ratio, current, v) for t, v in zip(time, tap)])
 
 
 def test_powerup_settling(tmp_path, monkeypatch, capsys):
@@ -31,7 +31,14 @@ def test_powerup_settling(tmp_path, monkeypatch, capsys):
     assert figures(capsys.readouterr().out)["settle_us"] == pytest.approx(8 * np.log(100), rel=0.01)
 
 
-@pytest.mark.parametrize("final, current", [(0.0, 0.0), (0.5, 0.1e-6), (0.3, 1.5e-6)])
+def test_powerup_settling_in_the_09_v_mode(tmp_path, monkeypatch, capsys):
+    powerup_file(tmp_path, 0.5, 1.5e-6, ratio=1.8)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["powerup"]) == 0
+    assert figures(capsys.readouterr().out)["settle_us"] == pytest.approx(8 * np.log(100), rel=0.01)
+
+
+@pytest.mark.parametrize("final, current", [(0.0, 0.0), (0.5, 0.1e-6), (0.3, 1.5e-6), (0.9, 1.5e-6)])
 def test_powerup_zero_state_fails(tmp_path, monkeypatch, capsys, final, current):
     powerup_file(tmp_path, final, current)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -105,7 +112,7 @@ def stability_files(path, gain, frequency_shift=1.0):
     # output impedance equal to the load's, which halves the loop gain
     ratio = 1.0
     voltage, current = forward + ratio, (1 + forward) / ratio
-    write(path / "stability_op.dat", ["v(vref)", "id1"], [(0.5, 1.5e-6)])
+    write(path / "stability_op.dat", ["v(vref)", "id1", "tap"], [(0.5, 1.5e-6, 0.5)])
     for name in ("a1", "a2", "a3"):
         write(path / f"stability_{name}_voltage.dat", ["frequency", "voltage_re", "voltage_im"],
               [(f, v.real, v.imag) for f, v in zip(frequency, voltage)])
@@ -134,7 +141,7 @@ def psrr_files(path, vref=0.5, current=1.5e-6, last=10e6):
     frequency = np.logspace(1, np.log10(last), 121)
     # one pole at 1 kHz under 70 dB
     rejection = 70 - 10 * np.log10(1 + (frequency / 1e3) ** 2)
-    write(path / "psrr_op.dat", ["code", "v(vref)", "id1", "iload"], [(4, vref, current, 10e-6)])
+    write(path / "psrr_op.dat", ["code", "v(vref)", "id1", "tap", "iload"], [(4, vref, current, vref, 10e-6)])
     write(path / "psrr.dat", ["frequency", "vref_db", "ibias_db"], [(f, r, r - 6) for f, r in zip(frequency, rejection)])
 
 

@@ -2,15 +2,15 @@
 
 module halfvolt_tb;
   real vdd, vss, vref, ibias;
-  logic enable;
+  logic enable, select;
   logic [2:0] trim;
   integer errors = 0;
   integer code;
   real levels[0:7];
-  real pitch, cold, hot, previous;
+  real pitch, cold, hot, previous, low_mode;
 
   halfvolt dut (
-    .VDD(vdd), .VSS(vss), .EN(enable), .TRIM0(trim[0]), .TRIM1(trim[1]), .TRIM2(trim[2]),
+    .VDD(vdd), .VSS(vss), .EN(enable), .VSEL(select), .TRIM0(trim[0]), .TRIM1(trim[1]), .TRIM2(trim[2]),
     .VREF(vref), .IBIAS(ibias)
   );
 
@@ -29,6 +29,7 @@ module halfvolt_tb;
     vss = 0.0;
     vdd = 0.0;
     trim = 3'b100;
+    select = 1'b0;
     enable = 1'b1;
     #1000;
     check(vref == 0.0 && ibias == 0.0, "unpowered block gives zero");
@@ -88,6 +89,42 @@ module halfvolt_tb;
     check(vref == 0.0, "start-up restarts after a 2 us drop of EN");
     #(dut.START_US * 500.0 + 100.0);
     check(vref > 0.485, "VREF back after the restart");
+
+    // 0.9 V mode, selected while EN is low
+    low_mode = vref;
+    enable = 1'b0;
+    #100;
+    select = 1'b1;
+    #100;
+    enable = 1'b1;
+    #(dut.START_US * 1000.0 + 100.0);
+    check(vref > 0.873 && vref < 0.927, "VREF settles near 900 mV with VSEL high");
+    check(vref / low_mode > 1.78 && vref / low_mode < 1.82, "the 0.9 V mode is 1.8 times the 0.5 V mode");
+    check(ibias > 7.5e-6 && ibias < 12.5e-6, "IBIAS unchanged by VSEL");
+
+    // VSEL changed while running leaves VREF unknown until EN falls
+    select = 1'b0;
+    #100;
+    check(unknown(vref) && unknown(ibias), "VSEL changed with EN high gives an unknown output");
+    select = 1'b1;
+    #100;
+    check(unknown(vref), "still unknown after VSEL returns, until EN falls");
+    enable = 1'b0;
+    #100;
+    check(vref == 0.0 && ibias == 0.0, "EN cold clears the VSEL upset");
+    select = 1'b0;
+    #100;
+    enable = 1'b1;
+    #(dut.START_US * 1000.0 + 100.0);
+    check(vref > 0.485 && vref < 0.515, "back in the 0.5 V mode after EN");
+    select = 1'bx;
+    #100;
+    check(unknown(vref) && unknown(ibias), "unknown VSEL gives an unknown output");
+    enable = 1'b0;
+    select = 1'b0;
+    #100;
+    enable = 1'b1;
+    #(dut.START_US * 1000.0 + 100.0);
 
     // unknown trim, and a supply outside the operating conditions
     trim = 3'b1x0;
