@@ -94,12 +94,18 @@ trim: setup cells layout
 	grep -E '^drift tt' build/split/trim.log
 	$(PYTHON) -m analysis.trim build/split/trim/spec/drift --samples 20 --record doc/trim_procedure.txt --command "make trim"
 
-# the kit's own library and parameter checks, as a user's simulator reads the IP, outside signoff
-plain: cells
-	mkdir -p build/plain
-	cd build/plain && ngspice -b ../../benches/plain.sp >plain.log 2>&1
-	! grep -iE 'fatal|error' build/plain/plain.log
-	grep -E '^(vref_mv|ibias_ua)' build/plain/plain.log
+# the kit's own library and parameter checks, as a user's simulator reads the IP, outside signoff;
+# each corner as name:process:temperature:supply
+PLAIN_CORNERS := ss_cold:ss:-40:1.62 tt:tt:27:1.8 ff_hot:ff:85:1.98
+
+plain: setup cells
+	for corner in $(PLAIN_CORNERS); do \
+	    set -- $$(echo $$corner | tr : ' '); \
+	    mkdir -p build/plain/$$1; \
+	    sed -e "s|@PROCESS@|$$2|" -e "s|@TEMP@|$$3|" -e "s|@VDD@|$$4|" -e "s|@ROOT@|$(CURDIR)|" benches/plain.sp >build/plain/$$1/plain.sp; \
+	    (cd build/plain/$$1 && ngspice -b plain.sp >plain.log 2>&1) || exit 1; \
+	done
+	$(PYTHON) -m analysis.plain $(foreach corner,$(PLAIN_CORNERS),$(word 1,$(subst :, ,$(corner)))=build/plain/$(word 1,$(subst :, ,$(corner)))/plain.log)
 
 # shortest benches at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives ss_hot_low_supply ff_cold_high_supply

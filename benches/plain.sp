@@ -1,9 +1,9 @@
-plain: power-up at ss, 1.62 V and -40 C from the kit's own library, with its parameter checks
-* run outside signoff by make plain, as a user's simulator would read the IP
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
-.temp -40
-.param vdd=1.62
-.include dut.inc
+plain: power-up from the kit's own library, with its parameter checks
+* make plain fills in the corner and runs it outside signoff, as a user's simulator would read the IP
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice @PROCESS@
+.temp @TEMP@
+.param vdd=@VDD@
+.include @ROOT@/benches/dut.inc
 xdut vdd 0 en vsel trim0 trim1 trim2 vref ibias halfvolt
 vsup vdd_s 0 dc {vdd} pwl(0 0 10u {vdd})
 ven en_logic 0 1
