@@ -1,6 +1,6 @@
 * drives and loads shared by the benches
 * trim code from one source, taken modulo 8, 4 (100) untrimmed, so that .dc can sweep it
-.param code=4 vload=0.75 vsel=0
+.param code=4 vload=0.75 vsel=0 rload=1
 vcode code 0 {code}
 
 * gear integration: trapezoidal ringing fakes currents after each step
@@ -25,9 +25,10 @@ ren en_s en 1k
 bvsel vsel_s 0 v = v(vdd_s) * v(vsel_logic)
 rvsel vsel_s vsel 1k
 
-* 5 pF and a comparator gate on VREF
-xcload vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcomp 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 5 pF and a comparator gate on VREF, through the wire's 1 ohm; rload=1e15 leaves the pin bare
+rload vref load {rload}
+xcload load 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcomp 0 load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * load node of IBIAS
 vload ibias 0 {vload}
