@@ -63,14 +63,14 @@ delete
 
 # floorplan
 set pitch 1.8
-set slots 39
+set slots 47
 set width [expr {1.5 + ($slots - 1) * $pitch + 1.5}]
 set rowy {13.4 59.58 84.04}
 set piecey 42.2
 set switchy 33.2
-set switchx0 62.715
+set switchx0 69.915
 set switchpitch 1.93
-set diodex 13.0
+set diodex 20.2
 set diodey 26.6
 set diodepitch 6.44
 
@@ -138,6 +138,15 @@ proc stack {slot lower upper} {
     rect metal1 $x0 $y0 $x1 $v1
 }
 
+# dummy piece: both heads joined over its body on m2
+proc short {slot} {
+    lassign [headmid $slot $::piecey bottom 1] x ya
+    lassign [headmid $slot $::piecey top 1] x yb
+    via $x $ya
+    via $x $yb
+    route 0.4 $x $ya $x $yb
+}
+
 lassign $rowy row1 row2 row3
 
 # resistor rows, a dummy at each end
@@ -154,45 +163,92 @@ rect metal1 0 0 1.0 $top
 rect metal1 [expr {$width - 1.0}] 0 $width $top
 
 # R2: row 3, right half of row 2, bridge over R1, left half, row 1
-chain $row3 [span 7 32] bottom
-stack 32 $row2 $row3
-chain $row2 [span 32 22] top
-chain $row2 [span 17 6] bottom
-chain $row1 [span 6 32] top
-lassign [head 32 $row1 bottom] x0 y0 x1 y1
+chain $row3 [span 11 36] bottom
+stack 36 $row2 $row3
+chain $row2 [span 36 26] top
+chain $row2 [span 21 10] bottom
+chain $row1 [span 10 36] top
+lassign [head 36 $row1 bottom] x0 y0 x1 y1
 rect metal1 $x0 0.5 $x1 $y0
 
-link 22 $row2 bottom 17 $row2 bottom
-link 6 $row2 bottom 6 $row1 top
+link 26 $row2 bottom 21 $row2 bottom
+link 10 $row2 bottom 10 $row1 top
 
-# string R3 + R4: left sections down, across row 1, right sections up
-chain $row3 [span 6 1] bottom
+# string R3 + R4 inside R5: left sections down, across row 1, right sections up
+chain $row3 [span 10 5] bottom
+stack 5 $row2 $row3
+chain $row2 [span 5 9] top
+chain $row1 [span 9 5] top
+chain $row1 [span 37 41] bottom
+chain $row2 [span 41 37] bottom
+stack 37 $row2 $row3
+chain $row3 [span 37 41] bottom
+
+link 9 $row2 bottom 9 $row1 top
+link 5 $row1 bottom 37 $row1 bottom
+link 41 $row1 top 41 $row2 bottom
+
+# R4 ends on the side strap past R5
+lassign [headmid 41 $row3 top] x y
+via $x $y
+via [expr {$width - 0.5}] $y
+route 0.4 $x $y [expr {$width - 0.5}] $y
+
+# R5 at both ends of the rows: VR09 on the right, up the right block, across above R2, down the
+# left block
+chain $row1 [span 45 42] top
+link 42 $row1 top 42 $row2 bottom
+chain $row2 [span 42 45] bottom
+link 45 $row2 bottom 45 $row3 bottom
+chain $row3 [span 45 42] bottom
+lassign [headmid 42 $row3 bottom] xa ya
+lassign [headmid 4 $row3 bottom] xb yb
+via $xa $ya
+via $xb $yb
+route 0.4 $xa $ya $xa 88.0 $xb 88.0 $xb $yb
+chain $row3 [span 4 1] bottom
 stack 1 $row2 $row3
-chain $row2 [span 1 5] top
-chain $row1 [span 5 1] top
-chain $row1 [span 33 37] bottom
-chain $row2 [span 37 33] bottom
-stack 33 $row2 $row3
-chain $row3 [span 33 37] bottom
-chain $row3 {37 38} bottom
+chain $row2 [span 1 4] top
+link 4 $row2 top 4 $row1 top
+chain $row1 [span 4 1] top
 
-link 5 $row2 bottom 5 $row1 top
-link 1 $row1 bottom 33 $row1 bottom
-link 37 $row1 top 37 $row2 bottom
+# R1 at the centre of row 2, r1_base on slot 25, E2 on slot 22
+chain $row2 [span 25 22] bottom
 
-# R1 at the centre of row 2, r1_base on slot 21, E2 on slot 18
-chain $row2 [span 21 18] bottom
-
-# trim ladder: piece j on slot 33 - j, T0 at the bottom of piece 0, r1_base on top of piece 12
-set pieces {}
-for {set j 0} {$j < 13} {incr j} {
-    place hv_array_piece [slotx [expr {33 - $j}]] $piecey
-    lappend pieces [expr {33 - $j}]
+# piece row: R5's six pieces on slots 2 to 7, trim pieces on slots 25 to 37, a dummy at each end
+foreach slot [concat [span 1 8] [span 24 38]] {
+    place hv_array_piece [slotx $slot] $piecey
 }
+
+# trim ladder: piece j on slot 37 - j, T0 at the bottom of piece 0, r1_base on top of piece 12
+set pieces [span 37 25]
 chain $piecey $pieces bottom 1
-lassign [head 21 $piecey top 1] x0 y0 x1 y1
-lassign [head 21 $row2 bottom] u0 v0 u1 v1
+lassign [head 25 $piecey top 1] x0 y0 x1 y1
+lassign [head 25 $row2 bottom] u0 v0 u1 v1
 rect metal1 $x0 $y1 $x1 $v0
+
+# R5's pieces from r5_base at the end of row 1 to VR05
+chain $piecey [span 2 7] bottom 1
+lassign [headmid 1 $row1 top] xa ya
+lassign [headmid 2 $piecey bottom 1] xb yb
+via $xa $ya
+via $xb $yb
+route 0.4 $xa $ya $xa 33.0 $xb 33.0 $xb $yb
+
+# dummy pieces: on VSS from the side strap and the collector line, and the last one on T0, whose
+# route passes its via
+foreach slot {1 8 24 38} {
+    short $slot
+}
+lassign [head 1 $piecey bottom 1] x0 y0 x1 y1
+rect metal1 0.5 $y0 $x1 $y1
+foreach slot {8 24} {
+    lassign [head $slot $piecey bottom 1] x0 y0 x1 y1
+    rect metal1 $x0 26.0 $x1 $y1
+}
+lassign [head 37 $piecey bottom 1] x0 y0 x1 y1
+lassign [head 38 $piecey bottom 1] u0 v0 u1 v1
+rect metal1 $x0 $y0 $u1 $y1
 
 # switches share their guard rings
 for {set k 0} {$k < 8} {incr k} {
@@ -213,23 +269,23 @@ for {set k 0} {$k < 8} {incr k} {
     via [expr {$x + 0.395}] $sourcey
     via $x $gatey
     route 0.4 $x $gatey $x 27.6
-    pin S$k metal2 $x 27.6 0.6 [expr {6 + $k}]
+    pin S$k metal2 $x 27.6 0.6 [expr {7 + $k}]
     if {$k == 0} {
-        lassign [headmid 33 $piecey bottom 1] tapx tapy
+        lassign [headmid 37 $piecey bottom 1] tapx tapy
         via $tapx $tapy
         route 0.4 $tapx $tapy $drainx $tapy $drainx $drainy
         continue
     }
     set side [expr {$k % 2 ? "top" : "bottom"}]
-    lassign [headmid [expr {34 - $k}] $piecey $side 1] tapx tapy
+    lassign [headmid [expr {38 - $k}] $piecey $side 1] tapx tapy
     set tapx [expr {$tapx - $pitch / 2.0}]
     via $tapx $tapy
     route 0.4 $tapx $tapy $tapx $jogy $drainx $jogy $drainx $drainy
 }
-route 0.4 47.0 $sourcey [expr {$switchx0 + 0.395}] $sourcey
-pin TB metal2 47.0 $sourcey 0.6 3
-route 0.4 [expr {$switchx0 - 0.395}] $drainy 64.8 $drainy
-pin T0 metal2 64.8 $drainy 0.6 2
+route 0.4 54.2 $sourcey [expr {$switchx0 + 0.395}] $sourcey
+pin TB metal2 54.2 $sourcey 0.6 3
+route 0.4 [expr {$switchx0 - 0.395}] $drainy 72.0 $drainy
+pin T0 metal2 72.0 $drainy 0.6 2
 
 # pnp array: D1 in the centre, D2 on the edges, dummies at the corners
 for {set i 0} {$i < 3} {incr i} {
@@ -265,24 +321,34 @@ via $cx $cy
 pin A metal2 $cx $cy 0.6 1
 
 # E2 from the end of R1 down to the ring
-lassign [head 18 $row2 bottom] x0 y0 x1 y1
-set e2x [slotx 18]
+lassign [head 22 $row2 bottom] x0 y0 x1 y1
+set e2x [slotx 22]
 set e2y 45.6
 rect metal1 [expr {$e2x - 0.3}] [expr {$e2y - 0.3}] [expr {$e2x + 0.3}] $y0
 via $e2x $e2y
 route 0.5 $e2x $e2y $e2x $north $east $north
 
-# ports on row 3
-lassign [headmid 7 $row3 bottom] x y
+# R2T over row 3 to the corridor right of the filter
+lassign [headmid 11 $row3 bottom] x y
 via $x $y
-pin R2T metal2 $x $y 0.6 4
-lassign [headmid 6 $row3 bottom] x y
+route 0.4 $x $y $x 78.0 75.4 78.0
+pin R2T metal2 75.4 78.0 0.6 4
+
+# VR05 from the top of R3 down to the end of R5's pieces, clear of the links on slots 9 and 10
+lassign [headmid 10 $row3 bottom] x y
+lassign [headmid 7 $piecey bottom 1] xb yb
 via $x $y
-pin VREF metal2 $x $y 0.6 5
+via $xb $yb
+route 0.4 $x $y $x 60.0 $xb 60.0 $xb $yb
+pin VR05 metal2 $xb $yb 0.6 5
+
+lassign [headmid 45 $row1 top] x y
+via $x $y
+pin VR09 metal2 $x $y 0.6 6
 
 box values 0 0 ${width}um 1.0um
 label VSS FreeSans 0.3um 0 0 0 c metal1
-port make 14
+port make 15
 
 # save
 select top cell
