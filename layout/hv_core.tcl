@@ -26,7 +26,7 @@ proc via {x y from to} {
     }
 }
 
-set ports {A1O PG CG A R2T VREF IB2 IB3 ISH ISU SD1 S0 S1 S2 S3 S4 S5 S6 S7 VDD VSS}
+set ports {A1O PG CG A R2T VR05 VR09 VREF IB2 IB3 ISH ISU SD1 S0 S1 S2 S3 S4 S5 S6 S7 VDD VSS}
 
 proc pin {name layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -34,8 +34,9 @@ proc pin {name layer x0 y0 x1 y1} {
     port make [expr {[lsearch $::ports $name] + 1}]
 }
 
-# floorplan: diodes and resistors beside the pmos row, a1 above both across a routing channel
-set size(hv_array) {71.4 96.12}
+# floorplan: diodes and resistors beside the pmos row, a1 above both across a routing channel, the
+# output filter over the resistors
+set size(hv_array) {85.8 96.12}
 set size(hv_mirror) {49.2 131.6}
 set size(hv_a1) {120.0 38.4}
 lassign $size(hv_array) arrayw
@@ -43,7 +44,7 @@ lassign $size(hv_mirror) mirrorw mirrorh
 lassign $size(hv_a1) a1w a1h
 set gap 4.0
 set margin 8.0
-set tracks {A T0 TB R2T VREF IB1}
+set tracks {A T0 TB R2T VR09 IB1}
 set channel [expr {$mirrorh + 2.0}]
 set place(hv_array) {0 0}
 set place(hv_mirror) [list [expr {$arrayw + $gap}] 0]
@@ -60,12 +61,13 @@ foreach block {hv_array hv_mirror hv_a1} {
 # left-edge pins, which stand one above another, are carried into the margin first
 set taps {
     hv_array {
-        A {22.79 36.39} T0 {64.8 36.2} TB {47.0 30.2} R2T {14.1 73.045} VREF {12.3 73.045}
-        S0 {62.715 27.6} S1 {60.785 27.6} S2 {58.855 27.6} S3 {56.925 27.6}
-        S4 {54.995 27.6} S5 {53.065 27.6} S6 {51.135 27.6} S7 {49.205 27.6}
+        A {29.99 36.39} T0 {72.0 36.2} TB {54.2 30.2} R2T {75.4 78.0}
+        VR05 {14.1 40.48} VR09 {82.5 24.4}
+        S0 {69.915 27.6} S1 {67.985 27.6} S2 {66.055 27.6} S3 {64.125 27.6}
+        S4 {62.195 27.6} S5 {60.265 27.6} S6 {58.335 27.6} S7 {56.405 27.6}
     }
     hv_mirror {
-        PG {42.5 126.7} CG {36.5 129.8} A {27.555 125.1} T0 {24.125 125.1} VREF {17.3 123.5}
+        PG {42.5 126.7} CG {36.5 129.8} A {27.555 125.1} T0 {24.125 125.1} VR09 {17.3 123.5}
         R2T {20.7 121.9} IB1 {10.405 125.1} IB2 {41.275 125.1} IB3 {6.975 125.1}
         ISH {13.835 125.1} ISU {44.705 125.1} SD1 {25.265 120.3}
     }
@@ -94,50 +96,105 @@ foreach net $tracks {
     dict set level $net [expr {$channel + 1.6 * [lsearch $tracks $net]}]
 }
 
+# array nets that climb to the channel beside the filter: from their lowest tap along metal4 at the
+# given height to a metal3 riser at the given x. Metal3 must keep 1.34 um from the plates (capm.11),
+# which cover x = 0 to 74.6 from y = 47.6 up.
+set jogs {A {44.0 77.0} TB {30.2 78.6} T0 {36.2 80.2}}
+
+set risers {}
+proc riser {net x ends} {
+    set low [expr {[tcl::mathfunc::min {*}$ends] - 0.4}]
+    set high [expr {[tcl::mathfunc::max {*}$ends] + 0.4}]
+    foreach {other otherx otherlow otherhigh} $::risers {
+        if {$other ne $net && abs($otherx - $x) < 1.1 && $otherlow < $high && $otherhigh > $low} {
+            error "risers of $net and $other collide at x = $x"
+        }
+    }
+    lappend ::risers $net $x $low $high
+    rect metal3 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
+}
+
 # metal3 risers: to the net's track, and from its lowest tap to the core's bottom edge for a port
 # (a1's output goes to the top edge instead)
-set risers {}
 dict for {net points} $nets {
     set points [lsort -real -index 1 $points]
     set port [expr {[lsearch $ports $net] >= 0}]
-    if {!$port && ![dict exists $level $net]} {
+    set track [dict exists $level $net]
+    if {!$port && !$track} {
         error "$net is neither a port nor on a track"
     }
+    set xs {}
+    set jog [dict exists $jogs $net]
     foreach point $points {
         lassign $point x y
         set ends [list $y]
-        if {[dict exists $level $net]} {
+        if {$jog} {
+            lassign [dict get $jogs $net] jogy jogx
+            lappend ends $jogy
+        } elseif {$track} {
             lappend ends [dict get $level $net]
         }
         if {$port} {
             lappend ends [expr {$net eq "A1O" ? $height - 0.4 : 0.4}]
         }
-        set low [expr {[tcl::mathfunc::min {*}$ends] - 0.4}]
-        set high [expr {[tcl::mathfunc::max {*}$ends] + 0.4}]
-        foreach {other otherx otherlow otherhigh} $risers {
-            if {$other ne $net && abs($otherx - $x) < 1.1 && $otherlow < $high && $otherhigh > $low} {
-                error "risers of $net and $other collide at x = $x"
-            }
-        }
-        lappend risers $net $x $low $high
+        riser $net $x $ends
         via $x $y metal2 metal3
-        rect metal3 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
-        if {[dict exists $level $net]} {
-            via $x [dict get $level $net] metal3 metal4
-        }
         if {$port} {
             set end [lindex $ends end]
             pin $net metal3 [expr {$x - 0.4}] [expr {$end - 0.4}] [expr {$x + 0.4}] [expr {$end + 0.4}]
             set port 0
         }
+        if {$jog} {
+            via $x $jogy metal3 metal4
+            rect metal4 [expr {$x - 0.4}] [expr {$jogy - 0.3}] [expr {$jogx + 0.4}] [expr {$jogy + 0.3}]
+            via $jogx $jogy metal3 metal4
+            riser $net $jogx [list $jogy [dict get $level $net]]
+            set x $jogx
+            set jog 0
+        }
+        if {$track} {
+            via $x [dict get $level $net] metal3 metal4
+            lappend xs $x
+        }
     }
-    if {[dict exists $level $net]} {
-        set xs [lmap point $points {lindex $point 0}]
+    if {$track} {
         set y [dict get $level $net]
         rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {$y - 0.3}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] [expr {$y + 0.3}]
     }
 }
+
+# output filter: four plates over the resistor rows, the left column mirrored so that the bottom
+# plates' contacts face outwards
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w 35 l 35 wmax 40 lmax 40
+set generated [instance list celldef scratch]
+select cell scratch
+delete
+cellname rename $generated hv_core_filter
+set platex {18.5 56.16}
+set platey {65.3 101.5}
+set index 1
+foreach y $platey {
+    getcell hv_core_filter h child 0 0 parent [lindex $platex 0]um ${y}um
+    identify xfilter$index
+    incr index
+    getcell hv_core_filter child 0 0 parent [lindex $platex 1]um ${y}um
+    identify xfilter$index
+    incr index
+}
+
+# bottom plates joined on metal3 and tied to the array's VSS strap, top plates on metal4 over the
+# plates and out above them to VREF's riser
+rect metal3 0.07 47.6 74.59 119.2
+via 0.5 83.5 metal1 metal3
+rect metal4 1.925 47.995 72.735 118.805
+set vrefx 84.1
+rect metal4 70.0 118.0 72.735 120.6
+rect metal4 70.0 119.8 [expr {$vrefx + 0.4}] 120.6
+via $vrefx 120.2 metal3 metal4
+riser VREF $vrefx {120.2 0.4}
+pin VREF metal3 [expr {$vrefx - 0.4}] 0.0 [expr {$vrefx + 0.4}] 0.8
 
 # supplies: VSS along the bottom and up the gap to a1, VDD along the top and down the right edge
 set a1y [lindex $place(hv_a1) 1]
@@ -152,6 +209,6 @@ pin VDD metal1 0 [expr {$height - 1.4}] $width $height
 # save
 select clear
 cellname filepath hv_core build/mag
-writeall force hv_core
+writeall force hv_core hv_core_filter
 gds write build/gds/hv_core.gds
 quit -noprompt
