@@ -209,6 +209,7 @@ pin VDD metal1 0 [expr {$height - 1.4}] $width $height
 # save
 select clear
 cellname filepath hv_core build/mag
+cellname filepath hv_core_filter build/mag
 writeall force hv_core hv_core_filter
 gds write build/gds/hv_core.gds
 quit -noprompt
