@@ -208,3 +208,38 @@ deck were simulated at ss_cold with the core extracted, and neither is kept:
    and the transient fallback came back with VREF at zero).
 
 The drift row (80 ppm/C) holds on either branch, and the item stays open in ``signoff/pending``.
+
+Working state of the 0.9 V mode
+-------------------------------
+
+With VSEL high the first power-up of the new string printed a settling time of 1e6 us at every
+corner, although VREF had settled at 899.1 mV at tt (``signoff sim signoff/halfvolt.toml powerup
+--at vsel=1 --schematic``). The benches' guard against the zero-current state read the VREF pin
+and expected 450 to 550 mV. Every deck now writes the string's 0.5 V tap, VR05, a net of
+halfvolt_open, as the column ``tap``, and the guard reads it in both modes. A select gate that
+fails to pass its node is still caught, by the VREF rows of each mode.
+
+Parameters of the model's circuit deck
+--------------------------------------
+
+The model bench's comparison in the 0.9 V mode first read 399.6 mV of error at tt, because the
+circuit stayed at 500 mV (``signoff sim signoff/halfvolt.toml model --schematic``). signoff
+passes a row's ``at = {vsel = 1}`` to a command bench in its header, and the circuit deck included
+``benches/drives.inc`` after the header, whose ``.param vsel=0`` then won, as ngspice keeps the
+last definition. The deck includes the drives first.
+
+Bare-pin runs of the datasheet
+------------------------------
+
+The datasheet gives noise and supply rejection also with no load on VREF. A ``.if (load == 1)``
+around the bench's load in ``benches/drives.inc`` made ngspice stop on undefined parameters of
+the kit's MOS models (``crdlm2`` and others) in every deck. The load now hangs on VREF through a
+1 ohm resistor, ``rload``, which the bare-pin runs set to 1e15 ohm with ``--at rload=1e15``.
+
+Port pin of a net with a jog
+----------------------------
+
+The first extraction of the redrawn core showed port A without D1's emitter, A1's input or the
+mirror's drain. A net that turns into the corridor beside the filter plates had its pin labelled
+at the corridor's x, where none of A reaches the bottom edge. The pin is now placed on the tap's
+own riser before the turn.
