@@ -1,9 +1,28 @@
 .subckt hv_enable EN ENN PG CG BG VREF VDD VSS
 
-* enable buffers
+* supply monitor
+* holds the block off until VDD clears a pmos and an lvt nmos threshold with some margin, about
+* 1.48 V at ss and -40 C; below that A1 oscillates at the cold corners, its output stage short of headroom
+xstackp stack stack VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same kind as the mirror, so the trip follows its threshold
+xstackn stack stack stackfoot VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, the copy sets the ratio
+xstackoff stackfoot EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ no current with EN low
+xcopy short stack copyfoot VSS sky130_fd_pr__nfet_01v8_lvt w=13.44 l=10 ad=3.898 as=3.898 pd=27.46 ps=27.46 $ 32 times xstackn, puts the trip 0.1 V above the oscillating range at ss, -40 C
+xcopyoff copyfoot EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xstackoff
+xpullup0 short VSS pull1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four in series, 0.7 uA at 1.8 V; lvt, so it still wins below 1.1 V
+xpullup1 pull1 VSS pull2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+xpullup2 pull2 VSS pull3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+xpullup3 pull3 VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+xhyst hyst VSS pull1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ extra pull-up while the supply is short, 10 mV of hysteresis
+xhystoff short ready hyst VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only
+xreadyp ready short VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+xreadyn ready short VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+
+* enable gate
 * l=0.5 throughout keeps their ff_hot leakage at picoamperes, against tens of nA at minimum length
 xinputp ENN EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos, threshold near mid-supply
-xinputn ENN EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, only gates follow
+xreadyoff ENN ready VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinputp
+xinputn ENN EN gatefoot VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series, each twice the single width
+xreadyon gatefoot ready VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinputn
 xdrivep run ENN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three small gates to drive
 xdriven run ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three small gates to drive
 
