@@ -62,6 +62,31 @@ def settle_time(time, values, start=0.0, tolerance=0.01, window=10e-6):
     return float(time[last + 1] - start)
 
 
+def plateaus(time, level, least, tolerance=1e-6):
+    """(start, end, level) of each stretch in which level stays within tolerance for at least least seconds."""
+    time, level = np.asarray(time, dtype=float), np.asarray(level, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise MeasureError("time must rise through at least two points")
+    found, first = [], 0
+    for index in range(1, time.size + 1):
+        if index < time.size and abs(level[index] - level[first]) <= tolerance:
+            continue
+        if time[index - 1] - time[first] >= least:
+            found.append((float(time[first]), float(time[index - 1]), float(level[first])))
+        first = index
+    return found
+
+
+def sustained_swing(values):
+    """Peak to peak over each half of values, the smaller one: a lasting ripple shows in both halves,
+    a single step of the level in one half only."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 4:
+        raise MeasureError("too few samples for a peak to peak in two halves")
+    half = values.size // 2
+    return float(min(np.ptp(values[:half]), np.ptp(values[half:])))
+
+
 def box_ppm(temperature, values, reference=25.0):
     """Box-method drift: the spread over the range, over the value at reference and the range's width."""
     temperature, values = np.asarray(temperature), np.asarray(values)

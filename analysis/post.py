@@ -63,6 +63,51 @@ def line(place, start, end):
     show("mv_per_v", guarded(table["v(vref)"][ramp], table["id1"][ramp], value, "max"))
 
 
+def supply_steps(place, window):
+    """Each supply step of lowsupply.dat as its level, VREF's ripple and its whole peak to peak in mV
+    over the step's last window seconds, and whether the block worked there."""
+    table = measure.read_table(place / "lowsupply.dat", ["time", "v(vdd_s)", "v(vref)", "id1"])
+    time, vref, current = table["time"], table["v(vref)"], table["id1"]
+    steps = []
+    for _, end, level in measure.plateaus(time, table["v(vdd_s)"], window):
+        inside = (time >= end - window) & (time <= end)
+        if inside.sum() < 10:
+            raise measure.MeasureError(f"too few samples at the end of the {level:.3f} V step")
+        ripple = measure.sustained_swing(vref[inside]) * 1e3
+        swing = float(np.ptp(vref[inside])) * 1e3
+        steps.append((level, ripple, swing, not measure.zero_state(vref[inside], current[inside])))
+    return steps
+
+
+def lowsupply(place, window, count):
+    steps = supply_steps(place, window)
+    if len(steps) != count:
+        raise measure.MeasureError(f"lowsupply.dat holds {len(steps)} supply steps, not {count}")
+    levels = [step[0] for step in steps]
+    top = levels.index(max(levels))
+    with open(place / "lowsupply_steps.txt", "w") as table:
+        table.write("vdd_v ripple_mv swing_mv working\n")
+        for level, ripple, swing, works in steps:
+            table.write(f"{level:.3f} {ripple:.4f} {swing:.4f} {int(works)}\n")
+
+    start = next((step[0] for step in steps[:top + 1] if step[3]), 0.0)
+    hold = max(levels)
+    for level, _, _, works in steps[top:]:
+        if not works:
+            break
+        hold = level
+    worst = max(steps, key=lambda step: step[1])
+    if not steps[top][3]:
+        print(f"note: VREF left 450 to 550 mV or D1 carried under 0.5 uA at {max(levels):.2f} V, so the figure is the failing one")
+        show("ripple_mv", measure.FAILING["max"])
+    else:
+        show("ripple_mv", worst[1])
+    show("ripple_vdd_v", worst[0])
+    show("swing_mv", max(step[2] for step in steps))
+    show("start_vdd_v", start)
+    show("hold_vdd_v", hold)
+
+
 def ibias(place):
     table = measure.read_table(place / "ibias.dat", ["v(vref)", "id1", "iload"])
     value = measure.change_pct(table["iload"])
@@ -170,10 +215,12 @@ def numbers(text):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="figures of a halfvolt bench from the files its deck wrote")
-    parser.add_argument("bench", choices=["powerup", "enable", "line", "ibias", "drift", "stability", "noise", "psrr"])
+    parser.add_argument("bench", choices=["powerup", "enable", "line", "lowsupply", "ibias", "drift", "stability", "noise", "psrr"])
     parser.add_argument("--rising", type=numbers, help="enable: rising edges of EN, s")
     parser.add_argument("--ends", type=numbers, help="enable: ends of the high windows, s")
     parser.add_argument("--ramp", type=numbers, help="line: start and end of the supply ramp, s")
+    parser.add_argument("--window", type=float, default=40e-6, help="lowsupply: end of each step that is measured, s")
+    parser.add_argument("--steps", type=int, help="lowsupply: number of supply steps the deck holds")
     parser.add_argument("--temperatures", type=numbers, default=[-40, 85, 5], help="drift: first, last and step, C")
     parser.add_argument("--at", type=float, default=100e3, help="noise: frequency, Hz")
     options = parser.parse_args(arguments)
@@ -187,6 +234,10 @@ def main(arguments=None):
             if not options.ramp or len(options.ramp) != 2:
                 parser.error("line needs --ramp START,END")
             line(place, *options.ramp)
+        elif options.bench == "lowsupply":
+            if not options.steps:
+                parser.error("lowsupply needs --steps")
+            lowsupply(place, options.window, options.steps)
         elif options.bench == "drift":
             drift(place, np.arange(options.temperatures[0], options.temperatures[1] + 1e-9, options.temperatures[2]))
         elif options.bench == "noise":

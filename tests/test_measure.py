@@ -234,3 +234,55 @@ def test_middlebrook_recovers_the_loop_gain():
 def test_middlebrook_needs_equal_lengths():
     with pytest.raises(measure.MeasureError):
         measure.middlebrook(np.ones(5), np.ones(4))
+
+
+# supply steps
+
+def staircase(levels, hold=80e-6, edge=1e-6, step=0.2e-6):
+    time = np.arange(0, len(levels) * hold, step)
+    index = np.minimum((time // hold).astype(int), len(levels) - 1)
+    level = np.array(levels)[index]
+    ramp = (time % hold) < edge
+    previous = np.array(levels)[np.maximum(index - 1, 0)]
+    level = np.where(ramp & (index > 0), previous + (level - previous) * (time % hold) / edge, level)
+    return time, level
+
+
+def test_plateaus_of_a_staircase():
+    time, level = staircase([1.0, 1.1, 1.3, 1.1])
+    found = measure.plateaus(time, level, 40e-6)
+    assert [round(step[2], 3) for step in found] == [1.0, 1.1, 1.3, 1.1]
+    assert found[1][0] == pytest.approx(81e-6, abs=0.3e-6)
+    assert found[1][1] == pytest.approx(160e-6 - 0.2e-6, abs=0.3e-6)
+
+
+def test_plateaus_shorter_than_least_are_left_out():
+    time, level = staircase([1.0, 1.1, 1.3], hold=30e-6)
+    assert measure.plateaus(time, level, 40e-6) == []
+
+
+def test_plateaus_need_rising_time():
+    with pytest.raises(measure.MeasureError):
+        measure.plateaus([2e-6, 1e-6, 0.0], [1.0, 1.0, 1.0], 1e-6)
+
+
+def test_sustained_swing_of_a_ripple():
+    time = np.linspace(0, 40e-6, 401)
+    values = 0.5 + 0.01 * np.sin(2 * np.pi * time / 14e-6)
+    assert measure.sustained_swing(values) == pytest.approx(0.02, rel=0.02)
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_sustained_swing_leaves_out_one_step_in_either_half(late):
+    values = np.full(400, 0.5)
+    if late:
+        values[300:] = 0.0
+    else:
+        values[:100] = 0.0
+    assert measure.sustained_swing(values) == 0.0
+    assert np.ptp(values) == 0.5
+
+
+def test_sustained_swing_needs_samples():
+    with pytest.raises(measure.MeasureError):
+        measure.sustained_swing([0.5, 0.5])

@@ -167,3 +167,79 @@ def test_psrr_missing_data_fails(tmp_path, monkeypatch):
     (tmp_path / "psrr.dat").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["psrr"]) == 1
+
+
+LOW_LEVELS = [1.0, 1.2, 1.3, 1.35, 1.4, 1.62, 1.4, 1.35, 1.3, 1.2, 1.0]
+
+
+def lowsupply_file(path, ripples, on_rising=1.35, on_falling=1.3, top_vref=0.5):
+    """Staircase of LOW_LEVELS, 80 us a step; ripples maps a step's index to VREF's peak to peak in V."""
+    hold, step = 80e-6, 0.2e-6
+    time = np.arange(0, len(LOW_LEVELS) * hold, step)
+    index = np.minimum((time // hold).astype(int), len(LOW_LEVELS) - 1)
+    supply = np.array(LOW_LEVELS)[index]
+    top = LOW_LEVELS.index(max(LOW_LEVELS))
+    on = np.array([level >= (on_rising if number <= top else on_falling) for number, level in enumerate(LOW_LEVELS)])[index]
+    vref = np.where(on, 0.5, 0.0)
+    vref = np.where(index == top, top_vref, vref)
+    for number, swing in ripples.items():
+        vref = np.where(index == number, vref + swing / 2 * np.sin(2 * np.pi * time / 14e-6), vref)
+    current = np.where(on, 1.5e-6, 0.0)
+    write(path / "lowsupply.dat", ["time", "v(vdd_s)", "v(vref)", "id1"], list(zip(time, supply, vref, current)))
+
+
+def lowsupply_figures(path, monkeypatch, capsys, steps=len(LOW_LEVELS)):
+    monkeypatch.setenv("SIGNOFF_DIR", str(path))
+    assert post.main(["lowsupply", "--steps", str(steps), "--window", "40e-6"]) == 0
+    return figures(capsys.readouterr().out)
+
+
+@pytest.mark.parametrize("ripples, worst, at", [({3: 10e-3, 6: 4e-3}, 10, 1.35), ({3: 4e-3, 6: 10e-3}, 10, 1.4)])
+def test_lowsupply_worst_ripple_in_either_order(tmp_path, monkeypatch, capsys, ripples, worst, at):
+    lowsupply_file(tmp_path, ripples)
+    found = lowsupply_figures(tmp_path, monkeypatch, capsys)
+    assert found["ripple_mv"] == pytest.approx(worst, rel=0.03)
+    assert found["ripple_vdd_v"] == pytest.approx(at)
+    assert (tmp_path / "lowsupply_steps.txt").read_text().startswith("vdd_v ripple_mv swing_mv working")
+
+
+def test_lowsupply_start_and_hold(tmp_path, monkeypatch, capsys):
+    lowsupply_file(tmp_path, {}, on_rising=1.35, on_falling=1.3)
+    found = lowsupply_figures(tmp_path, monkeypatch, capsys)
+    assert found["start_vdd_v"] == pytest.approx(1.35)
+    assert found["hold_vdd_v"] == pytest.approx(1.3)
+    assert found["ripple_mv"] < 1e-6
+
+
+def test_lowsupply_stop_late_in_a_step_is_no_ripple(tmp_path, monkeypatch, capsys):
+    lowsupply_file(tmp_path, {})
+    lines = (tmp_path / "lowsupply.dat").read_text().splitlines()
+    header, rows = lines[0], [line.split() for line in lines[1:]]
+    for row in rows:
+        if 8 * 80e-6 + 70e-6 <= float(row[0]) < 9 * 80e-6:
+            row[2], row[3] = "0", "0"
+    (tmp_path / "lowsupply.dat").write_text("\n".join([header] + [" ".join(row) for row in rows]) + "\n")
+    found = lowsupply_figures(tmp_path, monkeypatch, capsys)
+    assert found["ripple_mv"] < 1e-6
+    assert found["swing_mv"] == pytest.approx(500, rel=1e-3)
+
+
+def test_lowsupply_dead_at_the_top_fails(tmp_path, monkeypatch, capsys):
+    lowsupply_file(tmp_path, {}, top_vref=0.3)
+    assert lowsupply_figures(tmp_path, monkeypatch, capsys)["ripple_mv"] == 1e6
+
+
+def test_lowsupply_wrong_step_count_fails(tmp_path, monkeypatch):
+    lowsupply_file(tmp_path, {})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["lowsupply", "--steps", "65", "--window", "40e-6"]) == 1
+
+
+def test_lowsupply_missing_or_garbled_data_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["lowsupply", "--steps", "11"]) == 1
+    lowsupply_file(tmp_path, {})
+    text = (tmp_path / "lowsupply.dat").read_text().splitlines()
+    text[500] = text[500].rsplit(" ", 1)[0]
+    (tmp_path / "lowsupply.dat").write_text("\n".join(text) + "\n")
+    assert post.main(["lowsupply", "--steps", "11"]) == 1
