@@ -87,6 +87,42 @@ def sustained_swing(values):
     return float(min(np.ptp(values[:half]), np.ptp(values[half:])))
 
 
+def recovery_time(time, vref, current, start, tolerance=0.01, least=0.5e-6, window=10e-6):
+    """Time from start until VREF stays within tolerance of its final value with D1 carrying at least
+    least; inf if that does not hold before the final window."""
+    time, vref, current = np.asarray(time), np.asarray(vref), np.asarray(current)
+    final = final_value(time, vref, window)
+    bad = np.flatnonzero((time >= start) & ((np.abs(vref - final) > tolerance * abs(final)) | (current < least)))
+    if bad.size == 0:
+        return 0.0
+    last = bad[-1]
+    if last + 1 >= time.size or time[last + 1] > time[-1] - window:
+        return math.inf
+    return float(time[last + 1] - start)
+
+
+def band_entry(time, values, start, low=0.45, high=0.55):
+    """Time from start until values first lie within low to high; inf if they never do."""
+    time, values = np.asarray(time), np.asarray(values)
+    inside = np.flatnonzero((time >= start) & (values >= low) & (values <= high))
+    return float(time[inside[0]] - start) if inside.size else math.inf
+
+
+def false_ready(time, values, start, low=0.45, high=0.55):
+    """Longest stretch after start in which values lie within low to high and then leave them again."""
+    time, values = np.asarray(time), np.asarray(values)
+    after = time >= start
+    inside = after & (values >= low) & (values <= high)
+    longest, first = 0.0, None
+    for index in np.flatnonzero(after):
+        if inside[index] and first is None:
+            first = index
+        elif not inside[index] and first is not None:
+            longest = max(longest, float(time[index] - time[first]))
+            first = None
+    return longest
+
+
 def box_ppm(temperature, values, reference=25.0):
     """Box-method drift: the spread over the range, over the value at reference and the range's width."""
     temperature, values = np.asarray(temperature), np.asarray(values)

@@ -108,6 +108,45 @@ def lowsupply(place, window, count):
     show("hold_vdd_v", hold)
 
 
+def event(text):
+    """NAME:START:RETURN:END of a brown-out event, times in s."""
+    name, *times = text.split(":")
+    if not name or len(times) != 3:
+        raise argparse.ArgumentTypeError(f"{text} is not NAME:START:RETURN:END")
+    start, back, end = (float(value) for value in times)
+    if not start <= back < end:
+        raise argparse.ArgumentTypeError(f"{text} does not run forward")
+    return name, start, back, end
+
+
+def brownout(place, events):
+    table = measure.read_table(place / "brownout.dat", ["time", "v(vref)", "id1"])
+    time, vref, current = table["time"], table["v(vref)"], table["id1"]
+    recoveries, trusted, peak, stuck = [], 0.0, 0.0, False
+    for name, start, back, end in events:
+        window = (time >= start) & (time < end)
+        if window.sum() < 10:
+            raise measure.MeasureError(f"no samples between {start} and {end} s")
+        tail = window & (time >= end - 10e-6)
+        stuck |= measure.zero_state(vref[tail], current[tail])
+        recovery = min(measure.recovery_time(time[window], vref[window], current[window], back) * 1e6, 1e6)
+        event_peak = float(vref[window].max()) * 1e3
+        show(f"recover_{name}_us", recovery)
+        show(f"peak_{name}_mv", event_peak)
+        show(f"entry_{name}_us", min(measure.band_entry(time[window], vref[window], back) * 1e6, 1e6))
+        show(f"false_ready_{name}_us", measure.false_ready(time[window], vref[window], back) * 1e6)
+        if name != events[0][0]:
+            recoveries.append(recovery)
+        trusted, peak = max(trusted, recovery), max(peak, event_peak)
+    if not recoveries:
+        raise measure.MeasureError("brownout needs an event after the start-up")
+    if stuck:
+        print("note: VREF left 450 to 550 mV or D1 carried under 0.5 uA at the end of an event, so the figure is the failing one")
+    show("recovery_us", measure.FAILING["max"] if stuck else max(recoveries))
+    show("trusted_us", trusted)
+    show("peak_mv", peak)
+
+
 def ibias(place):
     table = measure.read_table(place / "ibias.dat", ["v(vref)", "id1", "iload"])
     value = measure.change_pct(table["iload"])
@@ -215,12 +254,13 @@ def numbers(text):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="figures of a halfvolt bench from the files its deck wrote")
-    parser.add_argument("bench", choices=["powerup", "enable", "line", "lowsupply", "ibias", "drift", "stability", "noise", "psrr"])
+    parser.add_argument("bench", choices=["powerup", "enable", "line", "lowsupply", "brownout", "ibias", "drift", "stability", "noise", "psrr"])
     parser.add_argument("--rising", type=numbers, help="enable: rising edges of EN, s")
     parser.add_argument("--ends", type=numbers, help="enable: ends of the high windows, s")
     parser.add_argument("--ramp", type=numbers, help="line: start and end of the supply ramp, s")
     parser.add_argument("--window", type=float, default=40e-6, help="lowsupply: end of each step that is measured, s")
     parser.add_argument("--steps", type=int, help="lowsupply: number of supply steps the deck holds")
+    parser.add_argument("--events", type=event, nargs="+", help="brownout: NAME:START:RETURN:END of the start-up, then of each event, s")
     parser.add_argument("--temperatures", type=numbers, default=[-40, 85, 5], help="drift: first, last and step, C")
     parser.add_argument("--at", type=float, default=100e3, help="noise: frequency, Hz")
     options = parser.parse_args(arguments)
@@ -238,6 +278,10 @@ def main(arguments=None):
             if not options.steps:
                 parser.error("lowsupply needs --steps")
             lowsupply(place, options.window, options.steps)
+        elif options.bench == "brownout":
+            if not options.events or len(options.events) < 2:
+                parser.error("brownout needs --events for the start-up and at least one event")
+            brownout(place, options.events)
         elif options.bench == "drift":
             drift(place, np.arange(options.temperatures[0], options.temperatures[1] + 1e-9, options.temperatures[2]))
         elif options.bench == "noise":

@@ -286,3 +286,52 @@ def test_sustained_swing_leaves_out_one_step_in_either_half(late):
 def test_sustained_swing_needs_samples():
     with pytest.raises(measure.MeasureError):
         measure.sustained_swing([0.5, 0.5])
+
+
+# recovery after a supply event
+
+def test_recovery_time_of_exponential_after_an_edge():
+    time = np.linspace(0, 150e-6, 15001)
+    vref = np.where(time < 20e-6, 0.0, 0.5 * (1 - np.exp(-(time - 20e-6) / 4e-6)))
+    current = np.where(time < 20e-6, 0.0, 1.5e-6)
+    assert measure.recovery_time(time, vref, current, 20e-6) == pytest.approx(4e-6 * math.log(100), rel=0.01)
+
+
+def test_recovery_waits_for_the_diode_current():
+    time = np.linspace(0, 150e-6, 15001)
+    vref = np.full_like(time, 0.5)
+    current = np.where(time < 50e-6, 0.1e-6, 1.5e-6)
+    assert measure.recovery_time(time, vref, current, 20e-6) == pytest.approx(30e-6, abs=0.02e-6)
+
+
+def test_recovery_that_never_comes_is_infinite():
+    time = np.linspace(0, 150e-6, 15001)
+    vref = np.full_like(time, 0.5)
+    current = np.where(time < 145e-6, 0.1e-6, 1.5e-6)
+    assert measure.recovery_time(time, vref, current, 20e-6) == math.inf
+
+
+def test_band_entry_and_false_ready():
+    time = np.linspace(0, 100e-6, 10001)
+    vref = np.full_like(time, 0.2)
+    vref[(time >= 22e-6) & (time < 29e-6)] = 0.5
+    vref[time >= 40e-6] = 0.5
+    assert measure.band_entry(time, vref, 20e-6) == pytest.approx(2e-6, abs=0.02e-6)
+    assert measure.false_ready(time, vref, 20e-6) == pytest.approx(7e-6, abs=0.02e-6)
+
+
+@pytest.mark.parametrize("first, second", [(3e-6, 7e-6), (7e-6, 3e-6)])
+def test_false_ready_takes_the_longest_stretch_in_either_order(first, second):
+    time = np.linspace(0, 100e-6, 10001)
+    vref = np.full_like(time, 0.2)
+    vref[(time >= 20e-6) & (time < 20e-6 + first)] = 0.5
+    vref[(time >= 40e-6) & (time < 40e-6 + second)] = 0.5
+    vref[time >= 70e-6] = 0.5
+    assert measure.false_ready(time, vref, 0.0) == pytest.approx(7e-6, abs=0.02e-6)
+
+
+def test_settling_without_leaving_the_band_is_no_false_ready():
+    time = np.linspace(0, 100e-6, 10001)
+    vref = 0.5 * (1 - np.exp(-time / 5e-6))
+    assert measure.false_ready(time, vref, 0.0) == 0.0
+    assert measure.band_entry(time, np.zeros_like(time), 0.0) == math.inf

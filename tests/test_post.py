@@ -243,3 +243,61 @@ def test_lowsupply_missing_or_garbled_data_fails(tmp_path, monkeypatch):
     text[500] = text[500].rsplit(" ", 1)[0]
     (tmp_path / "lowsupply.dat").write_text("\n".join(text) + "\n")
     assert post.main(["lowsupply", "--steps", "11"]) == 1
+
+
+BROWNOUT_EVENTS = ["startup:0:0:150e-6", "dip10:150e-6:172e-6:300e-6", "en:300e-6:301e-6:450e-6"]
+
+
+def brownout_file(path, overshoot=0.6, dip_tau=3e-6, en_tau=6e-6, en_final=0.5):
+    time = np.arange(0, 450e-6, 0.1e-6)
+    vref = 0.5 * (1 - np.exp(-time / 4e-6))
+    current = np.full_like(time, 1.5e-6)
+    dip = (time >= 150e-6) & (time < 172e-6)
+    vref[dip], current[dip] = 0.05, 0.0
+    after = time >= 172e-6
+    # one overshoot that decays towards 500 mV
+    vref[after] = 0.5 + (overshoot - 0.5) * np.exp(-(time[after] - 172e-6) / dip_tau)
+    low = (time >= 300e-6) & (time < 301e-6)
+    vref[low], current[low] = 0.0, 0.0
+    back = time >= 301e-6
+    vref[back] = en_final * (1 - np.exp(-(time[back] - 301e-6) / en_tau))
+    write(path / "brownout.dat", ["time", "v(vdd_s)", "v(vref)", "id1"], list(zip(time, np.full_like(time, 1.8), vref, current)))
+
+
+def brownout_figures(path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(path))
+    assert post.main(["brownout", "--events", *BROWNOUT_EVENTS]) == 0
+    return figures(capsys.readouterr().out)
+
+
+def test_brownout_recovery_and_peak(tmp_path, monkeypatch, capsys):
+    brownout_file(tmp_path)
+    found = brownout_figures(tmp_path, monkeypatch, capsys)
+    # 100 mV over 500 mV decays within 1% after ln(20) time constants
+    assert found["recover_dip10_us"] == pytest.approx(3 * np.log(20), rel=0.02)
+    assert found["peak_dip10_mv"] == pytest.approx(600, rel=0.01)
+    assert found["recover_en_us"] == pytest.approx(6 * np.log(100), rel=0.02)
+    assert found["recovery_us"] == pytest.approx(6 * np.log(100), rel=0.02)
+    assert found["trusted_us"] == pytest.approx(6 * np.log(100), rel=0.02)
+    assert found["peak_mv"] == pytest.approx(600, rel=0.01)
+
+
+@pytest.mark.parametrize("dip_tau, en_tau, worst", [(10e-6, 3e-6, 10 * np.log(20)), (2e-6, 8e-6, 8 * np.log(100))])
+def test_brownout_worst_recovery_in_either_order(tmp_path, monkeypatch, capsys, dip_tau, en_tau, worst):
+    brownout_file(tmp_path, dip_tau=dip_tau, en_tau=en_tau)
+    assert brownout_figures(tmp_path, monkeypatch, capsys)["recovery_us"] == pytest.approx(worst, rel=0.02)
+
+
+def test_brownout_stuck_after_an_event_fails(tmp_path, monkeypatch, capsys):
+    brownout_file(tmp_path, en_final=0.3)
+    assert brownout_figures(tmp_path, monkeypatch, capsys)["recovery_us"] == 1e6
+
+
+def test_brownout_missing_data_or_bad_events_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["brownout", "--events", *BROWNOUT_EVENTS]) == 1
+    brownout_file(tmp_path)
+    with pytest.raises(SystemExit):
+        post.main(["brownout", "--events", "startup:0:0:150e-6", "dip:172e-6:150e-6:300e-6"])
+    with pytest.raises(SystemExit):
+        post.main(["brownout", "--events", "startup:0:0:150e-6"])
