@@ -102,7 +102,7 @@ plain: cells
 	grep -E '^(vref_mv|ibias_ua)' build/plain/plain.log
 
 # shortest benches at the crossings of the ranges, outside CI
-CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives ss_hot_low_supply ff_cold_high_supply
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives ss_hot_low_supply ff_cold_high_supply ff_cold_high_passives
 
 crossings: setup cells layout
 	for corner in $(CROSSINGS); do \

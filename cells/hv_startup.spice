@@ -1,9 +1,10 @@
 .subckt hv_startup PG CG ISU ENN VDD VSS
 
 * sense pull-down
-* the load is strongest at ss_cold, where the sense current is weakest, hence the long stack
+* the load is strongest against the sense at ff, -40 C and 1.98 V with the passives high, where the
+* stack draws 0.73 uA and the sense about 1 uA, hence the long stack
 * l=15 rather than 20: a stack of l=20 devices fails its operating point at ss_cold
-xpull0 ISU VDD pull1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ten in series, 0.3 uA at ss_cold
+xpull0 ISU VDD pull1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ten in series, 0.31 uA at ss_cold, 0.73 uA at ff, -40 C, 1.98 V
 xpull1 pull1 VDD pull2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
 xpull2 pull2 VDD pull3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
 xpull3 pull3 VDD pull4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
