@@ -1,19 +1,19 @@
 .subckt hv_enable EN ENN PG CG BG VREF VDD VSS
 
 * supply monitor
-* holds the block off until VDD clears a pmos and an lvt nmos threshold with some margin, about
-* 1.48 V at ss and -40 C; below that A1 oscillates at the cold corners, its output stage short of headroom
+* holds the block off until VDD clears a pmos and an lvt nmos threshold with some margin, 1.48 V
+* at ss and -40 C; below that A1 oscillates at the cold corners, its output stage short of headroom
+* no hysteresis: nothing in the block feeds back into the monitor, and a latch here sent ngspice's
+* operating points into the off state at ss_cold
 xstackp stack stack VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same kind as the mirror, so the trip follows its threshold
 xstackn stack stack stackfoot VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, the copy sets the ratio
 xstackoff stackfoot EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ no current with EN low
 xcopy short stack copyfoot VSS sky130_fd_pr__nfet_01v8_lvt w=13.44 l=10 ad=3.898 as=3.898 pd=27.46 ps=27.46 $ 32 times xstackn, puts the trip 0.1 V above the oscillating range at ss, -40 C
 xcopyoff copyfoot EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xstackoff
-xpullup0 short VSS pull1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four in series, 0.7 uA at 1.8 V; lvt, so it still wins below 1.1 V
+xpullup0 short VSS pull1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four in series, the monitor draws 0.7 uA at 1.8 V; lvt, so it still wins below 1.1 V
 xpullup1 pull1 VSS pull2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
 xpullup2 pull2 VSS pull3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
 xpullup3 pull3 VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
-xhyst hyst VSS pull1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ extra pull-up while the supply is short, 10 mV of hysteresis
-xhystoff short ready hyst VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only
 xreadyp ready short VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 xreadyn ready short VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 
