@@ -208,3 +208,77 @@ deck were simulated at ss_cold with the core extracted, and neither is kept:
    and the transient fallback came back with VREF at zero).
 
 The drift row (80 ppm/C) holds on either branch, and the item stays open in ``signoff/pending``.
+
+Oscillation below the supply range at the cold corners
+------------------------------------------------------
+
+With VDD held at 1.31 to 1.36 V at ss_cold, VREF oscillated with a 14 us period and up to 236 mV
+peak to peak, on the way up and on the way down (lowsupply bench, ``signoff sim
+signoff/halfvolt.toml lowsupply --corner ss_cold``, core extracted, 2026-12-25, before the fix). The
+loop is A1's. Its output PG must sit at VDD less a mirror unit's gate drive and degeneration, about
+VDD - 1.29 V there, so at 1.33 V it is within 40 mV of VSS and A1's output sink runs in triode. The
+output stage's gain and with it the Miller splitting collapse, and A1's bias current, which comes
+from PG through IB1, turns the sink and the tail into a second path round the loop. The stability
+bench with its supply set by ``--at vdd`` at ss_cold (core extracted) gives A1 a phase margin of 37,
+-13, 2, 49 and 69 degrees at 1.30, 1.33, 1.36, 1.40 and 1.45 V, and a gain margin of 2.8, -1.3, 0.2,
+8.1 and 23 dB; A2 and A3 keep at least 66 and 78 degrees (2026-12-25). In ngspice runs of the
+schematic at ss, -40 C and 1.33 V, A1 biased from an ideal current source no longer oscillated; a
+clamp that held PG above about 0.2 V rang instead, a series RC on PG changed nothing, and A1 biased
+from CG cured ss_cold but not fs. The window is wider at fs: 455 to 478 mV peak to peak from 1.25 to
+1.38 V at -40 and -20 C (lowsupply bench by ``signoff sim`` with fs corners added, core extracted,
+2026-12-25).
+
+The loop cannot be mended outside the drawn core, so hv_enable now holds the block off, as with EN
+low, until VDD clears a supply monitor's trip. The trip is a pfet_01v8 and an nfet_01v8_lvt
+threshold with margin and follows temperature as the oscillation does: 1.48, 1.50 and 1.55 V at ss,
+fs and ff at -40 C, 1.27 V at tt and 1.08 V at ff_hot (DC sweeps of hv_enable alone
+in ngspice, schematic, 2026-12-25), with a spread of 1.46 to 1.49 V over 20 mismatch samples at ss,
+-40 C. The lowsupply bench now gives at most 0.0006 mV of ripple at tt, ss_cold and ff_hot and at
+the fs and ss corners at -40 and -20 C, and the block starts at 1.28, 1.48 and 1.15 V at tt, ss_cold
+and ff_hot (core extracted, 2026-12-25).
+
+Supply monitor that released again near 1 V
+-------------------------------------------
+
+The monitor's first pull-up was a stack of pfet_01v8 with their gates at VSS. Below about 1.05 V at
+ss_cold it weakened faster than the stack's copy and the monitor let the block run again, which then
+crept up to 11 mV at 1.0 V (lowsupply bench at ss_cold, core extracted, 2026-12-25). The pull-up is
+now pfet_01v8_lvt, which stays ahead of the copy down to about 0.55 V, where nothing in the block
+runs.
+
+Supply monitor latch and operating points
+-----------------------------------------
+
+A monitor with 10 mV of hysteresis, a latch round its pull-up, made the operating points of the
+noise and psrr benches at ss_cold fail gmin and source stepping, and ngspice's transient fallback
+returned the off state, so both printed their failing figures (``signoff sim`` of both benches at
+ss_cold, core extracted, 2026-12-25). Without the latch the same operating points converge at every
+corner and the crossings. Nothing in the block loads the monitor, so it has no loop through which to
+chatter.
+
+Ripple figure and the monitor's own steps
+-----------------------------------------
+
+Where the monitor switched the block on or off late in a supply step, the whole peak to peak of the
+step's last 40 us read 500 mV. The lowsupply post takes the smaller peak to peak of the two halves
+of that window: a lasting oscillation shows in both halves, a single start or stop in one. The whole
+peak to peak is still printed as swing_mv.
+
+Restart after a brown-out
+-------------------------
+
+After a 20 us dip of VDD and after a 1 us drop of EN, VREF passes through 450 to 550 mV before the
+core carries its current, then falls back before the real start: for up to 4.7 us after the dip to
+0.6 V at ss_cold, and VREF overshoots to 608 mV at tt and 1055 mV at ff_hot on the return from 1.0
+V, where the block keeps running through the dip (brownout bench, core extracted, 2026-12-25). The
+supply monitor is too slow to act within a 20 us dip and leaves these figures as they were. The
+datasheet states the peaks and the time after which VREF can be trusted.
+
+Start-up sense at its worst crossing
+------------------------------------
+
+The start-up's pull-down was sized for ss_cold, where its comment put the worst case. Its ten
+nfet_01v8 in series draw 0.31 uA at ss_cold but 0.73 uA at ff, -40 C and 1.98 V, against about 1 uA
+of sense current, so the margin is smallest there with the passives high (ngspice runs of hv_startup
+alone with its sense node at half the supply, schematic, 2026-12-25). That crossing is in ``make
+crossings``; the block starts in 18.2 us there and keeps its margins (core extracted).
