@@ -132,3 +132,42 @@ Minor faults of this review, each with its fix and the run that covers it:
   high, and A3's apparent loop gain rose above unity again at 3 to 100 MHz. The bench now
   injects current as well and combines both ratios (stability bench).
 - The noise stretch row was missed. Three attempts at it are recorded in the design notes.
+
+Review of the drawn core
+------------------------
+
+The drawn core's landing was run again at further corners, supply events and mismatch samples.
+Its faults of low supply, restart and start-up margin are listed here with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With VDD held at 1.32 to 1.345 V at ss_cold, below the operating range but on the way of
+       every slow ramp, VREF oscillates by 205 mV with a 14 us period. A1's output falls into
+       its sink's triode region, and A1's bias, taken from its own output, closes a second path
+       round its loop.
+     - serious
+     - hv_enable holds the block off until VDD clears a supply monitor's trip, 1.48 V at ss and
+       -40 C and lower where the block is faster or warmer. VREF ripples by at most 0.0006 mV
+       at any held supply from 1.0 to 1.62 V at tt, ss_cold and ff_hot, and at fs and ss at -40
+       and -20 C, against 236 mV at ss_cold and 478 mV at fs before (core extracted).
+     - lowsupply bench, row lowsupply_ripple of the project's own
+   * - After a brown-out or a short EN drop, VREF passes through 450 to 550 mV for some
+       microseconds while D1 carries under 0.5 uA and then falls back, so a comparator on VREF
+       sees a false ready; VREF overshoots on the supply's return.
+     - minor
+     - The datasheet states the peak of VREF during start-up and recovery and the time after
+       which it can be trusted, at each corner, with the false ready. The supply monitor leaves
+       these figures as they were.
+     - brownout bench, row brownout_recovery of the project's own
+   * - hv_startup's comment put the worst case of its sense against its pull-down at ss_cold;
+       it is at ff, -40 C and 1.98 V with the passives high, which was never simulated.
+     - minor
+     - The crossing is in ``make crossings`` and the comment names it. The block starts in
+       18.2 us there and keeps every margin (core extracted).
+     - ``make crossings``, crossing ff_cold_high_passives
