@@ -47,7 +47,7 @@ which is written by `cells/hv_resistors.tcl`.
 | hv_decoder | 3-to-8 static CMOS decoder of TRIM[2:0] onto the switch gates S0 to S7 |
 | hv_a2, hv_a3 | two-stage Miller amplifiers, nfet_01v8_lvt and pfet_01v8_lvt pairs |
 | hv_ibias | R_B, the PTAT share sink, the PMOS driven by A3 and the 1:4 cascode mirror |
-| hv_startup, hv_enable | inverter start-up on a PG copy, EN buffers and power-down switches |
+| hv_startup, hv_enable | inverter start-up on a PG copy; EN gate, supply monitor and power-down switches |
 
 `cells/halfvolt.spice` holds halfvolt_open (every amplifier output brought out apart from its load,
 with estimated wire loads between the blocks) and halfvolt.
@@ -58,7 +58,7 @@ with estimated wire loads between the blocks) and halfvolt.
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | substrate and the diodes' collectors |
-| EN | input | 1 runs the block; 0 turns every branch off, pulls VREF to VSS and stops IBIAS |
+| EN | input | 1 runs the block once VDD clears the supply monitor's trip; 0 turns every branch off, pulls VREF to VSS and stops IBIAS |
 | TRIM0, TRIM1, TRIM2 | input | static code, 100 untrimmed; one step moves R1 by about 2.4% and VREF by about 5.5 mV at 27 C (`make trim` run, core extracted) |
 | VREF | output | 500 mV into 5 pF and a comparator gate |
 | IBIAS | output | 10 uA sourced into a node held between 0.3 and 1.2 V |
@@ -123,6 +123,23 @@ however, the sweep leaves the power-up branch from -20 C on and reads up to 0.71
 ss_cold drift of 14.7 ppm/C is optimistic; the model bench's sweep of the same circuit at code 100
 gives 24.4 ppm/C there. This is listed in `signoff/pending`.
 
+Since that run, hv_enable holds the block off until VDD clears a supply monitor's trip: 1.48 V at
+ss and -40 C, 1.27 V at tt and 1.08 V at ff_hot. Below it A1's loop oscillated at the cold
+corners (design notes). Two rows of the project's own were added with their benches, and the
+monitor moves three figures of the table above. These come from `signoff sim
+signoff/halfvolt.toml` with the benches named and `--corner tt,ss_cold,ff_hot --samples 0` on
+2026-12-25, core extracted. Every other figure of the powerup, enable, line, stability, ibias,
+noise, psrr and model benches is as above to the digits given; the drift bench's ss_cold figure
+now reads 24.4 ppm/C, on the power-up branch.
+
+| row | limit | worst | at | range over corners |
+|---|---|---|---|---|
+| lowsupply_ripple (own row) | at most 1 mV | 0.00063 mV | ff_hot | 0.00008 to 0.00063 mV |
+| brownout_recovery (own row) | at most 50 us | 13.2 us | ss_cold | 3.9 to 13.2 us |
+| startup | at most 50 us | 19.2 us | ss_cold | 13.3 to 19.2 us |
+| supply_current, less IBIAS | at most 45 uA | 30.6 uA | tt | |
+| enable_settle (own row) | at most 50 us | 16.9 us | ss_cold | 4.8 to 16.9 us |
+
 These runs were made outside CI, on 2026-12-25, with the core extracted:
 
 - `make mismatch` (300 samples of the powerup bench at ss_cold): VREF 484.82 to 515.71 mV, mean
@@ -130,22 +147,26 @@ These runs were made outside CI, on 2026-12-25, with the core extracted:
 - `make plain` (the whole block, schematic core, from the kit's own library at ss, 1.62 V, -40 C,
   with ngspice's BSIM4 parameter checks): VREF 499.84 mV, IBIAS 10.10 uA, and one warning, a
   negative Eta0 on the trim switches' bin, which is no error.
-- `make crossings`, the shortest benches at the crossings of the ranges. Every figure held its row.
+- `make crossings`, the shortest benches at the crossings of the ranges, run again with the supply
+  monitor in place. Every figure held its row.
 - `make split` (schematic core) and `make trim` (core extracted), the VREF error split into its
   groups of cells (schematic core) and the room-temperature trim procedure (core extracted), both
   given in the datasheet. In the split run A1's offset is 71% of the spread's variance.
 
 | crossing | VREF | IBIAS | settling | pm A1, A2, A3 | gm A1, A2, A3 |
 |---|---|---|---|---|---|
-| ss, -40 C, 1.98 V, passives high | 499.76 mV | 8.86 uA | 14.9 us | 75.9, 67.0, 83.8 deg | 18.8, 19.0, 12.0 dB |
-| ff, 85 C, 1.62 V, passives low | 499.22 mV | 11.32 uA | 14.5 us | 72.9, 58.7, 87.5 deg | 18.8, 16.0, 12.5 dB |
-| ss, -40 C, 1.62 V, passives low | 498.95 mV | 11.78 uA | 14.7 us | 68.3, 52.1, 68.7 deg | 20.8, 13.6, 13.3 dB |
-| ff, 85 C, 1.98 V, passives high | 500.16 mV | 8.51 uA | 15.9 us | 80.8, 70.7, 100.3 deg | 16.9, 19.7, 10.8 dB |
-| ss, 85 C, 1.62 V, passives high | 500.91 mV | 8.83 uA | 17.4 us | 79.4, 70.2, 94.8 deg | 18.0, 19.9, 12.1 dB |
-| ff, -40 C, 1.98 V, passives low | 498.31 mV | 11.34 uA | 12.7 us | 68.7, 51.4, 76.5 deg | 19.9, 13.3, 12.2 dB |
+| ss, -40 C, 1.98 V, passives high | 499.76 mV | 8.86 uA | 15.6 us | 75.9, 67.0, 83.8 deg | 18.8, 19.0, 12.0 dB |
+| ff, 85 C, 1.62 V, passives low | 499.22 mV | 11.32 uA | 15.1 us | 72.9, 58.7, 87.5 deg | 18.8, 16.0, 12.5 dB |
+| ss, -40 C, 1.62 V, passives low | 498.95 mV | 11.78 uA | 17.3 us | 68.3, 52.1, 68.7 deg | 20.8, 13.6, 13.3 dB |
+| ff, 85 C, 1.98 V, passives high | 500.16 mV | 8.51 uA | 16.2 us | 80.8, 70.7, 100.3 deg | 16.9, 19.7, 10.8 dB |
+| ss, 85 C, 1.62 V, passives high | 500.91 mV | 8.83 uA | 18.2 us | 79.4, 70.2, 94.8 deg | 18.0, 19.9, 12.1 dB |
+| ff, -40 C, 1.98 V, passives low | 498.31 mV | 11.34 uA | 13.4 us | 68.7, 51.4, 76.5 deg | 19.9, 13.3, 12.2 dB |
+| ff, -40 C, 1.98 V, passives high | 499.08 mV | 8.52 uA | 18.2 us | 75.0, 65.2, 89.0 deg | 18.5, 18.0, 10.8 dB |
 
 A2's phase margin comes within 2 degrees of its row at the cold crossings with low passives, and
-A3's gain margin within 1 dB of its own row at the hot one with high passives.
+A3's gain margin within 1 dB of its own row at the hot one with high passives. The crossing of
+ff, -40 C and 1.98 V with the passives high is where the start-up's pull-down is strongest against
+its sense, 0.73 uA against about 1 uA.
 
 ## Model
 
@@ -243,6 +264,8 @@ of halfvolt_open.
 | powerup | 10 us supply ramp from zero, 150 us | vref_mv, ibias_ua, idd_ua, settle_us |
 | enable | EN raised at 60 us, dropped for 2 us and for 200 us | settle_us, vref_mv, idd_off_ua |
 | line | VDD ramped from 1.62 to 1.98 V over 200 us after power-up | mv_per_v |
+| lowsupply | VDD held 80 us at each of 65 steps from 1.0 to 1.62 V and back, 10 mV apart from 1.25 to 1.5 V | ripple_mv, ripple_vdd_v, swing_mv, start_vdd_v, hold_vdd_v |
+| brownout | after power-up, VDD at 1.0 V and then at 0.6 V for 20 us with 1 us edges, then EN low for 1 us | recovery_us, trusted_us, peak_mv, and each event's recovery, peak, band entry and false ready |
 | ibias | .dc over -40 to 85 C by 5 C and the load node 0.3 to 1.2 V | change_pct |
 | drift | .dc over -40 to 85 C by 5 C at every code, box method, best code confirmed by power-up at -40 and 85 C | ppm, code, within_120ppm |
 | stability | loop gain of each amplifier on halfvolt_open, from a series voltage and a shunt current injection at its output combined (Middlebrook's method) | pm_a1_deg, pm_a2_deg, pm_a3_deg, gm_a1_db, gm_a2_db, gm_a3_db |
