@@ -44,8 +44,8 @@ Port                Direction Description
 =================== ========= ===============================================================
 VDD                 supply    1.62 to 1.98 V
 VSS                 ground    substrate and the diodes' collectors
-EN                  input     1 runs the block; 0 turns every branch off, pulls VREF to VSS
-                              and stops IBIAS
+EN                  input     1 runs the block once VDD clears the supply monitor's trip; 0
+                              turns every branch off, pulls VREF to VSS and stops IBIAS
 TRIM0, TRIM1, TRIM2 input     static trim code, 100 untrimmed
 VREF                output    500 mV, for a load of up to 5 pF and a comparator gate
 IBIAS               output    10 uA sourced into a node held between 0.3 and 1.2 V
@@ -119,6 +119,61 @@ figures.
 
 [6] After 200 us with EN low. 50 to 60 us after a supply ramp with EN low the block still draws
 0.55 uA at ss_cold, against 0.03 to 0.04 uA at the other corners, as its nodes settle.
+
+The supply monitor added since the sign-off run moves three of these figures: start-up from a
+10 us supply ramp 13.27, 15.30 and 19.15 us at ff_hot, tt and ss_cold, settling from EN rising
+4.83, 5.96 and 16.89 us, and the supply current less IBIAS 30.59 uA at tt (``signoff sim`` of the
+powerup and enable benches at the three corners, 2026-12-25, core extracted).
+
+Low supply, brown-out and restart
+---------------------------------
+
+A supply monitor in hv_enable holds the block off, as EN low does, while VDD lies below its trip,
+and lets it start through the start-up circuit once VDD clears it. Below the trip VREF is held at
+VSS and IBIAS is off. The trip is lowest where the block is fastest and warmest, and lies below
+the operating range at every corner:
+
+=========================== ========== ========== ========== ==================================
+Figure                      ff_hot     tt         ss_cold    Note
+=========================== ========== ========== ========== ==================================
+Supply at which VREF works  1.15 V     1.28 V     1.48 V     lowest 10 mV step, rising and
+                                                             falling alike [7]
+VREF ripple, supply held    0.0006 mV  0.0004 mV  0.0001 mV  worst step from 1.0 to 1.62 V [7]
+=========================== ========== ========== ========== ==================================
+
+After a dip of the supply or a drop of EN, VREF can pass through 450 to 550 mV before the core
+carries its current and then fall back before the real start, so a comparator on VREF alone can
+see a false ready. Wait for the times below, which run from the start of a 10 us supply ramp from
+zero, from the supply's return after 20 us at 1.0 or 0.6 V with 1 us edges, and from EN's return
+after 1 us low [8]:
+
+=============================== ======= ======= ======= ==========================================
+Event, figure                   ff_hot  tt      ss_cold Note
+=============================== ======= ======= ======= ==========================================
+Power-up, VREF trusted after    13.2    15.2    19.2    us, within 1% and D1 over 0.5 uA from then
+Power-up, VREF peak             499.3   500.6   499.7   mV
+Dip to 1.0 V, trusted after     3.5     3.9     10.2    us
+Dip to 1.0 V, VREF peak         1054.7  607.9   569.7   mV; at ff_hot the block runs through the dip
+Dip to 1.0 V, false ready       0       0.3     1.6     us in band before VREF leaves it again
+Dip to 0.6 V, trusted after     3.9     3.9     13.2    us
+Dip to 0.6 V, VREF peak         552.3   568.0   539.9   mV
+Dip to 0.6 V, false ready       0.5     0.6     4.7     us
+EN low for 1 us, trusted after  3.6     8.9     10.7    us
+EN low for 1 us, VREF peak      508.0   500.6   499.7   mV
+EN low for 1 us, false ready    0       0.8     0       us
+=============================== ======= ======= ======= ==========================================
+
+VREF can therefore be trusted 20 us after the start of a 10 us supply ramp, 14 us after the supply
+returns from a brown-out and 11 us after EN rises, at every corner. VREF rises to 1.05 V on the
+return from a dip to 1.0 V at ff_hot; a load on VREF must bear it.
+
+[7] lowsupply bench: VDD held 80 us at each step from 1.0 to 1.62 V and back, 10 mV apart from
+1.25 to 1.5 V; ripple is the smaller peak to peak of the two halves of each step's last 40 us
+(``signoff sim signoff/halfvolt.toml lowsupply --corner tt,ss_cold,ff_hot --samples 0``,
+2026-12-25, core extracted).
+
+[8] brownout bench (``signoff sim signoff/halfvolt.toml brownout --corner tt,ss_cold,ff_hot
+--samples 0``, 2026-12-25, core extracted).
 
 VREF error split
 ----------------
@@ -286,7 +341,8 @@ EN = 1 and VDD in range              VREF = VSS and IBIAS = 0 for START_US (20 u
 ==================================== ==========================================================
 
 A drop of EN or of the supply restarts the start-up delay. START_US is the start-up row's worst
-settling (16.6 us at ss_cold in the sign-off run, extracted core) rounded up, and is not fitted.
+settling (16.6 us at ss_cold in the sign-off run, extracted core, and 19.2 us with the supply
+monitor) rounded up, and is not fitted.
 
 The model bench (``benches/model.tcl``, bench ``model`` of ``signoff/halfvolt.toml``) runs the
 blocks, fits the parameters (``analysis/model_fit.py``), runs the model in Icarus over -40 to 85 C
@@ -341,6 +397,9 @@ The list of open items is ``signoff/pending``; CI prints it at the end of every 
 - The model leaves out the amplifiers' offsets and finite gain and reads 0.3 to 0.8 mV above the
   circuit; its start-up is a fixed delay, and it has no noise, no supply ripple response and no
   mismatch.
+- Below the supply monitor's trip the block is off. A supply hovering within a few mV of the trip
+  can leave the block partly enabled, as the monitor has no hysteresis.
+- A 1 us return of the supply from 1.0 V at ff_hot lifts VREF to 1.05 V for about 3 us.
 - Only hv_core is drawn. The decoder, A2, A3, the bias branch, the start-up and the enable
   circuits are simulated as schematics with estimated wire loads.
 - The block has no clocked logic, so it has no logic flow or logic fault.

@@ -163,7 +163,8 @@ Its faults of low supply, restart and start-up margin are listed here with their
      - minor
      - The datasheet states the peak of VREF during start-up and recovery and the time after
        which it can be trusted, at each corner, with the false ready. The supply monitor leaves
-       these figures as they were.
+       the dips' figures as they were and delays the start by up to 2.6 us after power-up and
+       0.3 us after EN (core extracted).
      - brownout bench, row brownout_recovery of the project's own
    * - hv_startup's comment put the worst case of its sense against its pull-down at ss_cold;
        it is at ff, -40 C and 1.98 V with the passives high, which was never simulated.
