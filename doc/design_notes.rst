@@ -269,14 +269,13 @@ Restart after a brown-out
 
 After a 20 us dip of VDD and after a 1 us drop of EN, VREF passes through 450 to 550 mV before the
 core carries its current, then falls back before the real start: for up to 4.7 us after the dip to
-0.6 V at ss_cold, and VREF overshoots to 608 mV at tt and 1055 mV at ff_hot on the return from
-1.0 V, where the block keeps running through the dip (brownout bench, core extracted, 2026-12-25). The
-supply monitor is too slow to act within a 20 us dip and leaves these figures as they were, but
-the block now starts up to 2.6 us later after power-up, where it waits for the trip on the ramp.
-A faster monitor, with devices of l = 5, did trip within the dips: it removed the overshoot at
-1.0 V but left a 618 mV one at tt from 0.6 V and stretched the false ready at ss_cold from 1.6 to
-4.6 us, so it was not kept. The datasheet states the peaks and the time after which VREF can be
-trusted.
+0.6 V at ss_cold, and VREF overshoots to 608 mV at tt and 1055 mV at ff_hot on the return from 1.0
+V, where the block keeps running through the dip (brownout bench, core extracted, 2026-12-25). The
+supply monitor is too slow to act within a 20 us dip and leaves these figures as they were, but the
+block now starts up to 2.6 us later after power-up, where it waits for the trip on the ramp. A
+faster monitor, with devices of l = 5, did trip within the dips: it removed the overshoot at 1.0 V
+but left a 618 mV one at tt from 0.6 V and stretched the false ready at ss_cold from 1.6 to 4.6 us,
+so it was not kept. The datasheet states the peaks and the time after which VREF can be trusted.
 
 Start-up sense at its worst crossing
 ------------------------------------
