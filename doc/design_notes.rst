@@ -256,6 +256,16 @@ ss_cold, core extracted, 2026-12-25). Without the latch the same operating point
 corner and the crossings. Nothing in the block loads the monitor, so it has no loop through which to
 chatter.
 
+Operating points below the supply range at ss_cold
+---------------------------------------------------
+
+The operating point of the noise bench's deck at ss_cold, with the core extracted and the supply
+moved below 1.62 V, fails gmin and source stepping and falls into the off state at 1.58 V without
+the monitor, and at 1.50, 1.55 and 1.58 V with it (ngspice with signoff's start-up file,
+2026-12-25); at 1.62 V both converge. The stability bench therefore gives no margins there. The
+monitor is static while the block runs, so A1's margins at 1.50 V are those measured before it:
+73 degrees and 21 dB.
+
 Ripple figure and the monitor's own steps
 -----------------------------------------
 
