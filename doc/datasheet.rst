@@ -33,6 +33,7 @@ Block diagram
        hv_diodes  hv_resistors -+---- hv_trim <-- S0..S7 <-- hv_decoder <-- TRIM[2:0]
        D1, 4 x D2 R1 taps, R2, R3 + R4 ---------> VREF --> hv_ibias --> IBIAS
        hv_startup sinks PG and CG until the core conducts; hv_enable holds it all off while EN is low
+       or VDD is under its supply monitor's trip
 
 hv_diodes, hv_resistors, hv_trim, hv_mirror and hv_a1 form hv_core, the drawn and extracted core.
 
