@@ -131,8 +131,9 @@ Low supply, brown-out and restart
 
 A supply monitor in hv_enable holds the block off, as EN low does, while VDD lies below its trip,
 and lets it start through the start-up circuit once VDD clears it. Below the trip VREF is held at
-VSS and IBIAS is off. The trip is lowest where the block is fastest and warmest, and lies below
-the operating range at every corner:
+VSS and IBIAS is off. The trip falls as the die warms, from 1.48 to 1.55 V at -40 C over the
+process corners to 1.08 V at ff_hot (DC sweeps of hv_enable alone, schematic, 2026-12-25), and lies
+below the operating range at every corner:
 
 =========================== ========== ========== ========== ==================================
 Figure                      ff_hot     tt         ss_cold    Note

@@ -152,8 +152,8 @@ Its faults of low supply, restart and start-up margin are listed here with their
        its sink's triode region, and A1's bias, taken from its own output, closes a second path
        round its loop.
      - serious
-     - hv_enable holds the block off until VDD clears a supply monitor's trip, 1.48 V at ss and
-       -40 C and lower where the block is faster or warmer. VREF ripples by at most 0.0006 mV
+     - hv_enable holds the block off until VDD clears a supply monitor's trip, 1.48 to 1.55 V at
+       -40 C and lower as the die warms. VREF ripples by at most 0.0006 mV
        at any held supply from 1.0 to 1.62 V at tt, ss_cold and ff_hot, and at fs and ss at -40
        and -20 C, against 236 mV at ss_cold and 478 mV at fs before (core extracted).
      - lowsupply bench, row lowsupply_ripple of the project's own
