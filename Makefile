@@ -108,7 +108,7 @@ plain: setup cells
 	$(PYTHON) -m analysis.plain $(foreach corner,$(PLAIN_CORNERS),$(word 1,$(subst :, ,$(corner)))=build/plain/$(word 1,$(subst :, ,$(corner)))/plain.log)
 
 # shortest benches at the crossings of the ranges, outside CI
-CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives ss_hot_low_supply ff_cold_high_supply
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives ss_hot_low_supply ff_cold_high_supply ff_cold_high_passives
 
 crossings: setup cells layout
 	for corner in $(CROSSINGS); do \

@@ -62,6 +62,67 @@ def settle_time(time, values, start=0.0, tolerance=0.01, window=10e-6):
     return float(time[last + 1] - start)
 
 
+def plateaus(time, level, least, tolerance=1e-6):
+    """(start, end, level) of each stretch in which level stays within tolerance for at least least seconds."""
+    time, level = np.asarray(time, dtype=float), np.asarray(level, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise MeasureError("time must rise through at least two points")
+    found, first = [], 0
+    for index in range(1, time.size + 1):
+        if index < time.size and abs(level[index] - level[first]) <= tolerance:
+            continue
+        if time[index - 1] - time[first] >= least:
+            found.append((float(time[first]), float(time[index - 1]), float(level[first])))
+        first = index
+    return found
+
+
+def sustained_swing(values):
+    """Peak to peak over each half of values, the smaller one: a lasting ripple shows in both halves,
+    a single step of the level in one half only."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 4:
+        raise MeasureError("too few samples for a peak to peak in two halves")
+    half = values.size // 2
+    return float(min(np.ptp(values[:half]), np.ptp(values[half:])))
+
+
+def recovery_time(time, vref, current, start, tolerance=0.01, least=0.5e-6, window=10e-6):
+    """Time from start until VREF stays within tolerance of its final value with D1 carrying at least
+    least; inf if that does not hold before the final window."""
+    time, vref, current = np.asarray(time), np.asarray(vref), np.asarray(current)
+    final = final_value(time, vref, window)
+    bad = np.flatnonzero((time >= start) & ((np.abs(vref - final) > tolerance * abs(final)) | (current < least)))
+    if bad.size == 0:
+        return 0.0
+    last = bad[-1]
+    if last + 1 >= time.size or time[last + 1] > time[-1] - window:
+        return math.inf
+    return float(time[last + 1] - start)
+
+
+def band_entry(time, values, start, low=0.45, high=0.55):
+    """Time from start until values first lie within low to high; inf if they never do."""
+    time, values = np.asarray(time), np.asarray(values)
+    inside = np.flatnonzero((time >= start) & (values >= low) & (values <= high))
+    return float(time[inside[0]] - start) if inside.size else math.inf
+
+
+def false_ready(time, values, start, low=0.45, high=0.55):
+    """Longest stretch after start in which values lie within low to high and then leave them again."""
+    time, values = np.asarray(time), np.asarray(values)
+    after = time >= start
+    inside = after & (values >= low) & (values <= high)
+    longest, first = 0.0, None
+    for index in np.flatnonzero(after):
+        if inside[index] and first is None:
+            first = index
+        elif not inside[index] and first is not None:
+            longest = max(longest, float(time[index] - time[first]))
+            first = None
+    return longest
+
+
 def box_ppm(temperature, values, reference=25.0):
     """Box-method drift: the spread over the range, over the value at reference and the range's width."""
     temperature, values = np.asarray(temperature), np.asarray(values)

@@ -234,3 +234,104 @@ def test_middlebrook_recovers_the_loop_gain():
 def test_middlebrook_needs_equal_lengths():
     with pytest.raises(measure.MeasureError):
         measure.middlebrook(np.ones(5), np.ones(4))
+
+
+# supply steps
+
+def staircase(levels, hold=80e-6, edge=1e-6, step=0.2e-6):
+    time = np.arange(0, len(levels) * hold, step)
+    index = np.minimum((time // hold).astype(int), len(levels) - 1)
+    level = np.array(levels)[index]
+    ramp = (time % hold) < edge
+    previous = np.array(levels)[np.maximum(index - 1, 0)]
+    level = np.where(ramp & (index > 0), previous + (level - previous) * (time % hold) / edge, level)
+    return time, level
+
+
+def test_plateaus_of_a_staircase():
+    time, level = staircase([1.0, 1.1, 1.3, 1.1])
+    found = measure.plateaus(time, level, 40e-6)
+    assert [round(step[2], 3) for step in found] == [1.0, 1.1, 1.3, 1.1]
+    assert found[1][0] == pytest.approx(81e-6, abs=0.3e-6)
+    assert found[1][1] == pytest.approx(160e-6 - 0.2e-6, abs=0.3e-6)
+
+
+def test_plateaus_shorter_than_least_are_left_out():
+    time, level = staircase([1.0, 1.1, 1.3], hold=30e-6)
+    assert measure.plateaus(time, level, 40e-6) == []
+
+
+def test_plateaus_need_rising_time():
+    with pytest.raises(measure.MeasureError):
+        measure.plateaus([2e-6, 1e-6, 0.0], [1.0, 1.0, 1.0], 1e-6)
+
+
+def test_sustained_swing_of_a_ripple():
+    time = np.linspace(0, 40e-6, 401)
+    values = 0.5 + 0.01 * np.sin(2 * np.pi * time / 14e-6)
+    assert measure.sustained_swing(values) == pytest.approx(0.02, rel=0.02)
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_sustained_swing_leaves_out_one_step_in_either_half(late):
+    values = np.full(400, 0.5)
+    if late:
+        values[300:] = 0.0
+    else:
+        values[:100] = 0.0
+    assert measure.sustained_swing(values) == 0.0
+    assert np.ptp(values) == 0.5
+
+
+def test_sustained_swing_needs_samples():
+    with pytest.raises(measure.MeasureError):
+        measure.sustained_swing([0.5, 0.5])
+
+
+# recovery after a supply event
+
+def test_recovery_time_of_exponential_after_an_edge():
+    time = np.linspace(0, 150e-6, 15001)
+    vref = np.where(time < 20e-6, 0.0, 0.5 * (1 - np.exp(-(time - 20e-6) / 4e-6)))
+    current = np.where(time < 20e-6, 0.0, 1.5e-6)
+    assert measure.recovery_time(time, vref, current, 20e-6) == pytest.approx(4e-6 * math.log(100), rel=0.01)
+
+
+def test_recovery_waits_for_the_diode_current():
+    time = np.linspace(0, 150e-6, 15001)
+    vref = np.full_like(time, 0.5)
+    current = np.where(time < 50e-6, 0.1e-6, 1.5e-6)
+    assert measure.recovery_time(time, vref, current, 20e-6) == pytest.approx(30e-6, abs=0.02e-6)
+
+
+def test_recovery_that_never_comes_is_infinite():
+    time = np.linspace(0, 150e-6, 15001)
+    vref = np.full_like(time, 0.5)
+    current = np.where(time < 145e-6, 0.1e-6, 1.5e-6)
+    assert measure.recovery_time(time, vref, current, 20e-6) == math.inf
+
+
+def test_band_entry_and_false_ready():
+    time = np.linspace(0, 100e-6, 10001)
+    vref = np.full_like(time, 0.2)
+    vref[(time >= 22e-6) & (time < 29e-6)] = 0.5
+    vref[time >= 40e-6] = 0.5
+    assert measure.band_entry(time, vref, 20e-6) == pytest.approx(2e-6, abs=0.02e-6)
+    assert measure.false_ready(time, vref, 20e-6) == pytest.approx(7e-6, abs=0.02e-6)
+
+
+@pytest.mark.parametrize("first, second", [(3e-6, 7e-6), (7e-6, 3e-6)])
+def test_false_ready_takes_the_longest_stretch_in_either_order(first, second):
+    time = np.linspace(0, 100e-6, 10001)
+    vref = np.full_like(time, 0.2)
+    vref[(time >= 20e-6) & (time < 20e-6 + first)] = 0.5
+    vref[(time >= 40e-6) & (time < 40e-6 + second)] = 0.5
+    vref[time >= 70e-6] = 0.5
+    assert measure.false_ready(time, vref, 0.0) == pytest.approx(7e-6, abs=0.02e-6)
+
+
+def test_settling_without_leaving_the_band_is_no_false_ready():
+    time = np.linspace(0, 100e-6, 10001)
+    vref = 0.5 * (1 - np.exp(-time / 5e-6))
+    assert measure.false_ready(time, vref, 0.0) == 0.0
+    assert measure.band_entry(time, np.zeros_like(time), 0.0) == math.inf
