@@ -45,7 +45,7 @@ def operating_point(place, name):
 
 def drift_curves(place):
     """VREF at each temperature, a column per code 0 to 7, and the power-ups that confirm the best code."""
-    vref, current = post.drift_table(place, TEMPERATURES)
+    vref, current, _ = post.drift_table(place, TEMPERATURES)
     working(place, vref, current)
     confirm = measure.read_table(place / "drift_confirm.dat", ["temperature", "code", "vref", "id1"])
     working(place, confirm["vref"], confirm["id1"])
@@ -148,7 +148,7 @@ def draw_drift_corners(data, root, path):
                             runs(root, "drift", CORNERS))
     for corner in CORNERS:
         vref, confirm = data[corner]
-        axis.plot(TEMPERATURES, vref[:, UNTRIMMED] * 1e3, marker=".", color=COLOURS[corner], label=f"{corner}, .dc sweep")
+        axis.plot(TEMPERATURES, vref[:, UNTRIMMED] * 1e3, marker=".", color=COLOURS[corner], label=f"{corner}, sweep")
         confirmed = np.round(confirm["code"]) == UNTRIMMED
         axis.plot(confirm["temperature"][confirmed], confirm["vref"][confirmed] * 1e3, linestyle="none", marker="o",
                   markersize=8, markerfacecolor="none", color=COLOURS[corner], label=f"{corner}, power-up")

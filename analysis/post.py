@@ -69,46 +69,100 @@ def ibias(place):
     show("change_pct", guarded(table["v(vref)"], table["id1"], value, "max"))
 
 
-def drift_table(place, temperatures):
-    """VREF and D1's current of drift.dat, a row per temperature and a column per code 0 to 7.
+CONFIRM_AT = (-40.0, 25.0, 85.0)
+CONFIRM_TOLERANCE = 0.1e-3
 
-    drift.dat holds every code at each temperature, codes swept 4 to 11 and taken modulo 8.
+
+def drift_table(place, temperatures):
+    """VREF, D1's current and the power-up flag of drift.dat, a row per temperature and a column per code 0 to 7.
+
+    drift.dat holds each code over every temperature, code 0 first; the flag marks a point that the
+    deck solved again by a power-up after its operating point left the working state.
     """
-    table = measure.read_table(place / "drift.dat", ["v-sweep", "v(vref)", "id1"])
-    steps = table["v-sweep"].size // temperatures.size
-    if steps != 8 or table["v-sweep"].size != 8 * temperatures.size:
-        raise measure.MeasureError(f"drift.dat has {table['v-sweep'].size} rows, not 8 codes at {temperatures.size} temperatures")
-    sweep = table["v-sweep"].reshape(temperatures.size, 8)
-    if not np.allclose(sweep, sweep[0]) or not np.allclose(sweep[0], np.arange(4, 12)):
-        raise measure.MeasureError("drift.dat does not sweep the codes 4 to 11 at each temperature")
-    order = np.argsort(sweep[0] % 8)
-    return table["v(vref)"].reshape(temperatures.size, 8)[:, order], table["id1"].reshape(temperatures.size, 8)[:, order]
+    table = measure.read_table(place / "drift.dat", ["temperature", "code", "vref", "id1", "powerup"])
+    size = 8 * temperatures.size
+    if table["code"].size != size:
+        raise measure.MeasureError(f"drift.dat has {table['code'].size} rows, not 8 codes at {temperatures.size} temperatures")
+    codes = table["code"].reshape(8, temperatures.size)
+    grid = table["temperature"].reshape(8, temperatures.size)
+    if not np.array_equal(codes, np.repeat(np.arange(8.0), temperatures.size).reshape(8, -1)):
+        raise measure.MeasureError("drift.dat does not hold the codes 0 to 7 in turn")
+    if not np.allclose(grid, temperatures):
+        raise measure.MeasureError("drift.dat does not sweep the same temperatures at each code")
+    return tuple(table[name].reshape(8, temperatures.size).T for name in ("vref", "id1", "powerup"))
 
 
 def drift_curves(place, temperatures):
-    """Curves by code, as measure.best_code takes them, and whether the sweep left the working state."""
-    vref, current = drift_table(place, temperatures)
+    """Curves by code, as measure.best_code takes them, and whether a point lies outside the working state."""
+    vref, current, _ = drift_table(place, temperatures)
     curves = {code: (temperatures, vref[:, code]) for code in range(8)}
     return curves, measure.zero_state(vref, current)
 
 
+def confirmed_code(curves, confirm, tolerance=CONFIRM_TOLERANCE):
+    """(code, ppm, state, notes) of the flattest code whose power-ups agree with its curve.
+
+    The deck confirms the codes from the flattest on, at CONFIRM_AT, and stops at the first whose
+    power-ups lie within tolerance of its curve ("agreed") or at a power-up outside the working
+    state ("left"); "none" means no code agreed. confirm holds the columns of drift_confirm.dat,
+    and notes name the codes set aside.
+    """
+    drifts = {code: measure.box_ppm(*curve) for code, curve in curves.items()}
+    rows = list(zip(confirm["temperature"], np.round(confirm["code"]).astype(int), confirm["vref"], confirm["id1"]))
+    walked, notes = set(), []
+    result = None
+    for code in sorted(drifts, key=lambda key: (drifts[key], key)):
+        mine = [row for row in rows if row[1] == code]
+        if not mine:
+            raise measure.MeasureError(f"drift_confirm.dat holds no power-up of code {code}, the flattest left")
+        if sorted(row[0] for row in mine) != sorted(CONFIRM_AT):
+            raise measure.MeasureError(f"code {code} was confirmed at {sorted(row[0] for row in mine)} C, not at {list(CONFIRM_AT)}")
+        walked.add(code)
+        if measure.zero_state([row[2] for row in mine], [row[3] for row in mine]):
+            result = (code, drifts[code], "left")
+            break
+        errors = [row[2] - float(np.interp(row[0], *curves[code])) for row in mine]
+        if max(abs(error) for error in errors) <= tolerance:
+            result = (code, drifts[code], "agreed")
+            break
+        worst = max(errors, key=abs)
+        notes.append(f"code {code} set aside, a power-up lies {worst * 1e3:+.3f} mV from its curve")
+    if walked != {row[1] for row in rows}:
+        raise measure.MeasureError(f"drift_confirm.dat holds the codes {sorted({row[1] for row in rows})}, "
+                                   f"not those tried in order of drift, {sorted(walked)}")
+    if result is None:
+        flattest = min(drifts, key=lambda key: (drifts[key], key))
+        result = (flattest, drifts[flattest], "none")
+    return (*result, notes)
+
+
+def drift_figures(place, temperatures):
+    """code, ppm and within_120ppm of one run, with notes on what made the figures the failing ones."""
+    vref, current, started = drift_table(place, temperatures)
+    curves = {code: (temperatures, vref[:, code]) for code in range(8)}
+    confirm = measure.read_table(place / "drift_confirm.dat", ["temperature", "code", "vref", "id1"], least_rows=3)
+    code, ppm, state, notes = confirmed_code(curves, confirm)
+    if started.any():
+        notes.append(f"operating points that left the working state, solved again by power-ups: {int(started.sum())}")
+    outside = [(code_index, temperature) for code_index in range(8) for row, temperature in enumerate(temperatures)
+               if measure.zero_state([vref[row, code_index]], [current[row, code_index]])]
+    for code_index, temperature in outside:
+        notes.append(f"code {code_index} at {temperature:g} C lies outside the working state")
+    failing = bool(outside) or state != "agreed"
+    if state == "left":
+        notes.append(f"a confirming power-up of code {code} left the working state")
+    elif state == "none":
+        notes.append("no code's power-ups agreed with its curve")
+    return {"code": code, "ppm": measure.FAILING["max"] if failing else ppm,
+            "within_120ppm": 0.0 if failing or ppm > 120 else 1.0, "notes": notes}
+
+
 def drift(place, temperatures):
-    curves, stuck = drift_curves(place, temperatures)
-    code, ppm = measure.best_code(curves)
-    confirm = measure.read_table(place / "drift_confirm.dat", ["temperature", "code", "vref", "id1"], least_rows=2)
-    for temperature, confirmed, vref, current in zip(*confirm.values()):
-        if int(round(confirmed)) != code:
-            raise measure.MeasureError(f"the deck confirmed code {confirmed:g}, not the best code {code}")
-        expected = float(np.interp(temperature, *curves[code]))
-        stuck |= measure.zero_state([vref], [current])
-        if abs(vref - expected) > 1e-3:
-            print(f"note: at {temperature:g} C the power-up gave {vref * 1e3:.2f} mV, the sweep {expected * 1e3:.2f} mV")
-            stuck = True
-    if stuck:
-        print("note: a sweep or its confirming power-up left the working state, so the figures are the failing ones")
-    show("code", code)
-    show("ppm", measure.FAILING["max"] if stuck else ppm)
-    show("within_120ppm", 0.0 if stuck or ppm > 120 else 1.0)
+    figures = drift_figures(place, temperatures)
+    for note in figures["notes"]:
+        print(f"note: {note}")
+    for name in ("code", "ppm", "within_120ppm"):
+        show(name, figures[name])
 
 
 def loop_gain(place, name):

@@ -1,4 +1,4 @@
-drift: box method over -40 to 85 C at each trim code
+drift: box method over -40 to 85 C at each trim code, every point solved afresh
 .include dut.inc
 .include nodeset.inc
 xdut vdd 0 en trim0 trim1 trim2 vref ibias halfvolt
@@ -9,53 +9,171 @@ ven en_logic 0 1
 save v(vref) i(vreplica) v(vdd) v(xdut.sd1)
 set wr_singlescale
 set wr_vecnames
+
+* grid and results, made before the first analysis so that they live in the const plot
+let count = 26
+let points = 8 * count
+let temperatures = vector(points)
+let codes = vector(points)
+let levels = vector(points)
+let currents = vector(points)
+let started = vector(points) * 0
+let confirm_temperatures = vector(24)
+let confirm_codes = vector(24)
+let confirm_levels = vector(24)
+let confirm_currents = vector(24)
+let confirmed = 0
+let boxes = vector(8)
+let tried = vector(8) * 0
+
+* scalars too, since a vector made after an analysis lives in that analysis's plot
+let working = 0
+let index = 0
+let code_index = 0
+let k = 0
+let t = 0
+let off = 0
+let high = 0
+let low = 0
+let value = 0
+let best = 0
+let bestbox = 0
+let agree = 0
+let searching = 1
+let row = 0
+
+* the power-up level at code 100, against which a point is judged outside the working state
 tran 0.2u 150u uic
 meas tran vref_powerup_v avg v(vref) from=140u to=150u
+let working = vref_powerup_v
 
-* a fresh start: after a transient ngspice finds another operating point
-reset
-* every code at each temperature, from code 4 round to code 3: ngspice solves each point afresh,
-* and code 4 comes first because the node sets describe it
-dc vcode 4 11 1 temp -40 85 5
-let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
-wrdata drift.dat v(vref) id1
-
-* flattest code by its box over the 25 C value, as the analysis takes it
-let sweep = v(vref)
-let bestcode = 4
-let bestbox = 1
-let step = 0
-while step < 8
-  let high = 0
-  let low = 10
-  let index = step
-  while index < length(sweep)
-    if sweep[index] > high
-      let high = sweep[index]
+* each point an operating point of its own: after ngspice's transient fallback a .dc sweep left
+* every later point up to 0.7 mV off, while a separate op starts again from the node sets
+while code_index < 8
+  alterparam code = $&code_index
+  reset
+  let k = 0
+  while k < count
+    let t = -40 + 5 * k
+    option temp = $&t
+    op
+    let temperatures[index] = t
+    let codes[index] = code_index
+    let levels[index] = v(vref)
+    let currents[index] = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
+    let off = abs(levels[index] - working) - 0.1 * working
+    if currents[index] < 0.5e-6
+      let off = 1
     end
-    if sweep[index] < low
-      let low = sweep[index]
-    end
-    let index = index + 8
-  end
-  let box = (high - low) / sweep[13 * 8 + step]
-  if box < bestbox
-    let bestbox = box
-    let bestcode = step + 4 - 8 * floor((step + 4) / 8)
-  end
-  let step = step + 1
-end
-set best = "$&bestcode"
 
-* that code confirmed by power-up at both ends of the range
-echo "temperature code vref id1" > drift_confirm.dat
-alter vcode $best
-foreach temperature -40 85
-  option temp = $temperature
-  tran 0.2u 150u uic
-  meas tran vref_end avg v(vref) from=140u to=150u
-  let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
-  meas tran id1_end avg id1 from=140u to=150u
-  echo "$temperature $best $&vref_end $&id1_end" >> drift_confirm.dat
+    * a point that left the working state is solved again by a power-up
+    if off > 0
+      reset
+      option temp = $&t
+      tran 0.2u 150u uic
+      meas tran vref_end avg v(vref) from=140u to=150u
+      let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
+      meas tran id1_end avg id1 from=140u to=150u
+      let levels[index] = vref_end
+      let currents[index] = id1_end
+      let started[index] = 1
+    end
+    let index = index + 1
+    let k = k + 1
+  end
+  let code_index = code_index + 1
 end
+
+* box of each code over its 25 C value
+let code_index = 0
+while code_index < 8
+  let high = levels[code_index * count]
+  let low = high
+  let k = 1
+  while k < count
+    let value = levels[code_index * count + k]
+    if value > high
+      let high = value
+    end
+    if value < low
+      let low = value
+    end
+    let k = k + 1
+  end
+  let boxes[code_index] = (high - low) / levels[code_index * count + 13]
+  let code_index = code_index + 1
+end
+
+* the flattest code left, confirmed by power-ups at -40, 25 and 85 C; one that disagrees with its
+* points by more than 0.1 mV is set aside for the next, and one that does not start ends the search
+while searching > 0
+  let best = -1
+  let bestbox = 1e9
+  let code_index = 0
+  while code_index < 8
+    if tried[code_index] < 0.5
+      if boxes[code_index] < bestbox
+        let bestbox = boxes[code_index]
+        let best = code_index
+      end
+    end
+    let code_index = code_index + 1
+  end
+  if best < 0
+    let searching = 0
+  else
+    let tried[best] = 1
+    alterparam code = $&best
+    let agree = 1
+    foreach temperature -40 25 85
+      let t = $temperature
+      reset
+      option temp = $temperature
+      tran 0.2u 150u uic
+      meas tran vref_end avg v(vref) from=140u to=150u
+      let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
+      meas tran id1_end avg id1 from=140u to=150u
+      let confirm_temperatures[confirmed] = t
+      let confirm_codes[confirmed] = best
+      let confirm_levels[confirmed] = vref_end
+      let confirm_currents[confirmed] = id1_end
+      let confirmed = confirmed + 1
+      if abs(vref_end - levels[best * count + (t + 40) / 5]) > 1e-4
+        let agree = 0
+      end
+      if abs(vref_end - working) > 0.1 * working
+        let searching = 0
+      end
+      if id1_end < 0.5e-6
+        let searching = 0
+      end
+    end
+    if agree > 0
+      let searching = 0
+    end
+  end
+end
+
+setplot new
+let temperature = const.temperatures
+let code = const.codes
+let vref = const.levels
+let id1 = const.currents
+let powerup = const.started
+wrdata drift.dat code vref id1 powerup
+
+setplot new
+let temperature = vector(confirmed)
+let code = vector(confirmed)
+let vref = vector(confirmed)
+let id1 = vector(confirmed)
+let row = 0
+while row < confirmed
+  let temperature[row] = const.confirm_temperatures[row]
+  let code[row] = const.confirm_codes[row]
+  let vref[row] = const.confirm_levels[row]
+  let id1[row] = const.confirm_currents[row]
+  let row = row + 1
+end
+wrdata drift_confirm.dat code vref id1
 .endc

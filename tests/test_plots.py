@@ -27,14 +27,13 @@ def operating_point(folder, name, vref=0.5, current=1.5e-6):
 
 def drift_run(folder, current=1.5e-6):
     # level 1 mV a code, slope 10 uV/C a code
-    rows = []
-    for temperature in plots.TEMPERATURES:
-        for step in range(4, 12):
-            code = step % 8
-            rows.append((step, 0.5 + 1e-3 * code + 10e-6 * code * (temperature - 25), current))
-    write(folder / "drift.dat", ["v-sweep", "v(vref)", "id1"], rows)
+    def level(code, temperature):
+        return 0.5 + 1e-3 * code + 10e-6 * code * (temperature - 25)
+
+    rows = [(temperature, code, level(code, temperature), current, 0) for code in range(8) for temperature in plots.TEMPERATURES]
+    write(folder / "drift.dat", ["temperature", "code", "vref", "id1", "powerup"], rows)
     write(folder / "drift_confirm.dat", ["temperature", "code", "vref", "id1"],
-          [(-40, 4, 0.5 + 4e-3 - 65 * 40e-6, current), (85, 4, 0.5 + 4e-3 + 60 * 40e-6, current)])
+          [(temperature, 4, level(4, temperature), current) for temperature in (-40, 25, 85)])
 
 
 def ibias_run(folder, loads=plots.LOADS):
@@ -111,8 +110,8 @@ def test_drift_columns_are_codes(tmp_path):
     # code 100 at -40 C: 4 mV up, 65 C below 25 C at 40 uV/C
     assert vref[0, 4] == pytest.approx(0.5 + 4e-3 - 65 * 40e-6)
     assert vref[-1, 7] == pytest.approx(0.5 + 7e-3 + 60 * 70e-6)
-    assert confirm["temperature"].tolist() == [-40, 85]
-    assert confirm["vref"][1] == pytest.approx(vref[-1, 4])
+    assert confirm["temperature"].tolist() == [-40, 25, 85]
+    assert confirm["vref"][2] == pytest.approx(vref[-1, 4])
 
 
 def test_drift_without_its_power_ups_fails(tmp_path):

@@ -45,55 +45,125 @@ def test_missing_data_fails(tmp_path, monkeypatch):
     assert post.main(["stability"]) == 1
 
 
-def drift_files(path, slopes, confirm_code, confirm_offset=0.0):
-    temperature = np.arange(-40, 86, 5.0)
-    rows = []
-    for t in temperature:
-        for step in range(4, 12):
-            rows.append((step, 0.5 * (1 + slopes[step % 8] * (t - 25)), 1.5e-6))
-    write(path / "drift.dat", ["v-sweep", "v(vref)", "id1"], rows)
-    ends = [0.5 * (1 + slopes[confirm_code] * (t - 25)) + confirm_offset for t in (-40, 85)]
-    (path / "drift_confirm.dat").write_text(
-        "temperature code vref id1\n" + "".join(f"{t} {confirm_code} {v} 1.5e-06\n" for t, v in zip((-40, 85), ends)))
+DRIFT_T = np.arange(-40, 86, 5.0)
+STEEP = [-200e-6, -150e-6, -100e-6, -50e-6, 60e-6, 110e-6, 160e-6, 210e-6]
+
+
+def drift_level(slopes, code, temperature):
+    return 0.5 * (1 + slopes[code] * (temperature - 25))
+
+
+def drift_files(path, slopes, confirms, current=1.5e-6, started=()):
+    """Curves 0.5 V (1 + slope (T - 25)), and power-ups at -40, 25 and 85 C of each (code, offset) in turn."""
+    rows = [(t, code, drift_level(slopes, code, t), current, 1.0 if (code, t) in started else 0.0)
+            for code in range(8) for t in DRIFT_T]
+    write(path / "drift.dat", ["temperature", "code", "vref", "id1", "powerup"], rows)
+    rows = [(t, code, drift_level(slopes, code, t) + offset, current) for code, offset in confirms for t in (-40, 25, 85)]
+    write(path / "drift_confirm.dat", ["temperature", "code", "vref", "id1"], rows)
+
+
+def drift_output(path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(path))
+    assert post.main(["drift"]) == 0
+    text = capsys.readouterr().out
+    return figures(text), text
 
 
 def test_drift_picks_the_flattest_code(tmp_path, monkeypatch, capsys):
-    slopes = [-200e-6, -150e-6, -100e-6, -50e-6, 60e-6, 110e-6, 160e-6, 210e-6]
-    drift_files(tmp_path, slopes, 3)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["drift"]) == 0
-    found = figures(capsys.readouterr().out)
-    assert found["code"] == 3
+    drift_files(tmp_path, STEEP, [(3, 0.0)])
+    found, _ = drift_output(tmp_path, monkeypatch, capsys)
+    assert found == {"code": 3, "ppm": pytest.approx(50, rel=1e-3), "within_120ppm": 1}
+
+
+def test_drift_picks_the_flattest_code_in_the_other_order(tmp_path, monkeypatch, capsys):
+    drift_files(tmp_path, STEEP[::-1], [(4, 0.0)])
+    found, _ = drift_output(tmp_path, monkeypatch, capsys)
+    assert found["code"] == 4
     assert found["ppm"] == pytest.approx(50, rel=1e-3)
-    assert found["within_120ppm"] == 1
 
 
 def test_drift_over_120_ppm(tmp_path, monkeypatch, capsys):
-    drift_files(tmp_path, [300e-6, -130e-6, 200e-6, 250e-6, 400e-6, 500e-6, 600e-6, 700e-6], 1)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["drift"]) == 0
-    found = figures(capsys.readouterr().out)
+    drift_files(tmp_path, [300e-6, -130e-6, 200e-6, 250e-6, 400e-6, 500e-6, 600e-6, 700e-6], [(1, 0.0)])
+    found, _ = drift_output(tmp_path, monkeypatch, capsys)
     assert found["ppm"] == pytest.approx(130, rel=1e-3)
     assert found["within_120ppm"] == 0
 
 
-def test_drift_with_a_disagreeing_power_up_fails(tmp_path, monkeypatch, capsys):
-    drift_files(tmp_path, [-50e-6] * 8, 0, confirm_offset=5e-3)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["drift"]) == 0
-    assert figures(capsys.readouterr().out)["ppm"] == 1e6
+@pytest.mark.parametrize("offset", [0.15e-3, -0.15e-3, 0.7e-3])
+def test_drift_sets_a_disagreeing_code_aside(tmp_path, monkeypatch, capsys, offset):
+    drift_files(tmp_path, STEEP, [(3, offset), (4, 0.06e-3)])
+    found, text = drift_output(tmp_path, monkeypatch, capsys)
+    assert found == {"code": 4, "ppm": pytest.approx(60, rel=1e-3), "within_120ppm": 1}
+    assert "code 3 set aside" in text
 
 
-def test_drift_confirming_another_code_fails(tmp_path, monkeypatch):
-    drift_files(tmp_path, [-200e-6, -50e-6, 100e-6, 150e-6, 200e-6, 250e-6, 300e-6, 350e-6], 4)
+def test_drift_without_an_agreeing_code_fails(tmp_path, monkeypatch, capsys):
+    drift_files(tmp_path, STEEP, [(code, 1e-3) for code in (3, 4, 2, 5, 1, 6, 0, 7)])
+    found, _ = drift_output(tmp_path, monkeypatch, capsys)
+    assert found["ppm"] == 1e6
+    assert found["within_120ppm"] == 0
+
+
+def test_drift_confirmed_in_the_zero_state_fails(tmp_path, monkeypatch, capsys):
+    drift_files(tmp_path, STEEP, [(3, -0.45)])
+    found, _ = drift_output(tmp_path, monkeypatch, capsys)
+    assert found["code"] == 3
+    assert found["ppm"] == 1e6
+
+
+def test_drift_with_a_point_outside_the_working_state_fails(tmp_path, monkeypatch, capsys):
+    drift_files(tmp_path, STEEP, [(3, 0.0)])
+    path = tmp_path / "drift.dat"
+    lines = path.read_text().splitlines()
+    # code 7 at -40 C, a code that is not chosen
+    lines[1 + 7 * DRIFT_T.size] = " ".join(f"{value:.10e}" for value in (-40, 7, 0.01, 1e-9, 1))
+    path.write_text("\n".join(lines) + "\n")
+    found, text = drift_output(tmp_path, monkeypatch, capsys)
+    assert found["ppm"] == 1e6
+    assert "code 7 at -40 C lies outside the working state" in text
+
+
+def test_drift_notes_points_solved_by_power_ups(tmp_path, monkeypatch, capsys):
+    drift_files(tmp_path, STEEP, [(3, 0.0)], started={(6, -25.0), (7, -25.0)})
+    found, text = drift_output(tmp_path, monkeypatch, capsys)
+    assert found["ppm"] == pytest.approx(50, rel=1e-3)
+    assert "operating points that left the working state, solved again by power-ups: 2" in text
+
+
+@pytest.mark.parametrize("confirms", [[(4, 0.0)], [(3, 0.15e-3)], [(3, 0.0), (4, 0.0)]])
+def test_drift_confirming_other_codes_than_the_search_fails(tmp_path, monkeypatch, confirms):
+    drift_files(tmp_path, STEEP, confirms)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["drift"]) == 1
 
 
-def test_drift_with_a_short_sweep_fails(tmp_path, monkeypatch):
-    drift_files(tmp_path, [-50e-6] * 8, 0)
-    lines = (tmp_path / "drift.dat").read_text().splitlines()
-    (tmp_path / "drift.dat").write_text("\n".join(lines[:-8]) + "\n")
+def test_drift_confirmed_at_two_temperatures_fails(tmp_path, monkeypatch):
+    drift_files(tmp_path, STEEP, [(3, 0.0)])
+    path = tmp_path / "drift_confirm.dat"
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift"]) == 1
+
+
+@pytest.mark.parametrize("cut", ["row", "codes", "temperatures"])
+def test_drift_with_a_garbled_sweep_fails(tmp_path, monkeypatch, cut):
+    drift_files(tmp_path, STEEP, [(3, 0.0)])
+    path = tmp_path / "drift.dat"
+    lines = path.read_text().splitlines()
+    if cut == "row":
+        lines = lines[:-1]
+    elif cut == "codes":
+        lines[1], lines[1 + DRIFT_T.size] = lines[1 + DRIFT_T.size], lines[1]
+    else:
+        lines[2] = lines[2].replace("-3.5000000000e+01", "-3.6000000000e+01", 1)
+    path.write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift"]) == 1
+
+
+def test_drift_without_its_power_ups_fails(tmp_path, monkeypatch):
+    drift_files(tmp_path, STEEP, [(3, 0.0)])
+    (tmp_path / "drift_confirm.dat").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["drift"]) == 1
 

@@ -14,10 +14,10 @@ def linear_curves(level, step, slopes):
 
 def drift_folder(path, curves, current=1.5e-6):
     path.mkdir(parents=True)
-    lines = ["v-sweep v(vref) id1"]
-    for index in range(T.size):
-        for sweep in range(4, 12):
-            lines.append(f"{sweep} {curves[sweep % 8][1][index]:.10e} {current}")
+    lines = ["temperature code vref id1 powerup"]
+    for code in range(8):
+        for index, temperature in enumerate(T):
+            lines.append(f"{temperature} {code} {curves[code][1][index]:.10e} {current} 0")
     (path / "drift.dat").write_text("\n".join(lines) + "\n")
 
 
