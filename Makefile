@@ -8,7 +8,7 @@ BLOCKS := hv_array hv_mirror hv_a1
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all setup cells layout picture test sim powerup signoff model-params crossings mismatch split trim plain plots pending clean
+.PHONY: all setup cells layout picture test sim powerup signoff model-params crossings mismatch split trim drift-yield plain plots pending clean
 
 all: cells layout test
 
@@ -93,6 +93,17 @@ trim: setup cells layout
 	signoff sim $(CONFIG) drift --corner tt --samples 20 -j 4 --out build/split/trim >build/split/trim.log 2>&1 || true
 	grep -E '^drift tt' build/split/trim.log
 	$(PYTHON) -m analysis.trim build/split/trim/spec/drift --samples 20 --record doc/trim_procedure.txt --command "make trim"
+
+# drift at ss_cold on mismatch samples, each at its own best code, core extracted, outside CI
+DRIFT_SAMPLES ?= 100
+DRIFT_JOBS ?= 4
+
+drift-yield: setup cells layout
+	mkdir -p build
+	signoff sim $(CONFIG) drift --corner ss_cold --samples $(DRIFT_SAMPLES) -j $(DRIFT_JOBS) --out build/drift-yield >build/drift-yield.log 2>&1 || true
+	grep -E '^drift ss_cold' build/drift-yield.log
+	$(PYTHON) -m analysis.drift_yield build/drift-yield/spec/drift --corner ss_cold --samples $(DRIFT_SAMPLES) \
+	    --record doc/drift_yield.txt --command "make drift-yield DRIFT_SAMPLES=$(DRIFT_SAMPLES)"
 
 # the kit's own library and parameter checks, as a user's simulator reads the IP, outside signoff
 plain: cells
