@@ -87,7 +87,7 @@ split: setup cells
 	    --record doc/mismatch_split.txt --command "make split SPLIT_SAMPLES=$(SPLIT_SAMPLES)"
 
 # trim code from one VREF reading at 27 C and code 100, tried on the drift_yield row's 20 samples
-# at tt with the core extracted, outside CI; about 10 minutes on 4 cores
+# at tt with the core extracted, outside CI; about 12 minutes on 4 cores
 trim: setup cells layout
 	mkdir -p build/split
 	signoff sim $(CONFIG) drift --corner tt --samples 20 -j 4 --out build/split/trim >build/split/trim.log 2>&1 || true

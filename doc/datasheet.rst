@@ -104,9 +104,11 @@ Model VREF at 27 C                           500.35  501.20  501.88  mV         
 [1] 300 samples of the powerup bench at ss_cold, core extracted, outside CI: mean 500.60 mV,
 which leaves 4.98 sigma to 475 mV and 4.74 sigma to 525 mV.
 
-[2] The drift bench's minimum at ss_cold reads low because its sweep leaves the power-up branch
-there (see Known limits). The model bench's temperature sweep of the same circuit at code 100,
-which stays on the power-up branch, gives 23.8, 24.4 and 22.6 ppm/C at tt, ss_cold and ff_hot.
+[2] The sign-off run used the drift bench's earlier nested sweep, which at ss_cold left the
+power-up state from -20 C on and read low there. The bench now solves each point on its own
+(design notes) and gives 23.8, 24.4 and 22.6 ppm/C at tt, ss_cold and ff_hot, code 100 at each,
+as does the model bench's temperature sweep at code 100 (``signoff sim`` of the drift bench,
+2026-12-25, core extracted).
 
 [3] At ss_cold the figure is set by a step of about 50 uV where the bench's ramp leaves 1.62 V;
 the ends of the ramp give about 0.11 mV/V.
@@ -166,9 +168,10 @@ schematics. Each picture names its run folders.
 
 .. image:: vref_temperature_corners.png
 
-VREF at code 100 over temperature at the three corners, from the drift bench's ``.dc`` sweep,
-with the power-ups that confirm the chosen code. The ss_cold curve steps down by about 0.5 mV at
--20 C, where the sweep leaves the power-up branch (see Known limits).
+VREF at code 100 over temperature at the three corners, from the drift bench's earlier nested
+``.dc`` sweep, with the power-ups that confirm the chosen code. The ss_cold curve steps down by
+about 0.5 mV at -20 C, where that sweep left the power-up state (note [2]). ``make plots``
+redraws it from the present bench.
 
 .. image:: vref_temperature_codes.png
 
@@ -330,10 +333,6 @@ The list of open items is ``signoff/pending``; CI prints it at the end of every 
   recorded attempts (design notes). The remainder is set by the core's 1.5 uA branches, and
   meeting the row would take about 1.5 times the core currents, near the 45 uA supply limit. The
   row gates nothing.
-- The drift bench's nested ``.dc`` sweep at ss_cold leaves the power-up branch from -20 C on and
-  reads 0.35 to 0.71 mV low there, so its ss_cold drift of 14.7 ppm/C is optimistic; the same
-  circuit swept at code 100 alone, on the power-up branch, gives 24.4 ppm/C. The drift row holds
-  either way.
 - The line bench's figure at ss_cold is set by a step at the start of its window and errs high.
 - The drift limit holds at each part's flattest code. A one-reading trim at room temperature
   trims the level only, and at code 100 one of the 20 mismatch samples at tt reads 85.7 ppm/C,

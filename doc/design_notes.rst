@@ -18,9 +18,9 @@ Temperature sweeps re-solve every point
 ngspice solves each point of a ``.dc`` over temperature from scratch, and in a nested sweep with
 temperature outside it solves every inner point from scratch too, each with gmin stepping (about
 0.6 s a point). Trim codes cannot follow one another by continuation either, because the decoder's
-outputs jump rail to rail. The drift deck therefore sweeps the code inside the temperature (code 4
-first at each temperature, where the node sets hold) and costs about 2 minutes a run. The code pins
-are driven from one swept source, taken modulo 8.
+outputs jump rail to rail. The drift deck therefore solves each point as an operating point of its
+own, at about 1.4 times the cost of the nested sweep (see the drift sweep at ss_cold below). The
+code pins are driven from one source, taken modulo 8.
 
 Trapezoidal integration fakes currents
 --------------------------------------
@@ -189,22 +189,43 @@ signoff drops the deck's own copies of the library cells but not of hv_core's fi
 it holds a ``.param``. ``scripts/mismatch_copy.tcl`` leaves those includes out of each copy's
 ``dut.inc``, for the cells that it changes.
 
-Drift sweep off the power-up branch at ss_cold
-----------------------------------------------
+Drift sweep off the power-up state at ss_cold
+---------------------------------------------
 
-The drift bench's nested sweep (code inside temperature) follows another operating point at
-ss_cold from -20 C on, right after a transient-op fallback at -25 C, and reads code 100 0.35 to
-0.71 mV under the power-up transients at -20, -15 and 85 C (``make plots`` runs, core extracted).
-Its ss_cold drift of 14.7 ppm/C is therefore optimistic; the model bench's single temperature
-sweep at code 100 stays on the power-up branch and gives 24.4 ppm/C. Two rearrangements of the
-deck were simulated at ss_cold with the core extracted, and neither is kept:
+The drift bench swept the code inside the temperature in one nested ``.dc``. At ss_cold, -25 C,
+gmin and source stepping failed at code 110 and ngspice fell back to its transient operating
+point, and from then on the sweep carried a state that no power-up reaches: code 100 read 0.50 to
+0.70 mV under the power-ups from -20 C on, code 000 0.34 to 0.55 mV under them, and the bench
+printed 14.7 ppm/C for code 100 where power-ups at all 208 points give 24.4 ppm/C. On mismatch
+samples the same sweep met points at the zero state or near 1 V on codes that were not the
+flattest, and each such sample printed the failing figure although its chosen curve was right.
+The confirming power-ups at -40 and 85 C were checked within 1 mV, which let the 0.7 mV through.
 
-1. Each code swept over temperature in turn, by continuation from -40 C. Code 100 followed the
-   power-up branch exactly (24.4 ppm/C) and the deck ran in about 20 s instead of two minutes,
-   but the codes after it started from the previous code's state at 85 C, and each of them left
-   its curve at some temperature, two of them for the zero-current state.
-2. The same with ``reset`` before each code, so that each starts from the node sets. Codes 110 and
-   111 still lost their operating point at some temperatures (gmin and source stepping failed,
-   and the transient fallback came back with VREF at zero).
+Four arrangements were compared with those 208 power-ups at ss_cold, core extracted (scratch
+decks on the netlist of ``signoff sim signoff/halfvolt.toml drift --corner ss_cold``,
+2026-12-25):
 
-The drift row (80 ppm/C) holds on either branch, and the item stays open in ``signoff/pending``.
+1. The nested sweep with a ``reset`` before each temperature: only the -25 C row was off, by
+   0.03 to 0.34 mV at the codes solved after the fallback.
+2. Each code swept over temperature after a ``reset``: codes 110 and 111 fell back to the zero
+   state at -25 C and stayed 0.4 to 6.7 mV low up to 85 C.
+3. Every point as a separate ``op``: 206 points within 1 uV of the power-ups, and the two points
+   where ngspice fell back (codes 110 and 111 at -25 C) at the zero state.
+4. A 60 us power-up at every point: right by construction, but 304 s of CPU at tt against 144 s
+   for separate operating points.
+
+The bench now solves every point as a separate operating point, and solves a point again by a
+power-up when its VREF lies more than 10% from that of a first power-up at code 100 and the
+corner's temperature, or D1 carries under 0.5 uA.
+The flattest code is confirmed by power-ups at -40, 25 and 85 C within 0.1 mV. A code whose
+power-ups disagree is set aside for the next flattest, and a power-up outside the working state,
+in the sweep or among the confirmations, fails the sample. At ss_cold the bench now gives
+24.4 ppm/C at code 100, and a run takes 150 s of CPU against 108 s before (both runs made side by
+side on the same machine).
+
+On six mismatch samples at ss_cold (``signoff sim signoff/halfvolt.toml drift --corner ss_cold
+--samples 6``, core extracted) the earlier bench failed two: sample 4 had the zero state at code
+100, -40 C, and sample 6 968 mV at code 010, -15 C, and neither code was the one it chose. The
+present bench solved 1 to 11 points a sample again by power-ups and gives 13.5 to 20.6 ppm/C on
+all six. Every point of sample 4 lies within 1 uV of 208 power-ups of that sample, where the
+earlier sweep's points were up to 25 mV off, and its flattest code is 100 at 15.2 ppm/C, not 011.

@@ -118,6 +118,18 @@ command's rules, and its benches' data were examined, before the core was drawn.
      - signoff/hv_core.toml lists hv_core alone, and the deck includes the other blocks'
        schematic files itself.
      - vref_extracted in signoff/hv_core.toml
+   * - The drift bench's nested ``.dc`` fell back to ngspice's transient operating point at
+       ss_cold, -25 C, and carried a state that no power-up reaches to every later point: code 100
+       read up to 0.70 mV low, 14.7 ppm/C against 24.4 ppm/C from power-ups. On mismatch samples,
+       points at the zero state or near 1 V on codes that were not chosen failed samples whose
+       chosen curve was right, and the 1 mV confirmation let 0.7 mV through.
+     - serious
+     - Every point is an operating point of its own, a point outside the working state is solved
+       again by a power-up, and the flattest code is confirmed by power-ups at -40, 25 and 85 C
+       within 0.1 mV. A code that disagrees is set aside for the next, and a power-up outside the
+       working state fails the sample. Code 100 now reads 24.4 ppm/C at ss_cold (``signoff sim``
+       of the drift bench, core extracted).
+     - drift bench at tt, ss_cold and ff_hot (drift, drift_yield), and ``make drift-yield``
 
 Minor faults of this review, each with its fix and the run that covers it:
 

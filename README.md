@@ -116,12 +116,15 @@ groups against two and a floating emitter. The noise stretch row is missed after
 notes); it gates nothing. Every open item is listed in `signoff/pending`.
 
 signoff notes of the drift bench that an operating point converged only by ngspice's transient
-fallback. The drift deck's logs show dynamic gmin stepping failing and true gmin stepping then
-completing at each temperature point, and the drift post checks the chosen code against power-up
-transients at -40 and 85 C within 1 mV, which held at every corner and sample. At ss_cold,
-however, the sweep leaves the power-up branch from -20 C on and reads up to 0.71 mV low, so its
-ss_cold drift of 14.7 ppm/C is optimistic; the model bench's sweep of the same circuit at code 100
-gives 24.4 ppm/C there. This is listed in `signoff/pending`.
+fallback. In the run above the drift bench was still one nested `.dc` sweep, which after such a
+fallback at ss_cold, -25 C, carried a wrong state to every later point and read up to 0.70 mV low,
+so its ss_cold figure of 14.7 ppm/C is optimistic. The bench now solves each point as an operating
+point of its own, solves a point outside the working state again by a power-up, and confirms the
+flattest code by power-ups at -40, 25 and 85 C within 0.1 mV (design notes). It gives 23.8, 24.4
+and 22.6 ppm/C at tt, ss_cold and ff_hot, code 100 at each (`signoff sim signoff/halfvolt.toml
+drift --corner CORNER --samples 0`, 2026-12-25, core extracted), and on six mismatch samples at
+ss_cold 13.5 to 20.6 ppm/C, where the earlier bench failed two samples on points of codes it did
+not choose (`--samples 6`).
 
 These runs were made outside CI, on 2026-12-25, with the core extracted:
 
@@ -221,10 +224,12 @@ The tests:
 Both install the Python packages of `requirements.txt` first. Other targets: `make layout` draws
 hv_core, `make sim BENCH=drift CORNER=ss_cold` runs one bench at one corner, `make signoff` runs the
 whole sign-off of the block, `make mismatch`, `make plain`, `make crossings`, `make split` and `make
-trim` run the checks above that stay outside CI, `make model-params` writes the model's parameter
-sets, `make plots` redraws the datasheet's plots, `make picture` redraws the layout picture, and
-`make pending` prints the open items. CI runs `.ci/run`, which builds the generated netlist and the
-layout, runs `make test` and then `signoff run` on every configuration in `signoff/`.
+trim` run the checks above that stay outside CI, `make drift-yield` runs the drift bench on 100
+mismatch samples at ss_cold and prints their distribution, `make model-params` writes the model's
+parameter sets, `make plots` redraws the datasheet's plots, `make picture` redraws the layout
+picture, and `make pending` prints the open items. CI runs `.ci/run`, which builds the generated
+netlist and the layout, runs `make test` and then `signoff run` on every configuration in
+`signoff/`.
 
 ## Benches
 
@@ -244,7 +249,7 @@ of halfvolt_open.
 | enable | EN raised at 60 us, dropped for 2 us and for 200 us | settle_us, vref_mv, idd_off_ua |
 | line | VDD ramped from 1.62 to 1.98 V over 200 us after power-up | mv_per_v |
 | ibias | .dc over -40 to 85 C by 5 C and the load node 0.3 to 1.2 V | change_pct |
-| drift | .dc over -40 to 85 C by 5 C at every code, box method, best code confirmed by power-up at -40 and 85 C | ppm, code, within_120ppm |
+| drift | every code at -40 to 85 C by 5 C, each point an operating point of its own (a power-up where it leaves the working state), box method, best code confirmed by power-ups at -40, 25 and 85 C within 0.1 mV | ppm, code, within_120ppm |
 | stability | loop gain of each amplifier on halfvolt_open, from a series voltage and a shunt current injection at its output combined (Middlebrook's method) | pm_a1_deg, pm_a2_deg, pm_a3_deg, gm_a1_db, gm_a2_db, gm_a3_db |
 | noise | .noise on VREF | vref_nv |
 | psrr | .ac with the ripple on the supply, 10 Hz to 10 MHz, for the datasheet and without a row | psrr_10hz_db, psrr_1mhz_db |
