@@ -94,7 +94,8 @@ trim: setup cells layout
 	grep -E '^drift tt' build/split/trim.log
 	$(PYTHON) -m analysis.trim build/split/trim/spec/drift --samples 20 --record doc/trim_procedure.txt --command "make trim"
 
-# drift at ss_cold on mismatch samples, each at its own best code, core extracted, outside CI
+# drift at ss_cold on mismatch samples, each at its own best code, core extracted, outside CI;
+# about 2.5 CPU minutes a sample, so about an hour on 4 cores for 100
 DRIFT_SAMPLES ?= 100
 DRIFT_JOBS ?= 4
 
