@@ -108,7 +108,7 @@ def confirmed_code(curves, confirm, tolerance=CONFIRM_TOLERANCE):
     and notes name the codes set aside.
     """
     drifts = {code: measure.box_ppm(*curve) for code, curve in curves.items()}
-    rows = list(zip(confirm["temperature"], np.round(confirm["code"]).astype(int), confirm["vref"], confirm["id1"]))
+    rows = [(temperature, int(round(code)), vref, current) for temperature, code, vref, current in zip(*confirm.values())]
     walked, notes = set(), []
     result = None
     for code in sorted(drifts, key=lambda key: (drifts[key], key)):
