@@ -8,7 +8,7 @@ BLOCKS := hv_array hv_mirror hv_a1
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all setup cells layout picture test sim powerup signoff model-params crossings mismatch split trim plain plots pending clean
+.PHONY: all setup cells layout picture test sim powerup signoff model-params crossings mismatch split trim drift-yield plain plots pending clean
 
 all: cells layout test
 
@@ -87,12 +87,24 @@ split: setup cells
 	    --record doc/mismatch_split.txt --command "make split SPLIT_SAMPLES=$(SPLIT_SAMPLES)"
 
 # trim code from one VREF reading at 27 C and code 100, tried on the drift_yield row's 20 samples
-# at tt with the core extracted, outside CI; about 10 minutes on 4 cores
+# at tt with the core extracted, outside CI; about 12 minutes on 4 cores
 trim: setup cells layout
 	mkdir -p build/split
 	signoff sim $(CONFIG) drift --corner tt --samples 20 -j 4 --out build/split/trim >build/split/trim.log 2>&1 || true
 	grep -E '^drift tt' build/split/trim.log
 	$(PYTHON) -m analysis.trim build/split/trim/spec/drift --samples 20 --record doc/trim_procedure.txt --command "make trim"
+
+# drift at ss_cold on mismatch samples, each at its own best code, core extracted, outside CI;
+# about 2.5 CPU minutes a sample, so about an hour on 4 cores for 100
+DRIFT_SAMPLES ?= 100
+DRIFT_JOBS ?= 4
+
+drift-yield: setup cells layout
+	mkdir -p build
+	signoff sim $(CONFIG) drift --corner ss_cold --samples $(DRIFT_SAMPLES) -j $(DRIFT_JOBS) --out build/drift-yield >build/drift-yield.log 2>&1 || true
+	grep -E '^drift ss_cold' build/drift-yield.log
+	$(PYTHON) -m analysis.drift_yield build/drift-yield/spec/drift --corner ss_cold --samples $(DRIFT_SAMPLES) \
+	    --record doc/drift_yield.txt --command "make drift-yield DRIFT_SAMPLES=$(DRIFT_SAMPLES)"
 
 # the kit's own library and parameter checks, as a user's simulator reads the IP, outside signoff;
 # each corner as name:process:temperature:supply
