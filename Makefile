@@ -130,16 +130,22 @@ crossings: setup cells layout
 	done
 
 # datasheet plots in doc/, outside CI: each bench in a folder of its own under build/plots, two
-# corners at a time. The typical-only rows are judged at every corner given and miss there, so the
+# corners at a time, with the runs of the 0.9 V rows, and noise and supply rejection once more with
+# the bench's load opened. The typical-only rows are judged at every corner given and miss there, so the
 # tool's exit status is left aside; analysis/plots.py refuses a missing or garbled run.
 PLOT_BENCHES := drift powerup enable line noise psrr model
 PLOT_TT_BENCHES := ibias stability
+PLOT_BARE_BENCHES := noise psrr
 
 plots: setup cells layout
 	mkdir -p build/plots
 	for bench in $(PLOT_BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt,ss_cold,ff_hot --samples 0 --out build/plots/$$bench -j 2 >build/plots/$$bench.log 2>&1; \
 	    grep -v '^row' build/plots/$$bench.log; \
+	done
+	for bench in $(PLOT_BARE_BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner tt,ss_cold,ff_hot --samples 0 --at rload=1e15 --out build/plots/$${bench}_bare -j 2 >build/plots/$${bench}_bare.log 2>&1; \
+	    grep -v '^row' build/plots/$${bench}_bare.log; \
 	done
 	for bench in $(PLOT_TT_BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/plots/$$bench -j 2 >build/plots/$$bench.log 2>&1; \

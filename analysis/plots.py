@@ -11,6 +11,10 @@ import numpy as np
 from analysis import measure, model_fit, post
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+# run folder suffixes that signoff sim gives a row's at = {...}
+HIGH_MODE = "_vsel_1"
+BARE_PIN = "_rload_1000000000000000.0"
+MODE_STYLES = {"": "-", HIGH_MODE: "--"}
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 LOOP_COLOURS = {"a1": "tab:blue", "a2": "tab:orange", "a3": "tab:green"}
 TEMPERATURES = np.arange(-40, 86, 5.0)
@@ -25,9 +29,14 @@ POWERUP_TAIL = (140e-6, 150e-6)
 ENABLE_TAIL = (552e-6, 562e-6)
 
 
+def out_folder(root, bench, corner):
+    """ROOT/BENCH of `signoff sim CONFIG BENCH --out ROOT/BENCH`, ROOT/BENCH_bare for the bare-pin runs."""
+    return Path(root) / (bench + "_bare" if corner.endswith(BARE_PIN) else bench)
+
+
 def run_folder(root, bench, corner):
-    """Folder of one run that `signoff sim CONFIG BENCH --out ROOT/BENCH` leaves."""
-    place = Path(root) / bench / "spec" / bench / corner
+    """Folder of one run that make plots leaves."""
+    place = out_folder(root, bench, corner) / "spec" / bench / corner
     if not place.is_dir():
         raise measure.MeasureError(f"no run folder {place}; make plots runs the benches first")
     return place
@@ -125,8 +134,14 @@ def code_name(code):
 
 
 def runs(root, bench, corners):
-    names = corners[0] if len(corners) == 1 else "{" + ",".join(corners) + "}"
-    return f"{SOURCE}; signoff sim, runs {Path(root) / bench / 'spec' / bench / names}"
+    groups = {}
+    for corner in corners:
+        groups.setdefault(out_folder(root, bench, corner), []).append(corner)
+    places = []
+    for out, names in groups.items():
+        names = names[0] if len(names) == 1 else "{" + ",".join(names) + "}"
+        places.append(str(out / "spec" / bench / names))
+    return f"{SOURCE}; signoff sim, runs {' and '.join(places)}"
 
 
 def figure(title, caption, rows=1, height=4.2):
@@ -144,18 +159,20 @@ def save(sheet, path):
 
 
 def draw_drift_corners(data, root, path):
-    sheet, (axis,) = figure(f"VREF against temperature, code 100, extracted core, {', '.join(CORNERS)}",
-                            runs(root, "drift", CORNERS))
-    for corner in CORNERS:
-        vref, confirm = data[corner]
-        axis.plot(TEMPERATURES, vref[:, UNTRIMMED] * 1e3, marker=".", color=COLOURS[corner], label=f"{corner}, sweep")
-        confirmed = np.round(confirm["code"]) == UNTRIMMED
-        axis.plot(confirm["temperature"][confirmed], confirm["vref"][confirmed] * 1e3, linestyle="none", marker="o",
-                  markersize=8, markerfacecolor="none", color=COLOURS[corner], label=f"{corner}, power-up")
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("VREF (mV)")
-    axis.legend(fontsize=7, ncol=3)
-    axis.grid(alpha=0.3)
+    folders = runs(root, "drift", [corner + mode for mode in MODE_STYLES for corner in CORNERS])
+    sheet, axes = figure(f"VREF against temperature, code 100, VSEL low and high, extracted core, {', '.join(CORNERS)}",
+                         folders, rows=2, height=6.4)
+    for axis, mode in zip(axes, MODE_STYLES):
+        for corner in CORNERS:
+            vref, confirm = data[corner + mode]
+            axis.plot(TEMPERATURES, vref[:, UNTRIMMED] * 1e3, marker=".", color=COLOURS[corner], label=f"{corner}, sweep")
+            confirmed = np.round(confirm["code"]) == UNTRIMMED
+            axis.plot(confirm["temperature"][confirmed], confirm["vref"][confirmed] * 1e3, linestyle="none", marker="o",
+                      markersize=8, markerfacecolor="none", color=COLOURS[corner], label=f"{corner}, power-up")
+        axis.set_ylabel(f"VREF (mV), VSEL {'high' if mode else 'low'}")
+        axis.legend(fontsize=7, ncol=3)
+        axis.grid(alpha=0.3)
+    axes[-1].set_xlabel("temperature (C)")
     save(sheet, path)
 
 
@@ -187,12 +204,14 @@ def draw_ibias(current, root, path):
 
 def draw_powerup(data, root, path):
     sheet, (axis,) = figure(f"VREF at power-up, 10 us supply ramp from zero, extracted core, {', '.join(CORNERS)}",
-                            runs(root, "powerup", CORNERS))
-    for corner in CORNERS:
-        time, vref = data[corner]
-        axis.plot(time * 1e6, vref * 1e3, color=COLOURS[corner], label=corner)
-    axis.set_xlim(0, 40)
-    axis.set_xlabel("time (us), the first 40 us of 150 us")
+                            runs(root, "powerup", [corner + mode for mode in MODE_STYLES for corner in CORNERS]))
+    for mode, style in MODE_STYLES.items():
+        for corner in CORNERS:
+            time, vref = data[corner + mode]
+            axis.plot(time * 1e6, vref * 1e3, color=COLOURS[corner], linestyle=style,
+                      label=f"{corner}, VSEL {'high' if mode else 'low'}")
+    axis.set_xlim(0, 50)
+    axis.set_xlabel("time (us), the first 50 us of 150 us")
     axis.set_ylabel("VREF (mV)")
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
@@ -233,13 +252,15 @@ def draw_loops(curves, root, path):
 
 
 def draw_noise(data, root, path):
-    sheet, (axis,) = figure(f"VREF noise density, extracted core, {', '.join(CORNERS)}", runs(root, "noise", CORNERS))
-    for corner in CORNERS:
-        frequency, density = data[corner]
-        axis.loglog(frequency, density * 1e9, color=COLOURS[corner], label=corner)
+    sheet, (axis,) = figure(f"VREF noise density, extracted core, {', '.join(CORNERS)}",
+                            runs(root, "noise", [corner + mode for mode in (*MODE_STYLES, BARE_PIN) for corner in CORNERS]))
+    for mode, style, words in (("", "-", "VSEL low"), (HIGH_MODE, "--", "VSEL high"), (BARE_PIN, ":", "VSEL low, bare pin")):
+        for corner in CORNERS:
+            frequency, density = data[corner + mode]
+            axis.loglog(frequency, density * 1e9, color=COLOURS[corner], linestyle=style, label=f"{corner}, {words}")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("noise density (nV/rtHz)")
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=6.5, ncol=3)
     axis.grid(alpha=0.3, which="both")
     save(sheet, path)
 
@@ -261,14 +282,16 @@ def draw_line(data, root, path):
 
 def draw_psrr(data, root, path):
     sheet, (axis,) = figure(f"Supply rejection, 20 log10 |vdd / vref|, extracted core, {', '.join(CORNERS)}",
-                            runs(root, "psrr", CORNERS))
+                            runs(root, "psrr", [corner + mode for mode in ("", BARE_PIN) for corner in CORNERS]))
     for corner in CORNERS:
         frequency, vref_db, ibias_db = data[corner]
         axis.semilogx(frequency, vref_db, color=COLOURS[corner], label=f"VREF, {corner}")
+        axis.semilogx(frequency, data[corner + BARE_PIN][1], color=COLOURS[corner], linestyle=":",
+                      label=f"VREF bare pin, {corner}")
         axis.semilogx(frequency, ibias_db, color=COLOURS[corner], linestyle="--", label=f"IBIAS, {corner}")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("rejection (dB)")
-    axis.legend(fontsize=7, ncol=2)
+    axis.legend(fontsize=6.5, ncol=3)
     axis.grid(alpha=0.3, which="both")
     sheet.text(0.01, 0.045, "IBIAS: its ripple relative to IBIAS, referred to VREF's level", fontsize=6.5, color="dimgray")
     save(sheet, path)
@@ -276,13 +299,16 @@ def draw_psrr(data, root, path):
 
 def draw_model(data, root, path):
     sheet, axes = figure(f"Real-number model in Icarus against the transistors, code 100, {', '.join(CORNERS)}",
-                         runs(root, "model", CORNERS), rows=2, height=5.6)
+                         runs(root, "model", [corner + mode for mode in MODE_STYLES for corner in CORNERS]), rows=2, height=5.6)
     for corner in CORNERS:
         model, circuit = data[corner]
         axes[0].plot(TEMPERATURES, circuit * 1e3, color=COLOURS[corner], label=f"circuit, {corner}")
         axes[0].plot(TEMPERATURES, model * 1e3, color=COLOURS[corner], linestyle="--", label=f"model, {corner}")
-        axes[1].plot(TEMPERATURES, (model - circuit) * 1e3, color=COLOURS[corner], marker=".", label=corner)
-    axes[0].set_ylabel("VREF (mV)")
+        for mode, style in MODE_STYLES.items():
+            model, circuit = data[corner + mode]
+            axes[1].plot(TEMPERATURES, (model - circuit) * 1e3, color=COLOURS[corner], marker=".", linestyle=style,
+                         label=f"{corner}, VSEL {'high' if mode else 'low'}")
+    axes[0].set_ylabel("VREF (mV), VSEL low")
     axes[0].legend(fontsize=7, ncol=3)
     axes[1].set_ylabel("model - circuit (mV)")
     axes[1].set_xlabel("temperature (C)")
@@ -296,16 +322,17 @@ def read_all(root):
     def each(bench, reader, corners=CORNERS):
         return {corner: reader(run_folder(root, bench, corner)) for corner in corners}
 
+    both = [corner + mode for mode in MODE_STYLES for corner in CORNERS]
     return {
-        "drift": each("drift", drift_curves),
+        "drift": each("drift", drift_curves, both),
         "ibias": each("ibias", ibias_curves, ["tt"]),
-        "powerup": each("powerup", lambda place: waveform(place, "powerup.dat", POWERUP_TAIL)),
+        "powerup": each("powerup", lambda place: waveform(place, "powerup.dat", POWERUP_TAIL), both),
         "enable": each("enable", lambda place: waveform(place, "enable.dat", ENABLE_TAIL)),
         "stability": each("stability", loop_curves, ["tt"]),
-        "noise": each("noise", noise_curve),
+        "noise": each("noise", noise_curve, both + [corner + BARE_PIN for corner in CORNERS]),
         "line": each("line", line_curve),
-        "psrr": each("psrr", psrr_curves),
-        "model": each("model", model_curves),
+        "psrr": each("psrr", psrr_curves, [*CORNERS, *(corner + BARE_PIN for corner in CORNERS)]),
+        "model": each("model", model_curves, both),
     }
 
 

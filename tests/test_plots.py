@@ -16,7 +16,7 @@ def write(path, header, rows):
 
 
 def place(root, bench, corner="tt"):
-    folder = root / bench / "spec" / bench / corner
+    folder = plots.out_folder(root, bench, corner) / "spec" / bench / corner
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 
@@ -93,13 +93,16 @@ def model_run(folder, offset=0.7e-3, current=1.5e-6):
 
 def every_run(root):
     for corner in plots.CORNERS:
-        drift_run(place(root, "drift", corner))
-        waveform_run(place(root, "powerup", corner), "powerup.dat", 150e-6)
+        for mode in ("", plots.HIGH_MODE):
+            drift_run(place(root, "drift", corner + mode))
+            waveform_run(place(root, "powerup", corner + mode), "powerup.dat", 150e-6)
+            model_run(place(root, "model", corner + mode))
+        for mode in ("", plots.HIGH_MODE, plots.BARE_PIN):
+            noise_run(place(root, "noise", corner + mode))
+        for mode in ("", plots.BARE_PIN):
+            psrr_run(place(root, "psrr", corner + mode))
         waveform_run(place(root, "enable", corner), "enable.dat", 562e-6)
         line_run(place(root, "line", corner))
-        noise_run(place(root, "noise", corner))
-        psrr_run(place(root, "psrr", corner))
-        model_run(place(root, "model", corner))
     ibias_run(place(root, "ibias"))
     stability_run(place(root, "stability"))
 
