@@ -51,7 +51,7 @@ signoff: setup cells layout
 MODEL_CORNERS := tt ss_cold ff_hot
 
 model-params: setup cells layout
-	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --samples 0 --out build/model-params
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --samples 0 -j 3 --out build/model-params
 	for corner in $(MODEL_CORNERS); do \
 	    sed '1s|$$|; written by make model-params|' build/model-params/spec/model/$$corner/fit.svh >model/halfvolt_$$corner.svh || exit 1; \
 	done

@@ -145,11 +145,12 @@ Minor faults of this review, each with its fix and the run that covers it:
   injects current as well and combines both ratios (stability bench).
 - The noise stretch row was missed. Three attempts at it are recorded in the design notes.
 
-Review of the drawn core
-------------------------
+Review of the drawn core and of the output modes
+------------------------------------------------
 
-The drawn core's landing was run again at further corners, supply events and mismatch samples.
-Its faults of low supply, restart and start-up margin are listed here with their fixes.
+The drawn core's landing was run again at further corners, supply events and mismatch samples,
+and its netlists and benches were read. The plan for the output filter and the 0.9 V mode was read
+by one more reviewer who had no part in it. Each fault is listed here with its fix.
 
 .. list-table::
    :header-rows: 1
@@ -184,3 +185,40 @@ Its faults of low supply, restart and start-up margin are listed here with their
      - The crossing is in ``make crossings`` and the comment names it. The block starts in
        18.2 us there and keeps every margin (core extracted).
      - ``make crossings``, crossing ff_cold_high_passives
+   * - ``make plain`` printed 54 BSIM4 parameter warnings on five bins where the README said one,
+       and it ran at ss alone.
+     - minor
+     - ``make plain`` runs ss_cold, tt and ff_hot from the kit's own library and counts the
+       warnings by bin and by the cells that hold the devices; the README states them.
+     - ``make plain``
+   * - The datasheet put the model's IBIAS within 0.23% of the circuit, a figure that no
+       committed script made.
+     - minor
+     - The model bench prints the largest IBIAS distance over temperature as
+       model.ibias_error_pct.
+     - model bench
+   * - A1O and PG are joined at the top level 180 um apart, with no wire load.
+     - minor
+     - halfvolt_open carries 40 fF on A1O until the top level is drawn.
+     - stability bench
+   * - The noise stretch row was called out of reach after attempts that changed only the core's
+       currents, while VREF is an open node of 151 kohm that a capacitor can filter.
+     - minor
+     - C_F, four MIM plates of 35 um (9.9 pF) over the resistor array from VREF to VSS.
+     - noise bench (noise, noise09)
+   * - At ss_cold and 1.62 V a pfet_01v8 and an nfet_01v8 pass gate both sit below threshold at
+       the 0.9 V node.
+     - minor
+     - Both halves of each select gate are lvt devices (hv_select).
+     - powerup bench with VSEL high at ss_cold (vref09_corners, vref09_spread)
+   * - C_F of 20 pF would miss the 50 us start-up in the 0.9 V mode at ss_cold.
+     - minor
+     - C_F is 9.9 pF.
+     - powerup bench with VSEL high (startup09)
+   * - VSEL changed while the block runs shares the pin's charge with the string, so the 0.5 V tap
+       and IBIAS leave their bands for about 15 us.
+     - serious
+     - VSEL is set while EN is low, as the datasheet states. The model gives an unknown VREF from
+       a change of VSEL with EN high until EN next falls, and the enable bench changes VSEL in
+       its low windows.
+     - enable bench (enable_vref, enable_vref09), the model's testbench
