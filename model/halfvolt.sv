@@ -8,8 +8,8 @@
 module halfvolt #(
 `include `HALFVOLT_PARAMS
   ,
-  // start-up row's worst settling with the core extracted, rounded up
-  parameter real START_US = 20.0
+  // worst settling of the start-up rows of both output modes with the core extracted, rounded up
+  parameter real START_US = 40.0
 ) (
   input  real  VDD,
   input  real  VSS,
