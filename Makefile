@@ -56,13 +56,16 @@ model-params: setup cells layout
 	    sed '1s|$$|; written by make model-params|' build/model-params/spec/model/$$corner/fit.svh >model/halfvolt_$$corner.svh || exit 1; \
 	done
 
-# 300 mismatch samples of the power-up at ss_cold, outside CI; the typical-only rows that the tool
-# also judges at this corner are left out of the verdict
+# 300 mismatch samples of the power-up at ss_cold in each output mode, outside CI; the
+# typical-only rows that the tool also judges at this corner are left out of the verdict
+MISMATCH_JOBS ?= 8
+
 mismatch: setup cells layout
 	mkdir -p build
-	signoff sim $(CONFIG) powerup --corner ss_cold --samples 300 >build/mismatch.log 2>&1 || true
-	grep -E '^powerup ss_cold mismatch|^row vref_spread' build/mismatch.log
+	signoff sim $(CONFIG) powerup --corner ss_cold --samples 300 -j $(MISMATCH_JOBS) --out build/mismatch >build/mismatch.log 2>&1 || true
+	grep -E '^powerup ss_cold.* mismatch|^row vref(09)?_spread' build/mismatch.log
 	grep -q '^row vref_spread, met' build/mismatch.log
+	grep -q '^row vref09_spread, met' build/mismatch.log
 
 # VREF spread at ss_cold split into groups of cells, outside CI: one copy of the project a group
 # under build/split, with the kit's mismatch switched off in every cell outside the group, and a
