@@ -143,9 +143,15 @@ corner.
 What remains is set by the core's own currents of about 1.5 uA a branch: R1, the diodes and
 the mirror's degeneration resistors scale as one over the square root of the current. Meeting
 300 nV/rtHz needs all core currents raised by about 1.5 with every resistor scaled down to match,
-which takes the supply current close to its 45 uA limit. With the core extracted the row reads
-320.6 to 356.1 nV/rtHz (sign-off runs named in the README). The row is printed as missed and
-gates nothing.
+which takes the supply current close to its 45 uA limit. With the core extracted the row read
+320.6 to 356.1 nV/rtHz in the sign-off runs before the output modes were added.
+
+Those attempts left out the output node itself. VREF is the top of a string of 151 kohm fed by
+current sources, and no loop closes through it, so a capacitor there sets a pole that nothing else
+depends on. C_F, 9.9 pF of MIM plates over the resistor array, puts that pole near 70 kHz with the
+5 pF load, and the row now reads 178.1 to 244.8 nV/rtHz with VSEL low (sign-off run of
+2026-12-25, core extracted). C_F is held near 10 pF because the 0.9 V mode's start-up grows with it
+(37.7 us at ss_cold against the 50 us row).
 
 Model block simulations with closed loops
 -----------------------------------------
