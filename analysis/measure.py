@@ -48,12 +48,16 @@ def final_value(time, values, window):
     return float(np.mean(values[tail]))
 
 
-def settle_time(time, values, start=0.0, tolerance=0.01, window=10e-6):
-    """Time from start until values stay within tolerance of their final value; inf if they never do."""
+def settle_time(time, values, start=0.0, tolerance=0.01, window=10e-6, current=None, least=0.5e-6):
+    """Time from start until values stay within tolerance of their final value, and current, where
+    given, at least least; inf if they never do."""
     time, values = np.asarray(time), np.asarray(values)
     final = final_value(time, values, window)
     after = time >= start
-    outside = np.flatnonzero(after & (np.abs(values - final) > tolerance * abs(final)))
+    wrong = np.abs(values - final) > tolerance * abs(final)
+    if current is not None:
+        wrong |= np.asarray(current) < least
+    outside = np.flatnonzero(after & wrong)
     if outside.size == 0:
         return 0.0
     last = outside[-1]
@@ -90,15 +94,7 @@ def sustained_swing(values):
 def recovery_time(time, vref, current, start, tolerance=0.01, least=0.5e-6, window=10e-6):
     """Time from start until VREF stays within tolerance of its final value with D1 carrying at least
     least; inf if that does not hold before the final window."""
-    time, vref, current = np.asarray(time), np.asarray(vref), np.asarray(current)
-    final = final_value(time, vref, window)
-    bad = np.flatnonzero((time >= start) & ((np.abs(vref - final) > tolerance * abs(final)) | (current < least)))
-    if bad.size == 0:
-        return 0.0
-    last = bad[-1]
-    if last + 1 >= time.size or time[last + 1] > time[-1] - window:
-        return math.inf
-    return float(time[last + 1] - start)
+    return settle_time(time, vref, start, tolerance, window, current=current, least=least)
 
 
 def band_entry(time, values, start, low=0.45, high=0.55):
