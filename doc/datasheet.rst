@@ -94,11 +94,11 @@ VREF, 30 mismatch samples at ss_cold         489.22          509.62  mV         
 VREF sigma, 300 samples at ss_cold                   @SIGMA05@            mV         ``make mismatch`` [1]
 VREF drift, box method, code 100             21.61   22.58   22.78   ppm/C      80
 Line regulation, 1.62 to 1.98 V              0.613   0.757   0.935   mV/V       5
-Supply rejection at 10 Hz                    @PSRR10@   dB         psrr bench [2]
-Supply rejection at 1 MHz                    @PSRR1M@   dB         psrr bench [2]
-Supply rejection at 1 MHz, bare pin          @PSRR1MB@   dB         psrr bench [2]
+Supply rejection at 10 Hz                    61.71   62.77   63.38   dB         psrr bench [2]
+Supply rejection at 1 MHz                    27.13   28.17   29.09   dB         psrr bench [2]
+Supply rejection at 1 MHz, bare pin          23.87   24.87   25.77   dB         psrr bench [2]
 VREF noise at 100 kHz                        178.1   211.3   244.8   nV/rtHz    300, stretch
-VREF noise at 100 kHz, bare pin              @NOISEB@   nV/rtHz    noise bench [2]
+VREF noise at 100 kHz, bare pin              232.8   266.5   295.4   nV/rtHz    noise bench [2]
 IBIAS                                        8.838   9.935   11.311  uA         7.5 to 12.5
 IBIAS change, -40 to 85 C, node 0.3 to 1.2 V 0.645   0.706   0.769   %          10
 Supply current less IBIAS                    22.98   30.58   39.80   uA         45 at tt [3]
@@ -128,7 +128,7 @@ VREF sigma, 300 samples at ss_cold                   @SIGMA09@            mV    
 VREF drift, box method, code 100             20.47   21.44   21.65   ppm/C      80
 Line regulation, 1.62 to 1.98 V              1.092   1.352   1.672   mV/V       9
 VREF noise at 100 kHz                        191.4   238.6   290.7   nV/rtHz    540, stretch
-VREF noise at 100 kHz, bare pin              @NOISEB09@   nV/rtHz    noise bench [2]
+VREF noise at 100 kHz, bare pin              269.7   328.7   388.1   nV/rtHz    noise bench [2]
 Start-up from a 10 us supply ramp            25.69   30.56   37.74   us         50
 VREF after EN, VSEL set while EN was low     896.33  898.44  898.44  mV         873 to 927
 Model against transistors, largest distance  1.353   1.418   1.500   mV         3.6

@@ -359,3 +359,14 @@ nfet_01v8 in series draw 0.31 uA at ss_cold but 0.73 uA at ff, -40 C and 1.98 V,
 of sense current, so the margin is smallest there with the passives high (ngspice runs of hv_startup
 alone with its sense node at half the supply, schematic, 2026-12-25). That crossing is in ``make
 crossings``; the block starts in 18.2 us there and keeps its margins (core extracted).
+
+Line sensitivity with the string's top at 0.9 V
+-----------------------------------------------
+
+Line regulation rose from 0.15 to 0.25 mV/V to 0.61 to 0.93 mV/V in the 0.5 V mode, and supply
+rejection at 10 Hz fell from 72.5 to 82.8 dB to 61.7 to 63.4 dB (sign-off runs before and after the
+output modes, core extracted). The string's PMOS copies now work into VR09 at 0.9 V in both modes,
+where they worked into 0.5 V before, and their ratio to the core's copies moves with VDD the other
+way and more strongly: the model bench's fit of the copies' line sensitivity at tt went from
+-0.37 and -0.41 to +0.57 and +0.67 per mille per volt (kp and kc). Both modes stay far inside
+their line rows (5 and 9 mV/V), so the string was left as it is.
