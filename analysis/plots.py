@@ -1,5 +1,6 @@
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -147,12 +148,12 @@ def runs(root, bench, corners):
 def figure(title, caption, rows=1, height=4.2):
     sheet, axes = plt.subplots(rows, 1, figsize=(7, height), sharex=True, squeeze=False)
     sheet.suptitle(title, fontsize=10)
-    sheet.text(0.01, 0.01, caption, fontsize=6.5, color="dimgray")
+    sheet.text(0.01, 0.005, textwrap.fill(caption, 150), fontsize=6.5, color="dimgray")
     return sheet, axes[:, 0]
 
 
 def save(sheet, path):
-    sheet.tight_layout(rect=(0, 0.04, 1, 1))
+    sheet.tight_layout(rect=(0, 0.06, 1, 1))
     sheet.savefig(path, dpi=100)
     plt.close(sheet)
     print(f"wrote {path}")
@@ -293,7 +294,8 @@ def draw_psrr(data, root, path):
     axis.set_ylabel("rejection (dB)")
     axis.legend(fontsize=6.5, ncol=3)
     axis.grid(alpha=0.3, which="both")
-    sheet.text(0.01, 0.045, "IBIAS: its ripple relative to IBIAS, referred to VREF's level", fontsize=6.5, color="dimgray")
+    axis.text(0.99, 0.97, "IBIAS: its ripple relative to IBIAS, referred to VREF's level", transform=axis.transAxes,
+              ha="right", va="top", fontsize=6.5, color="dimgray")
     save(sheet, path)
 
 
