@@ -91,7 +91,7 @@ Parameter                                    Min     Typ     Max     Unit       
 ============================================ ======= ======= ======= ========== ===================
 VREF                                         498.44  499.59  499.59  mV         485 to 515
 VREF, 30 mismatch samples at ss_cold         489.22          509.62  mV         475 to 525
-VREF sigma, 300 samples at ss_cold                   @SIGMA05@            mV         ``make mismatch`` [1]
+VREF sigma, 300 samples at ss_cold                   5.39            mV         ``make mismatch`` [1]
 VREF drift, box method, code 100             21.61   22.58   22.78   ppm/C      80
 Line regulation, 1.62 to 1.98 V              0.613   0.757   0.935   mV/V       5
 Supply rejection at 10 Hz                    61.71   62.77   63.38   dB         psrr bench [2]
@@ -124,7 +124,7 @@ Parameter                                    Min     Typ     Max     Unit       
 ============================================ ======= ======= ======= ========== ===================
 VREF                                         896.33  898.44  898.44  mV         873 to 927
 VREF, 30 mismatch samples at ss_cold         880.13          916.93  mV         855 to 945
-VREF sigma, 300 samples at ss_cold                   @SIGMA09@            mV         ``make mismatch`` [1]
+VREF sigma, 300 samples at ss_cold                   9.71            mV         ``make mismatch`` [1]
 VREF drift, box method, code 100             20.47   21.44   21.65   ppm/C      80
 Line regulation, 1.62 to 1.98 V              1.092   1.352   1.672   mV/V       9
 VREF noise at 100 kHz                        191.4   238.6   290.7   nV/rtHz    540, stretch
@@ -136,7 +136,10 @@ Model against transistors, largest distance  1.353   1.418   1.500   mV         
 
 IBIAS and the supply current do not depend on VSEL.
 
-[1] @MISMATCH_NOTE@
+[1] 300 samples of the powerup bench at ss_cold in each mode, core extracted, ``make mismatch``
+outside CI: VSEL low 482.54 to 509.94 mV, mean 498.31 mV, 4.33 sigma to 475 mV and 4.95 sigma to
+525 mV; VSEL high 867.65 to 916.93 mV, mean 896.23 mV, 4.24 sigma to 855 mV and 5.02 sigma to
+945 mV.
 
 [2] From the runs of ``make plots`` on 2026-12-25, core extracted (folders ``build/plots/psrr``,
 ``build/plots/noise`` and, with the bench's load opened by ``--at rload=1e15``,

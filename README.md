@@ -155,7 +155,9 @@ These runs were made outside CI, on 2026-12-25, with the core extracted unless s
 
 - `make drift-yield` (the drift bench on 100 mismatch samples at ss_cold, each at its own best
   code, record `doc/drift_yield.txt`): @DRIFT_YIELD@
-- `make mismatch` (300 samples of the powerup bench at ss_cold in each mode): @MISMATCH@
+- `make mismatch` (300 samples of the powerup bench at ss_cold in each mode): VSEL low 482.54 to 509.94 mV, mean
+  498.31 mV, sigma 5.39 mV, which leaves 4.33 sigma to 475 mV and 4.95 sigma to 525 mV; VSEL high
+  867.65 to 916.93 mV, mean 896.23 mV, sigma 9.71 mV, 4.24 sigma to 855 mV and 5.02 sigma to 945 mV.
 - `make plain` (the whole block, schematic core, from the kit's own library at ss_cold, tt and
   ff_hot with typical passives, with ngspice's BSIM4 parameter checks): VREF 498.83, 499.95 and
   499.24 mV, IBIAS 10.080, 9.944 and 9.688 uA. ngspice prints 56 parameter warnings at ss_cold,
