@@ -154,7 +154,9 @@ are planned and not built.
 These runs were made outside CI, on 2026-12-25, with the core extracted unless stated:
 
 - `make drift-yield` (the drift bench on 100 mismatch samples at ss_cold, each at its own best
-  code, record `doc/drift_yield.txt`): @DRIFT_YIELD@
+  code, record `doc/drift_yield.txt`): every one of the 100 samples
+  confirmed its code and lies within 80 ppm/C: 11.2 to 25.1 ppm/C, median 18.1, sigma 3.2, at
+  codes 010 (6), 011 (31), 100 (60) and 101 (3). It took about 60 minutes on 5 cores.
 - `make mismatch` (300 samples of the powerup bench at ss_cold in each mode): VSEL low 482.54 to 509.94 mV, mean
   498.31 mV, sigma 5.39 mV, which leaves 4.33 sigma to 475 mV and 4.95 sigma to 525 mV; VSEL high
   867.65 to 916.93 mV, mean 896.23 mV, sigma 9.71 mV, 4.24 sigma to 855 mV and 5.02 sigma to 945 mV.
