@@ -93,6 +93,7 @@ VREF                                         498.44  499.59  499.59  mV         
 VREF, 30 mismatch samples at ss_cold         489.22          509.62  mV         475 to 525
 VREF sigma, 300 samples at ss_cold                   5.39            mV         ``make mismatch`` [1]
 VREF drift, box method, code 100             21.61   22.58   22.78   ppm/C      80
+Drift, 100 samples at ss_cold, own code      11.2    18.1    25.1    ppm/C      ``make drift-yield`` [9]
 Line regulation, 1.62 to 1.98 V              0.613   0.757   0.935   mV/V       5
 Supply rejection at 10 Hz                    61.71   62.77   63.38   dB         psrr bench [2]
 Supply rejection at 1 MHz                    27.13   28.17   29.09   dB         psrr bench [2]
@@ -226,6 +227,10 @@ supply's return; a load on VREF must bear it.
 that the monitor's own switching within a step is not counted (sign-off run).
 
 [8] brownout bench (sign-off run).
+
+[9] The drift bench on 100 mismatch samples at ss_cold, each at its own best code confirmed by
+power-ups (``make drift-yield``, 2026-12-25, core extracted, record ``doc/drift_yield.txt``);
+typical is the median. Every sample lies within 80 ppm/C.
 
 VREF error split
 ----------------
