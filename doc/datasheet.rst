@@ -93,7 +93,7 @@ VREF                                         498.44  499.59  499.59  mV         
 VREF, 30 mismatch samples at ss_cold         489.22          509.62  mV         475 to 525
 VREF sigma, 300 samples at ss_cold                   5.39            mV         ``make mismatch`` [1]
 VREF drift, box method, code 100             21.61   22.58   22.78   ppm/C      80
-Drift, 100 samples at ss_cold, own code      11.2    18.1    25.1    ppm/C      ``make drift-yield`` [9]
+Drift, 100 samples at ss_cold, own code      11.2    18.1    25.1    ppm/C      ``make drift-yield`` [7]
 Line regulation, 1.62 to 1.98 V              0.613   0.757   0.935   mV/V       5
 Supply rejection at 10 Hz                    61.71   62.77   63.38   dB         psrr bench [2]
 Supply rejection at 1 MHz                    27.13   28.17   29.09   dB         psrr bench [2]
@@ -159,6 +159,10 @@ figures.
 
 [6] brownout bench, worst of a 20 us dip of VDD to 1.0 V, a dip to 0.6 V and a 1 us drop of EN.
 
+[7] The drift bench on 100 mismatch samples at ss_cold, each at its own best code confirmed by
+power-ups (``make drift-yield``, 2026-12-25, core extracted, record ``doc/drift_yield.txt``);
+typical is the median. Every sample lies within 80 ppm/C.
+
 Output modes
 ------------
 
@@ -192,13 +196,13 @@ to 1.36 V at ss_cold (design notes).
 Figure                      ff_hot     tt         ss_cold    Note
 =========================== ========== ========== ========== ==================================
 Supply at which VREF works  1.15 V     1.28 V     1.48 V     lowest 10 mV step, rising and
-                                                             falling alike [7]
-VREF ripple, supply held    0.0006 mV  0.0004 mV  0.0001 mV  worst step from 1.0 to 1.62 V [7]
+                                                             falling alike [8]
+VREF ripple, supply held    0.0006 mV  0.0004 mV  0.0001 mV  worst step from 1.0 to 1.62 V [8]
 =========================== ========== ========== ========== ==================================
 
 Wait for the times below before trusting VREF. They run from the start of a 10 us supply ramp from
 zero, from the supply's return after 20 us at 1.0 or 0.6 V with 1 us edges, and from EN's return
-after 1 us low, VSEL low [8]:
+after 1 us low, VSEL low [9]:
 
 =============================== ======= ======= ======= ==========================================
 Event, figure                   ff_hot  tt      ss_cold Note
@@ -222,15 +226,11 @@ current. At ff_hot the block runs through a dip to 1.0 V, as the supply monitor 
 there) is too slow to act within 20 us, and VREF rises to 717 mV for some microseconds on the
 supply's return; a load on VREF must bear it.
 
-[7] lowsupply bench: VDD held 80 us at each step from 1.0 to 1.62 V and back, 10 mV apart from
+[8] lowsupply bench: VDD held 80 us at each step from 1.0 to 1.62 V and back, 10 mV apart from
 1.25 to 1.5 V; ripple is the smaller peak to peak of the two halves of each step's last 40 us, so
 that the monitor's own switching within a step is not counted (sign-off run).
 
-[8] brownout bench (sign-off run).
-
-[9] The drift bench on 100 mismatch samples at ss_cold, each at its own best code confirmed by
-power-ups (``make drift-yield``, 2026-12-25, core extracted, record ``doc/drift_yield.txt``);
-typical is the median. Every sample lies within 80 ppm/C.
+[9] brownout bench (sign-off run).
 
 VREF error split
 ----------------
