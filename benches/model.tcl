@@ -64,7 +64,7 @@ set vdd $env(SIGNOFF_VDD)
 # output mode: a row's at = {vsel = 1} sets it, and the circuit deck reads the same parameter from the header
 set select 0
 if {[info exists env(SIGNOFF_VSEL)] && $env(SIGNOFF_VSEL) ne ""} {
-    if {![string is double -strict $env(SIGNOFF_VSEL)] || $env(SIGNOFF_VSEL) ni {0 1 0.0 1.0}} {
+    if {$env(SIGNOFF_VSEL) ni {0 1 0.0 1.0}} {
         fail "SIGNOFF_VSEL is $env(SIGNOFF_VSEL), not 0 or 1"
     }
     set select [expr {int($env(SIGNOFF_VSEL))}]
