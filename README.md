@@ -84,7 +84,7 @@ Every figure below comes from the sign-off run that `.ci/run` made on a clean cl
 the netlist that Magic extracts from its layout, with its wiring capacitance, and the other blocks
 are schematics with estimated wire loads (signoff's tables label every figure of this configuration
 "schematic"; the run's netlists show the extracted core). The whole of `.ci/run` took 722 s on 8 cores and 78 CPU minutes (4,649 s user and 43 s system,
-measured with `/usr/bin/time` around it), of which the halfvolt sign-off's simulations took 669 s;
+measured with `/usr/bin/time` around it), of which the halfvolt sign-off's simulations took 667 s;
 on 2 cores it would take about 40 minutes. The datasheet,
 `doc/datasheet.rst`, gives the same run's figures as minimum, typical and maximum, with the curves,
 the VREF error split and the trim procedure. Worst is the value furthest towards the limit over the
