@@ -1,13 +1,14 @@
 drift: box method over -40 to 85 C at each trim code, every point solved afresh
 .include dut.inc
+.include phases.inc
 .include nodeset.inc
-xdut vdd 0 en vsel trim0 trim1 trim2 vref ibias halfvolt
+xdut vdd 0 en vsel trim0 trim1 trim2 vref ibias pg pg cg cg bg bg sd1 cki enn p1 p2 halfvolt_open
 vsup vdd_s 0 dc {vdd} pwl(0 0 10u {vdd})
 ven en_logic 0 1
 vvsel vsel_logic 0 {vsel}
 
 .control
-save v(vref) i(vreplica) v(vdd) v(xdut.sd1) v(xdut.xopen.vr05)
+save v(vref) i(vreplica) v(vdd) v(sd1) v(xdut.vr05)
 set wr_singlescale
 set wr_vecnames
 
@@ -63,8 +64,8 @@ while code_index < 8
     let temperatures[index] = t
     let codes[index] = code_index
     let levels[index] = v(vref)
-    let currents[index] = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
-    let taps[index] = v(xdut.xopen.vr05)
+    let currents[index] = (v(vdd) - v(sd1)) * (-i(vreplica))
+    let taps[index] = v(xdut.vr05)
     let off = abs(levels[index] - working) - 0.1 * working
     if currents[index] < 0.5e-6
       let off = 1
@@ -76,9 +77,9 @@ while code_index < 8
       option temp = $&t
       tran 0.2u 150u uic
       meas tran vref_end avg v(vref) from=140u to=150u
-      let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
+      let id1 = (v(vdd) - v(sd1)) * (-i(vreplica))
       meas tran id1_end avg id1 from=140u to=150u
-      meas tran tap_end avg v(xdut.xopen.vr05) from=140u to=150u
+      meas tran tap_end avg v(xdut.vr05) from=140u to=150u
       let levels[index] = vref_end
       let currents[index] = id1_end
       let taps[index] = tap_end
@@ -137,9 +138,9 @@ while searching > 0
       option temp = $temperature
       tran 0.2u 150u uic
       meas tran vref_end avg v(vref) from=140u to=150u
-      let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
+      let id1 = (v(vdd) - v(sd1)) * (-i(vreplica))
       meas tran id1_end avg id1 from=140u to=150u
-      meas tran tap_end avg v(xdut.xopen.vr05) from=140u to=150u
+      meas tran tap_end avg v(xdut.vr05) from=140u to=150u
       let confirm_temperatures[confirmed] = t
       let confirm_codes[confirmed] = best
       let confirm_levels[confirmed] = vref_end

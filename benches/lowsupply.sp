@@ -1,6 +1,7 @@
 lowsupply: VDD held at steps from 1.0 to 1.62 V and back, 10 mV apart from 1.25 to 1.5 V
 .include dut.inc
-xdut vdd 0 en vsel trim0 trim1 trim2 vref ibias halfvolt
+.include phases.inc
+xdut vdd 0 en vsel trim0 trim1 trim2 vref ibias pg pg cg cg bg bg sd1 cki enn p1 p2 halfvolt_open
 ven en_logic 0 1
 vvsel vsel_logic 0 {vsel}
 
@@ -32,10 +33,10 @@ vsup vdd_s 0 dc {vdd} pwl(
 
 .control
 set num_threads=1
-save v(vref) v(vdd_s) v(vdd) i(vreplica) v(xdut.sd1) v(xdut.xopen.vr05)
+save v(vref) v(vdd_s) v(vdd) i(vreplica) v(sd1) v(xdut.vr05)
 tran 0.2u 5280u uic
-let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
-let tap = v(xdut.xopen.vr05)
+let id1 = (v(vdd) - v(sd1)) * (-i(vreplica))
+let tap = v(xdut.vr05)
 set wr_singlescale
 set wr_vecnames
 wrdata lowsupply.dat v(vdd_s) v(vref) id1 tap

@@ -1,6 +1,7 @@
 stability: loop gain of A1, A2 and A3, each broken at its output with the other two closed
 .include dut.inc
-xdut vdd 0 en vsel trim0 trim1 trim2 vref ibias a1o pg a2o cg a3o bg sd1 halfvolt_open
+.include phases.inc
+xdut vdd 0 en vsel trim0 trim1 trim2 vref ibias a1o pg a2o cg a3o bg sd1 cki enn p1 p2 halfvolt_open
 vsup vdd_s 0 dc {vdd} pwl(0 0 10u {vdd})
 ven en_logic 0 1
 vvsel vsel_logic 0 {vsel}

@@ -1,4 +1,4 @@
-.subckt hv_a1 INP INN OUT IB VDD VSS
+.subckt hv_a1 INP INN OUT IB P1 P2 VDD VSS
 
 * bias mirror
 xbias IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three units of 2/4, turns ib round

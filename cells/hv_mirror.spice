@@ -1,4 +1,4 @@
-.subckt hv_mirror PG CG A T0 VREF R2T IB1 IB2 IB3 ISH ISU SD1 VDD VSS
+.subckt hv_mirror PG CG A T0 VREF R2T IB1 IB2 IB3 ISH ISU SD1 CKI VDD VSS
 
 * every branch is one or two equal units: 100 kohm of degeneration under a
 * 20/2 pfet_01v8, so the copies match by count and PG stays above 0.2 V at ss, -40 C
@@ -34,6 +34,10 @@ xmsh ISH PG ssh VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=4
 * start-up sense
 xrsu VDD ssu VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xmsu ISU PG ssu VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* chopper clock charge current
+xrck VDD sck VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xmck CKI PG sck VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * R2 branch, two units
 xrr2a VDD sr2a VSS sky130_fd_pr__res_high_po w=0.35 l=100
