@@ -240,3 +240,82 @@ def sample_runs(folder, corner, samples):
     if found != sorted(names):
         raise MeasureError(f"{folder} holds {len(found)} sample runs of {corner}, not samples 1 to {samples}")
     return folder / corner, [folder / name for name in names]
+
+
+def crossings(time, values, level, rising=True):
+    """Times at which values pass through level, rising or falling, interpolated between samples."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    above = values >= level
+    edges = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    start, end = values[edges], values[edges + 1]
+    return time[edges] + (level - start) / (end - start) * (time[edges + 1] - time[edges])
+
+
+def clock_edges(time, phase, supply, least=3):
+    """Rising edges of a clock phase through half the supply; None where fewer than least are found."""
+    edges = crossings(time, phase, supply / 2)
+    return edges if edges.size >= least else None
+
+
+def clock_frequency(time, phase, supply, least=3):
+    """Mean frequency of a clock phase over its rising edges, or 0 where it does not run."""
+    edges = clock_edges(time, phase, supply, least)
+    if edges is None:
+        return 0.0
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def duty(time, phase, supply):
+    """Share of the whole cycles between the first and last rising edges in which the phase is high."""
+    edges = clock_edges(time, phase, supply)
+    if edges is None:
+        raise MeasureError("the clock does not run")
+    falling = crossings(time, phase, supply / 2, rising=False)
+    falling = falling[(falling > edges[0]) & (falling < edges[-1])]
+    if falling.size != edges.size - 1:
+        raise MeasureError("the clock's falling edges do not alternate with its rising ones")
+    return float(np.sum(falling - edges[:-1]) / (edges[-1] - edges[0]))
+
+
+def nonoverlap(time, first, second, supply):
+    """Shortest time from either phase's falling edge to the other's next rising edge, both at half the
+    supply; negative, by the length of the overlap, where one phase rises before the other has fallen."""
+    time = np.asarray(time, dtype=float)
+    level = supply / 2
+    gaps = []
+    for falls, rises in ((first, second), (second, first)):
+        falls = np.asarray(falls, dtype=float)
+        down = crossings(time, falls, level, rising=False)
+        for edge in crossings(time, rises, level):
+            if np.interp(edge, time, falls) >= level:
+                later = down[down > edge]
+                gaps.append(-(later[0] - edge) if later.size else -math.inf)
+            elif down[down < edge].size:
+                gaps.append(edge - down[down < edge][-1])
+    if len(gaps) < 2:
+        raise MeasureError("the phases do not alternate")
+    return float(min(gaps))
+
+
+def ripple(time, values):
+    """Peak to peak of values about their least-squares line, so that a slow settling tail does not count."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.size < 10:
+        raise MeasureError("too few samples for a ripple")
+    slope, offset = np.polyfit(time - time[0], values, 1)
+    return float(np.ptp(values - (offset + slope * (time - time[0]))))
+
+
+def lines(time, values, frequency, count):
+    """Peak amplitudes of the first count harmonics of frequency in values, over the whole periods that
+    time spans, by trapezoidal projection on the simulator's own time points."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    periods = int(np.floor((time[-1] - time[0]) * frequency * (1 + 1e-9))) if frequency > 0 else 0
+    if periods < 2:
+        raise MeasureError("fewer than two periods to project on")
+    end = time[0] + periods / frequency
+    last = float(np.interp(end, time, values))
+    inside = time < end
+    time, values = np.append(time[inside], end), np.append(values[inside], last)
+    return [float(2 * abs(np.trapezoid(values * np.exp(-2j * np.pi * k * frequency * time), time)) / (end - time[0]))
+            for k in range(1, count + 1)]

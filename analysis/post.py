@@ -30,12 +30,81 @@ def guarded(tap, diode_current, value, kind):
     return value
 
 
+CLOCK_WINDOW = 20e-6
+SUPPLY_LINES = 5
+
+
+def clock_figures(time, p1, p2, supply, current):
+    """f_chop, duty, non-overlap gap and the supply current's lines at f_chop and its harmonics over
+    the run's last CLOCK_WINDOW; zeros, with a note, where the clock does not run there."""
+    tail = time >= time[-1] - CLOCK_WINDOW
+    level = float(np.mean(supply[tail]))
+    frequency = measure.clock_frequency(time[tail], p1[tail], level)
+    if frequency == 0:
+        print("note: the chopper's clock does not run in the last 20 us")
+        return {"f_chop_mhz": 0.0, "duty": 0.0, "gap_ns": 0.0,
+                **{f"isup_h{k}_na": 0.0 for k in range(1, SUPPLY_LINES + 1)}}
+    edges = measure.clock_edges(time[tail], p1[tail], level)
+    whole = (time >= edges[0]) & (time <= edges[-1])
+    found = {"f_chop_mhz": frequency / 1e6, "duty": measure.duty(time[tail], p1[tail], level),
+             "gap_ns": measure.nonoverlap(time[tail], p1[tail], p2[tail], level) * 1e9}
+    for k, amplitude in enumerate(measure.lines(time[whole], current[whole], frequency, SUPPLY_LINES), start=1):
+        found[f"isup_h{k}_na"] = amplitude * 1e9
+    return found
+
+
 def powerup(place):
-    table = measure.read_table(place / "powerup.dat", ["time", "v(vref)", "id1", "tap"])
+    table = measure.read_table(place / "powerup.dat", ["time", "v(vref)", "id1", "tap", "p1", "p2", "isup", "v(vdd)"])
     time, vref = table["time"], table["v(vref)"]
     tail = time >= time[-1] - 10e-6
     settle = measure.settle_time(time, vref) * 1e6
     show("settle_us", guarded(table["tap"][tail], table["id1"][tail], min(settle, 1e6), "max"))
+    for name, value in clock_figures(time, table["p1"], table["p2"], table["v(vdd)"], table["isup"]).items():
+        show(name, value)
+
+
+def ripple(place, window):
+    """VREF's peak to peak about its trend over the run's last window, with the clock running there."""
+    table = measure.read_table(place / "ripple.dat", ["time", "v(vref)", "id1", "tap", "p1", "v(vdd)"])
+    time = table["time"]
+    tail = time >= time[-1] - window
+    frequency = measure.clock_frequency(time[tail], table["p1"][tail], float(np.mean(table["v(vdd)"][tail])))
+    show("f_chop_mhz", frequency / 1e6)
+    if frequency == 0:
+        print("note: the chopper's clock does not run in the measured window, so the figure is the failing one")
+        show("ripple_mv", measure.FAILING["max"])
+        return
+    value = measure.ripple(time[tail], table["v(vref)"][tail]) * 1e3
+    show("ripple_mv", guarded(table["tap"][tail], table["id1"][tail], value, "max"))
+
+
+def powerdown(place, count, wait, window):
+    """Supply current with EN low over window after wait from each fall of EN, and the clock's phase at
+    each fall as a share of its cycle from P1's last rising edge."""
+    table = measure.read_table(place / "powerdown.dat", ["time", "isup", "id1", "tap", "p1", "v(en)", "v(vdd)"])
+    time, current = table["time"], table["isup"]
+    level = float(np.median(table["v(vdd)"]))
+    drops = measure.crossings(time, table["v(en)"], level / 2, rising=False)
+    if drops.size != count:
+        raise measure.MeasureError(f"EN falls {drops.size} times in powerdown.dat, not {count}")
+    worst, failing = 0.0, False
+    for index, drop in enumerate(drops, start=1):
+        before = (time >= drop - 5e-6) & (time < drop)
+        after = (time >= drop + wait) & (time <= drop + wait + window)
+        if after.sum() < 2 or time[-1] < drop + wait + window * 0.99:
+            raise measure.MeasureError(f"the run ends before the window after EN's fall at {drop * 1e6:.2f} us")
+        edges = measure.clock_edges(time[before], table["p1"][before], level)
+        if edges is None or measure.zero_state(table["tap"][before], table["id1"][before]):
+            print(f"note: the block was not working with its clock running before EN's fall at {drop * 1e6:.2f} us")
+            failing = True
+            share = -1.0
+        else:
+            share = (drop - edges[-1]) * (edges.size - 1) / (edges[-1] - edges[0])
+        off = float(np.mean(current[after])) * 1e6
+        show(f"off_{index}_ua", off)
+        show(f"phase_{index}", share)
+        worst = max(worst, off)
+    show("idd_off_ua", measure.FAILING["max"] if failing else worst)
 
 
 def enable(place, rising, ends):
@@ -311,15 +380,19 @@ def numbers(text):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="figures of a halfvolt bench from the files its deck wrote")
-    parser.add_argument("bench", choices=["powerup", "enable", "line", "lowsupply", "brownout", "ibias", "drift", "stability", "noise", "psrr"])
+    parser.add_argument("bench", choices=["powerup", "ripple", "powerdown", "enable", "line", "lowsupply", "brownout", "ibias", "drift",
+                                          "stability", "noise", "psrr"])
     parser.add_argument("--rising", type=numbers, help="enable: rising edges of EN, s")
     parser.add_argument("--ends", type=numbers, help="enable: ends of the high windows, s")
     parser.add_argument("--ramp", type=numbers, help="line: start and end of the supply ramp, s")
-    parser.add_argument("--window", type=float, default=40e-6, help="lowsupply: end of each step that is measured, s")
+    parser.add_argument("--window", type=float, default=40e-6,
+                        help="lowsupply: end of each step that is measured; ripple: end of the run; powerdown: the window, s")
     parser.add_argument("--steps", type=int, help="lowsupply: number of supply steps the deck holds")
     parser.add_argument("--events", type=event, nargs="+", help="brownout: NAME:START:RETURN:END of the start-up, then of each event, s")
     parser.add_argument("--temperatures", type=numbers, default=[-40, 85, 5], help="drift: first, last and step, C")
     parser.add_argument("--at", type=float, default=100e3, help="noise: frequency, Hz")
+    parser.add_argument("--drops", type=int, help="powerdown: number of falls of EN the deck holds")
+    parser.add_argument("--wait", type=float, default=190e-6, help="powerdown: from a fall of EN to its window, s")
     options = parser.parse_args(arguments)
     place = folder()
     try:
@@ -343,6 +416,12 @@ def main(arguments=None):
             drift(place, np.arange(options.temperatures[0], options.temperatures[1] + 1e-9, options.temperatures[2]))
         elif options.bench == "noise":
             noise(place, options.at)
+        elif options.bench == "ripple":
+            ripple(place, options.window)
+        elif options.bench == "powerdown":
+            if not options.drops:
+                parser.error("powerdown needs --drops")
+            powerdown(place, options.drops, options.wait, options.window)
         else:
             globals()[options.bench](place)
     except measure.MeasureError as error:

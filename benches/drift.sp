@@ -1,4 +1,4 @@
-drift: box method over -40 to 85 C at each trim code, every point solved afresh
+drift: box method over -40 to 85 C at each trim code, every point solved afresh in both chopper phases
 .include dut.inc
 .include phases.inc
 .include nodeset.inc
@@ -45,6 +45,12 @@ let bestbox = 0
 let agree = 0
 let searching = 1
 let row = 0
+let level_sum = 0
+let current_least = 0
+let tap_sum = 0
+let point_level = 0
+let point_current = 0
+let point_tap = 0
 
 * the power-up level at code 100, against which a point is judged outside the working state
 tran 0.2u 150u uic
@@ -60,29 +66,46 @@ while code_index < 8
   while k < count
     let t = -40 + 5 * k
     option temp = $&t
-    op
+
+    * the chopper's two phases in one sweep, averaged as the clock averages them
+    dc vphase 1 2 1
+    let level_sum = v(vref)[0] + v(vref)[1]
+    let point_current = (v(vdd) - v(sd1)) * (-i(vreplica))
+    let current_least = vecmin(point_current)
+    let tap_sum = v(xdut.vr05)[0] + v(xdut.vr05)[1]
     let temperatures[index] = t
     let codes[index] = code_index
-    let levels[index] = v(vref)
-    let currents[index] = (v(vdd) - v(sd1)) * (-i(vreplica))
-    let taps[index] = v(xdut.vr05)
+    let levels[index] = level_sum / 2
+    let currents[index] = current_least
+    let taps[index] = tap_sum / 2
     let off = abs(levels[index] - working) - 0.1 * working
     if currents[index] < 0.5e-6
       let off = 1
     end
 
-    * a point that left the working state is solved again by a power-up
+    * a point that left the working state is solved again by power-ups
     if off > 0
-      reset
-      option temp = $&t
-      tran 0.2u 150u uic
-      meas tran vref_end avg v(vref) from=140u to=150u
-      let id1 = (v(vdd) - v(sd1)) * (-i(vreplica))
-      meas tran id1_end avg id1 from=140u to=150u
-      meas tran tap_end avg v(xdut.vr05) from=140u to=150u
-      let levels[index] = vref_end
-      let currents[index] = id1_end
-      let taps[index] = tap_end
+      let level_sum = 0
+      let current_least = 1
+      let tap_sum = 0
+      foreach state 1 2
+        reset
+        option temp = $&t
+        alter vphase dc = $state
+        tran 0.2u 150u uic
+        meas tran vref_end avg v(vref) from=140u to=150u
+        let id1 = (v(vdd) - v(sd1)) * (-i(vreplica))
+        meas tran id1_end avg id1 from=140u to=150u
+        meas tran tap_end avg v(xdut.vr05) from=140u to=150u
+        let level_sum = level_sum + vref_end
+        if id1_end < current_least
+          let current_least = id1_end
+        end
+        let tap_sum = tap_sum + tap_end
+      end
+      let levels[index] = level_sum / 2
+      let currents[index] = current_least
+      let taps[index] = tap_sum / 2
       let started[index] = 1
     end
     let index = index + 1
@@ -134,13 +157,27 @@ while searching > 0
     let agree = 1
     foreach temperature -40 25 85
       let t = $temperature
-      reset
-      option temp = $temperature
-      tran 0.2u 150u uic
-      meas tran vref_end avg v(vref) from=140u to=150u
-      let id1 = (v(vdd) - v(sd1)) * (-i(vreplica))
-      meas tran id1_end avg id1 from=140u to=150u
-      meas tran tap_end avg v(xdut.vr05) from=140u to=150u
+      let level_sum = 0
+      let current_least = 1
+      let tap_sum = 0
+      foreach state 1 2
+        reset
+        option temp = $temperature
+        alter vphase dc = $state
+        tran 0.2u 150u uic
+        meas tran vref_end avg v(vref) from=140u to=150u
+        let id1 = (v(vdd) - v(sd1)) * (-i(vreplica))
+        meas tran id1_end avg id1 from=140u to=150u
+        meas tran tap_end avg v(xdut.vr05) from=140u to=150u
+        let level_sum = level_sum + vref_end
+        if id1_end < current_least
+          let current_least = id1_end
+        end
+        let tap_sum = tap_sum + tap_end
+      end
+      let vref_end = level_sum / 2
+      let id1_end = current_least
+      let tap_end = tap_sum / 2
       let confirm_temperatures[confirmed] = t
       let confirm_codes[confirmed] = best
       let confirm_levels[confirmed] = vref_end

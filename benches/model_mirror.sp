@@ -14,14 +14,14 @@ vtop top 0 0.9
 vside side 0 0.7
 
 * PTAT units on the swept gate, CTAT units off
-xptat gate vdd ap t0p topp r2tp side side side side side sd1p vdd 0 hv_mirror
+xptat gate vdd ap t0p topp r2tp side side side side side sd1p side vdd 0 hv_mirror
 vap ap va 0
 vt0p t0p vt0 0
 vtopp topp top 0
 vr2tp r2tp va 0
 
 * CTAT units on the swept gate, PTAT units off
-xctat vdd gate ac t0c topc r2tc side side side side side sd1c vdd 0 hv_mirror
+xctat vdd gate ac t0c topc r2tc side side side side side sd1c side vdd 0 hv_mirror
 vac ac va 0
 vt0c t0c vt0 0
 vtopc topc top 0

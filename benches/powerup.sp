@@ -6,7 +6,7 @@ ven en_logic 0 1
 vvsel vsel_logic 0 {vsel}
 
 .control
-save v(vref) i(vsup) i(vload) i(vreplica) v(vdd) v(xdut.sd1) v(xdut.xopen.vr05)
+save v(vref) i(vsup) i(vload) i(vreplica) v(vdd) v(xdut.sd1) v(xdut.xopen.vr05) v(xdut.p1) v(xdut.p2)
 tran 0.2u 150u uic
 
 meas tran vref_v avg v(vref) from=140u to=150u
@@ -19,7 +19,10 @@ print vref_mv ibias_ua idd_ua
 
 let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
 let tap = v(xdut.xopen.vr05)
+let p1 = v(xdut.p1)
+let p2 = v(xdut.p2)
+let isup = -i(vsup)
 set wr_singlescale
 set wr_vecnames
-wrdata powerup.dat v(vref) id1 tap
+wrdata powerup.dat v(vref) id1 tap p1 p2 isup v(vdd)
 .endc

@@ -335,3 +335,69 @@ def test_settling_without_leaving_the_band_is_no_false_ready():
     vref = 0.5 * (1 - np.exp(-time / 5e-6))
     assert measure.false_ready(time, vref, 0.0) == 0.0
     assert measure.band_entry(time, np.zeros_like(time), 0.0) == math.inf
+
+
+# clock
+
+def phases(frequency=2e6, gap=10e-9, lead=0.0, step=0.5e-9, end=10e-6):
+    """Two phases of frequency, P2 rising gap after P1 falls and P1 rising gap after P2 falls, P2 moved
+    by lead to make one side's gap shorter."""
+    time = np.arange(0, end, step)
+    share = (time * frequency) % 1
+    high = 0.5 - gap * frequency
+    p1 = np.where(share < high, 1.8, 0.0)
+    share2 = ((time + lead) * frequency) % 1
+    p2 = np.where((share2 >= 0.5) & (share2 < 0.5 + high), 1.8, 0.0)
+    return time, p1, p2
+
+
+@pytest.mark.parametrize("frequency", [1e6, 2e6, 3.3e6])
+def test_clock_frequency(frequency):
+    time, p1, _ = phases(frequency)
+    assert measure.clock_frequency(time, p1, 1.8) == pytest.approx(frequency, rel=1e-3)
+
+
+def test_stopped_clock_has_no_frequency():
+    time = np.linspace(0, 10e-6, 1001)
+    assert measure.clock_frequency(time, np.full_like(time, 1.8), 1.8) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.duty(time, np.full_like(time, 1.8), 1.8)
+
+
+def test_duty():
+    time, p1, _ = phases(gap=25e-9)
+    assert measure.duty(time, p1, 1.8) == pytest.approx(0.45, abs=1e-3)
+
+
+@pytest.mark.parametrize("lead, gap", [(4e-9, 6e-9), (-4e-9, 6e-9)])
+def test_nonoverlap_shorter_side_in_either_order(lead, gap):
+    time, p1, p2 = phases(gap=10e-9, lead=lead)
+    assert measure.nonoverlap(time, p1, p2, 1.8) == pytest.approx(gap, abs=1e-9)
+    assert measure.nonoverlap(time, p2, p1, 1.8) == pytest.approx(gap, abs=1e-9)
+
+
+def test_overlapping_phases_give_a_negative_gap():
+    time, p1, p2 = phases(gap=10e-9, lead=15e-9)
+    assert measure.nonoverlap(time, p1, p2, 1.8) == pytest.approx(-5e-9, abs=1e-9)
+
+
+def test_ripple_about_a_settling_line():
+    time = np.linspace(0, 10e-6, 20001)
+    triangle = 0.3e-3 * 2 * np.abs((time * 2e6) % 1 - 0.5)
+    assert measure.ripple(time, 0.5 + triangle + 50 * time) == pytest.approx(0.3e-3, rel=0.01)
+    assert measure.ripple(time, 0.5 + triangle - 50 * time) == pytest.approx(0.3e-3, rel=0.01)
+
+
+def test_lines_on_uneven_time_points():
+    time = np.sort(np.concatenate([[0.0, 10e-6], np.random.default_rng(3).uniform(0, 10e-6, 30000)]))
+    values = 5e-6 + 1e-6 * np.sin(2 * np.pi * 2e6 * time) + 0.25e-6 * np.cos(2 * np.pi * 6e6 * time + 1)
+    first, second, third = measure.lines(time, values, 2e6, 3)
+    assert first == pytest.approx(1e-6, rel=0.01)
+    assert second < 0.01e-6
+    assert third == pytest.approx(0.25e-6, rel=0.02)
+
+
+def test_lines_need_two_periods():
+    time = np.linspace(0, 0.8e-6, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.lines(time, np.sin(2 * np.pi * 2e6 * time), 2e6, 1)

@@ -18,10 +18,25 @@ def figures(text):
     return found
 
 
-def powerup_file(path, final, current, ratio=1.0):
-    time = np.linspace(0, 150e-6, 15001)
+def clock(time, frequency=2e6, gap=10e-9, supply=1.8):
+    """Two non-overlapping phases of frequency, each falling gap before the other rises."""
+    share = (time * frequency) % 1
+    high = 0.5 - gap * frequency
+    return np.where(share < high, supply, 0.0), np.where((share >= 0.5) & (share < 0.5 + high), supply, 0.0)
+
+
+def clock_time(end, coarse=15001, fine=1e-9, window=20e-6):
+    """A coarse grid up to the last window and a fine one in it, as a clocked run's time points crowd."""
+    return np.concatenate([np.linspace(0, end - window, coarse, endpoint=False), np.arange(end - window, end + fine / 2, fine)])
+
+
+def powerup_file(path, final, current, ratio=1.0, frequency=2e6, line=1e-6):
+    time = clock_time(150e-6)
     tap = final * (1 - np.exp(-time / 8e-6))
-    write(path / "powerup.dat", ["time", "v(vref)", "id1", "tap"], [(t, v * ratio, current, v) for t, v in zip(time, tap)])
+    p1, p2 = clock(time, frequency) if frequency else (np.full_like(time, 1.8), np.zeros_like(time))
+    supply = 30e-6 + line * np.sin(2 * np.pi * (frequency or 1) * time)
+    write(path / "powerup.dat", ["time", "v(vref)", "id1", "tap", "p1", "p2", "isup", "v(vdd)"],
+          np.column_stack([time, tap * ratio, np.full_like(time, current), tap, p1, p2, supply, np.full_like(time, 1.8)]))
 
 
 def test_powerup_settling(tmp_path, monkeypatch, capsys):
@@ -46,10 +61,110 @@ def test_powerup_zero_state_fails(tmp_path, monkeypatch, capsys, final, current)
     assert figures(capsys.readouterr().out)["settle_us"] == 1e6
 
 
+@pytest.mark.parametrize("frequency", [2e6, 4e6])
+def test_powerup_clock(tmp_path, monkeypatch, capsys, frequency):
+    powerup_file(tmp_path, 0.5, 1.5e-6, frequency=frequency, line=2e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["powerup"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["f_chop_mhz"] == pytest.approx(frequency / 1e6, rel=1e-3)
+    assert found["duty"] == pytest.approx(0.5 - 10e-9 * frequency, abs=2e-3)
+    assert found["gap_ns"] == pytest.approx(10, abs=1.5)
+    assert found["isup_h1_na"] == pytest.approx(2000, rel=0.01)
+    assert found["isup_h2_na"] < 20
+
+
+def test_powerup_without_a_clock(tmp_path, monkeypatch, capsys):
+    powerup_file(tmp_path, 0.5, 1.5e-6, frequency=0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["powerup"]) == 0
+    text = capsys.readouterr().out
+    assert figures(text)["f_chop_mhz"] == 0
+    assert "does not run" in text
+
+
+def ripple_file(path, amplitude, frequency=2e6, final=0.5, current=1.5e-6, drift=0.0):
+    time = clock_time(80e-6)
+    p1, _ = clock(time, frequency) if frequency else (np.full_like(time, 1.8), None)
+    triangle = amplitude * (2 * np.abs((time * (frequency or 1)) % 1 - 0.5) - 0.5)
+    vref = final + triangle + drift * (time - 60e-6)
+    write(path / "ripple.dat", ["time", "v(vref)", "id1", "tap", "p1", "v(vdd)"],
+          np.column_stack([time, vref, np.full_like(time, current), vref, p1, np.full_like(time, 1.8)]))
+
+
+@pytest.mark.parametrize("amplitude", [0.1e-3, 0.4e-3])
+def test_ripple_peak_to_peak(tmp_path, monkeypatch, capsys, amplitude):
+    ripple_file(tmp_path, amplitude, drift=20.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["ripple", "--window", "10e-6"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["ripple_mv"] == pytest.approx(amplitude * 1e3, rel=0.02)
+    assert found["f_chop_mhz"] == pytest.approx(2, rel=1e-3)
+
+
+@pytest.mark.parametrize("frequency, final, current", [(0, 0.5, 1.5e-6), (2e6, 0.3, 1.5e-6), (2e6, 0.5, 0.1e-6)])
+def test_ripple_without_clock_or_in_the_zero_state_fails(tmp_path, monkeypatch, capsys, frequency, final, current):
+    ripple_file(tmp_path, 0.1e-3, frequency=frequency, final=final, current=current)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["ripple", "--window", "10e-6"]) == 0
+    assert figures(capsys.readouterr().out)["ripple_mv"] == 1e6
+
+
+DROPS = (50.05e-6, 300.16e-6, 550.38e-6, 800.71e-6)
+
+
+def powerdown_file(path, offs, running=(True, True, True, True), frequency=2e6):
+    """EN high for 50 us before each of DROPS and low for 200 us after it, the clock running while EN is
+    high, and the supply current settling to offs[k] after drop k."""
+    time = np.unique(np.concatenate([np.arange(0, 1000.71e-6, 0.2e-6)] +
+                                    [np.arange(drop - 5e-6, drop + 0.2e-6, 1e-9) for drop in DROPS] + [[1000.71e-6]]))
+    enable = np.zeros_like(time)
+    current = np.full_like(time, 30e-6)
+    p1 = np.full_like(time, 1.8)
+    for index, drop in enumerate(DROPS):
+        rise = 0.0 if index == 0 else DROPS[index - 1] + 200e-6
+        high = (time >= rise) & (time < drop)
+        enable[high] = 1.8
+        if running[index]:
+            p1[high] = clock(time[high], frequency)[0]
+        low = (time >= drop) & (time < drop + 200e-6)
+        current[low] = offs[index] + 30e-6 * np.exp(-(time[low] - drop) / 10e-6)
+    write(path / "powerdown.dat", ["time", "isup", "id1", "tap", "p1", "v(en)", "v(vdd)"],
+          np.column_stack([time, current, np.full_like(time, 1.5e-6), np.full_like(time, 0.5), p1, enable, np.full_like(time, 1.8)]))
+
+
+@pytest.mark.parametrize("offs, worst", [((0.05e-6, 0.3e-6, 0.1e-6, 0.02e-6), 0.3), ((0.3e-6, 0.05e-6, 0.02e-6, 0.1e-6), 0.3)])
+def test_powerdown_worst_in_either_order(tmp_path, monkeypatch, capsys, offs, worst):
+    powerdown_file(tmp_path, offs)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["powerdown", "--drops", "4", "--window", "10e-6"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["idd_off_ua"] == pytest.approx(worst, rel=0.01)
+    assert found["off_2_ua"] == pytest.approx(offs[1] * 1e6, rel=0.01)
+    # drop k falls at 0.1 + 0.22 k of a 0.5 us cycle after P1's rising edge, from the clock's phase at t = 0
+    assert [found[f"phase_{k}"] for k in (1, 2, 3, 4)] == pytest.approx([0.1, 0.32, 0.76, 0.42], abs=0.01)
+
+
+def test_powerdown_without_a_running_clock_fails(tmp_path, monkeypatch, capsys):
+    powerdown_file(tmp_path, (0.01e-6,) * 4, running=(True, False, True, True))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["powerdown", "--drops", "4", "--window", "10e-6"]) == 0
+    assert figures(capsys.readouterr().out)["idd_off_ua"] == 1e6
+
+
+def test_powerdown_wrong_drop_count_or_short_run_fails(tmp_path, monkeypatch):
+    powerdown_file(tmp_path, (0.01e-6,) * 4)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["powerdown", "--drops", "3", "--window", "10e-6"]) == 1
+    assert post.main(["powerdown", "--drops", "4", "--wait", "195e-6", "--window", "10e-6"]) == 1
+
+
 def test_missing_data_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["powerup"]) == 1
     assert post.main(["stability"]) == 1
+    assert post.main(["ripple"]) == 1
+    assert post.main(["powerdown", "--drops", "4"]) == 1
 
 
 DRIFT_T = np.arange(-40, 86, 5.0)
@@ -215,6 +330,8 @@ def test_stability_with_unequal_sweeps_fails(tmp_path, monkeypatch):
     stability_files(tmp_path, 2, frequency_shift=1.01)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["stability"]) == 1
+    assert post.main(["ripple"]) == 1
+    assert post.main(["powerdown", "--drops", "4"]) == 1
 
 
 def psrr_files(path, vref=0.5, current=1.5e-6, last=10e6):
