@@ -93,7 +93,7 @@ split: setup cells
 # at tt with the core extracted, outside CI; about 12 minutes on 4 cores
 trim: setup cells layout
 	mkdir -p build/split
-	signoff sim $(CONFIG) drift --corner tt --samples 20 -j 4 --out build/split/trim >build/split/trim.log 2>&1 || true
+	signoff sim $(CONFIG) drift --corner tt --samples 20 -j 4 --at screen=0 --out build/split/trim >build/split/trim.log 2>&1 || true
 	grep -E '^drift tt' build/split/trim.log
 	$(PYTHON) -m analysis.trim build/split/trim/spec/drift --samples 20 --record doc/trim_procedure.txt --command "make trim"
 
@@ -136,12 +136,14 @@ crossings: setup cells layout
 # corners at a time, with the runs of the 0.9 V rows, and noise and supply rejection once more with
 # the bench's load opened. The typical-only rows are judged at every corner given and miss there, so the
 # tool's exit status is left aside; analysis/plots.py refuses a missing or garbled run.
-PLOT_BENCHES := drift powerup enable line noise psrr model
+PLOT_BENCHES := powerup enable line noise psrr model
 PLOT_TT_BENCHES := ibias stability
 PLOT_BARE_BENCHES := noise psrr
 
 plots: setup cells layout
 	mkdir -p build/plots
+	signoff sim $(CONFIG) drift --corner tt,ss_cold,ff_hot --samples 0 --at screen=0 --out build/plots/drift -j 2 >build/plots/drift.log 2>&1; \
+	    grep -v '^row' build/plots/drift.log
 	for bench in $(PLOT_BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt,ss_cold,ff_hot --samples 0 --out build/plots/$$bench -j 2 >build/plots/$$bench.log 2>&1; \
 	    grep -v '^row' build/plots/$$bench.log; \

@@ -55,7 +55,9 @@ def operating_point(place, name):
 
 def drift_curves(place):
     """VREF at each temperature, a column per code 0 to 7, and the power-ups that confirm the best code."""
-    vref, current, tap, _ = post.drift_table(place, TEMPERATURES)
+    vref, current, tap, _, solved = post.drift_table(place, TEMPERATURES)
+    if not np.all(solved == 1):
+        raise measure.MeasureError(f"{place} screened the codes; the plots need every code swept (screen=0)")
     working(place, tap, current)
     confirm = measure.read_table(place / "drift_confirm.dat", ["temperature", "code", "vref", "id1", "tap"])
     working(place, confirm["tap"], confirm["id1"])

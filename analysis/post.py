@@ -228,14 +228,18 @@ CONFIRM_AT = (-40.0, 25.0, 85.0)
 CONFIRM_TOLERANCE = 0.1e-3
 
 
-def drift_table(place, temperatures):
-    """VREF, D1's current, the 0.5 V tap and the power-up flag of drift.dat, a row per temperature and a
-    column per code 0 to 7.
+SCREEN_AT = (-40.0, 25.0, 85.0)
 
-    drift.dat holds each code over every temperature, code 0 first; the flag marks a point that the
-    deck solved again by a power-up after its operating point left the working state.
+
+def drift_table(place, temperatures):
+    """VREF, D1's current, the 0.5 V tap, the power-up flag and the solved flag of drift.dat, a row per
+    temperature and a column per code 0 to 7.
+
+    drift.dat holds each code over every temperature, code 0 first; the power-up flag marks a point
+    that the deck solved again by a power-up after its operating point left the working state, and
+    the solved flag a point that it solved at all. A screened run solves some codes at SCREEN_AT only.
     """
-    table = measure.read_table(place / "drift.dat", ["temperature", "code", "vref", "id1", "tap", "powerup"])
+    table = measure.read_table(place / "drift.dat", ["temperature", "code", "vref", "id1", "tap", "powerup", "solved"])
     size = 8 * temperatures.size
     if table["code"].size != size:
         raise measure.MeasureError(f"drift.dat has {table['code'].size} rows, not 8 codes at {temperatures.size} temperatures")
@@ -245,14 +249,24 @@ def drift_table(place, temperatures):
         raise measure.MeasureError("drift.dat does not hold the codes 0 to 7 in turn")
     if not np.allclose(grid, temperatures):
         raise measure.MeasureError("drift.dat does not sweep the same temperatures at each code")
-    return tuple(table[name].reshape(8, temperatures.size).T for name in ("vref", "id1", "tap", "powerup"))
+    solved = table["solved"].reshape(8, temperatures.size)
+    ends = np.isin(temperatures, SCREEN_AT)
+    for code in range(8):
+        if not (np.all(solved[code] == 1) or np.array_equal(solved[code], ends.astype(float))):
+            raise measure.MeasureError(f"drift.dat solves code {code} neither over the whole sweep nor at {list(SCREEN_AT)} C alone")
+    if not np.any(np.all(solved == 1, axis=1)):
+        raise measure.MeasureError("drift.dat sweeps no code over the whole range")
+    return tuple(table[name].reshape(8, temperatures.size).T for name in ("vref", "id1", "tap", "powerup", "solved"))
 
 
 def drift_curves(place, temperatures):
-    """Curves by code, as measure.best_code takes them, and whether a point lies outside the working state."""
-    vref, current, tap, _ = drift_table(place, temperatures)
-    curves = {code: (temperatures, vref[:, code]) for code in range(8)}
-    return curves, measure.zero_state(tap, current)
+    """Curves by code, as measure.best_code takes them, of the codes swept over the whole range, and
+    whether a solved point lies outside the working state."""
+    vref, current, tap, _, solved = drift_table(place, temperatures)
+    swept = [code for code in range(8) if np.all(solved[:, code] == 1)]
+    curves = {code: (temperatures, vref[:, code]) for code in swept}
+    done = solved == 1
+    return curves, measure.zero_state(tap[done], current[done])
 
 
 def confirmed_code(curves, confirm, tolerance=CONFIRM_TOLERANCE):
@@ -294,14 +308,17 @@ def confirmed_code(curves, confirm, tolerance=CONFIRM_TOLERANCE):
 
 def drift_figures(place, temperatures):
     """code, ppm and within_120ppm of one run, with notes on what made the figures the failing ones."""
-    vref, current, tap, started = drift_table(place, temperatures)
-    curves = {code: (temperatures, vref[:, code]) for code in range(8)}
+    vref, current, tap, started, solved = drift_table(place, temperatures)
+    swept = [code for code in range(8) if np.all(solved[:, code] == 1)]
+    curves = {code: (temperatures, vref[:, code]) for code in swept}
     confirm = measure.read_table(place / "drift_confirm.dat", ["temperature", "code", "vref", "id1", "tap"], least_rows=3)
     code, ppm, state, notes = confirmed_code(curves, confirm)
+    if len(swept) < 8:
+        notes.append(f"codes swept over the whole range after screening: {', '.join(map(str, swept))}")
     if started.any():
         notes.append(f"operating points that left the working state, solved again by power-ups: {int(started.sum())}")
     outside = [(code_index, temperature) for code_index in range(8) for row, temperature in enumerate(temperatures)
-               if measure.zero_state([tap[row, code_index]], [current[row, code_index]])]
+               if solved[row, code_index] == 1 and measure.zero_state([tap[row, code_index]], [current[row, code_index]])]
     for code_index, temperature in outside:
         notes.append(f"code {code_index} at {temperature:g} C lies outside the working state")
     failing = bool(outside) or state != "agreed"

@@ -15,11 +15,11 @@ def sample_folder(path, ppm, stuck=False):
     """Code 3 drifts ppm ppm/C, each code further from it 100 ppm/C more; stuck puts code 7 at -40 C at zero."""
     path.mkdir(parents=True)
     slopes = [(ppm + 100 * abs(code - 3)) * 1e-6 for code in range(8)]
-    rows = [(t, code, 0.5 * (1 + slopes[code] * (t - 25)), 1.5e-6, 0.5 * (1 + slopes[code] * (t - 25)), 0)
+    rows = [(t, code, 0.5 * (1 + slopes[code] * (t - 25)), 1.5e-6, 0.5 * (1 + slopes[code] * (t - 25)), 0, 1)
             for code in range(8) for t in T]
     if stuck:
-        rows[7 * T.size] = (-40, 7, 0.01, 1e-9, 0.01, 1)
-    write(path / "drift.dat", ["temperature", "code", "vref", "id1", "tap", "powerup"], rows)
+        rows[7 * T.size] = (-40, 7, 0.01, 1e-9, 0.01, 1, 1)
+    write(path / "drift.dat", ["temperature", "code", "vref", "id1", "tap", "powerup", "solved"], rows)
     write(path / "drift_confirm.dat", ["temperature", "code", "vref", "id1", "tap"],
           [(t, 3, 0.5 * (1 + slopes[3] * (t - 25)), 1.5e-6, 0.5 * (1 + slopes[3] * (t - 25))) for t in (-40, 25, 85)])
 

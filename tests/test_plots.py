@@ -30,9 +30,9 @@ def drift_run(folder, current=1.5e-6):
     def level(code, temperature):
         return 0.5 + 1e-3 * code + 10e-6 * code * (temperature - 25)
 
-    rows = [(temperature, code, level(code, temperature), current, level(code, temperature), 0)
+    rows = [(temperature, code, level(code, temperature), current, level(code, temperature), 0, 1)
             for code in range(8) for temperature in plots.TEMPERATURES]
-    write(folder / "drift.dat", ["temperature", "code", "vref", "id1", "tap", "powerup"], rows)
+    write(folder / "drift.dat", ["temperature", "code", "vref", "id1", "tap", "powerup", "solved"], rows)
     write(folder / "drift_confirm.dat", ["temperature", "code", "vref", "id1", "tap"],
           [(temperature, 4, level(4, temperature), current, level(4, temperature)) for temperature in (-40, 25, 85)])
 
@@ -124,6 +124,21 @@ def test_drift_without_its_power_ups_fails(tmp_path):
     folder = place(tmp_path, "drift")
     drift_run(folder)
     (folder / "drift_confirm.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        plots.drift_curves(folder)
+
+
+def test_screened_drift_run_fails(tmp_path):
+    folder = place(tmp_path, "drift")
+    drift_run(folder)
+    path = folder / "drift.dat"
+    lines = path.read_text().splitlines()
+    for index in range(1, 27):
+        if index not in (1, 14, 26):
+            words = lines[index].split()
+            words[-1] = "0"
+            lines[index] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError):
         plots.drift_curves(folder)
 

@@ -175,13 +175,18 @@ def drift_level(slopes, code, temperature):
     return 0.5 * (1 + slopes[code] * (temperature - 25))
 
 
-def drift_files(path, slopes, confirms, current=1.5e-6, started=(), ratio=1.0):
+def drift_files(path, slopes, confirms, current=1.5e-6, started=(), ratio=1.0, swept=range(8)):
     """Curves 0.5 V (1 + slope (T - 25)) at the tap and ratio times that at the pin, and power-ups at
-    -40, 25 and 85 C of each (code, offset) in turn."""
-    rows = [(t, code, ratio * drift_level(slopes, code, t), current, drift_level(slopes, code, t),
-             1.0 if (code, t) in started else 0.0)
-            for code in range(8) for t in DRIFT_T]
-    write(path / "drift.dat", ["temperature", "code", "vref", "id1", "tap", "powerup"], rows)
+    -40, 25 and 85 C of each (code, offset) in turn; codes not in swept are solved at those three
+    temperatures alone, and left at zero elsewhere, as a screened run leaves them."""
+    rows = []
+    for code in range(8):
+        for t in DRIFT_T:
+            solved = code in swept or t in (-40, 25, 85)
+            level = drift_level(slopes, code, t) if solved else 0.0
+            rows.append((t, code, ratio * level, current if solved else 0.0, level,
+                         1.0 if (code, t) in started else 0.0, float(solved)))
+    write(path / "drift.dat", ["temperature", "code", "vref", "id1", "tap", "powerup", "solved"], rows)
     rows = [(t, code, ratio * (drift_level(slopes, code, t) + offset), current, drift_level(slopes, code, t) + offset)
             for code, offset in confirms for t in (-40, 25, 85)]
     write(path / "drift_confirm.dat", ["temperature", "code", "vref", "id1", "tap"], rows)
@@ -248,11 +253,36 @@ def test_drift_with_a_point_outside_the_working_state_fails(tmp_path, monkeypatc
     path = tmp_path / "drift.dat"
     lines = path.read_text().splitlines()
     # code 7 at -40 C, a code that is not chosen
-    lines[1 + 7 * DRIFT_T.size] = " ".join(f"{value:.10e}" for value in (-40, 7, 0.01, 1e-9, 0.01, 1))
+    lines[1 + 7 * DRIFT_T.size] = " ".join(f"{value:.10e}" for value in (-40, 7, 0.01, 1e-9, 0.01, 1, 1))
     path.write_text("\n".join(lines) + "\n")
     found, text = drift_output(tmp_path, monkeypatch, capsys)
     assert found["ppm"] == 1e6
     assert "code 7 at -40 C lies outside the working state" in text
+
+
+@pytest.mark.parametrize("swept, code, ppm", [((2, 3, 4), 3, 50), ((4, 5, 6), 4, 60), ((6, 1, 5), 5, 110)])
+def test_screened_drift_picks_among_the_swept_codes(tmp_path, monkeypatch, capsys, swept, code, ppm):
+    drift_files(tmp_path, STEEP, [(code, 0.0)], swept=swept)
+    found, text = drift_output(tmp_path, monkeypatch, capsys)
+    assert found["code"] == code
+    assert found["ppm"] == pytest.approx(ppm, rel=1e-3)
+    assert "codes swept over the whole range after screening" in text
+    assert "outside the working state" not in text
+
+
+@pytest.mark.parametrize("pattern", ["one point", "none swept"])
+def test_drift_screened_otherwise_fails(tmp_path, monkeypatch, pattern):
+    drift_files(tmp_path, STEEP, [(3, 0.0)], swept=() if pattern == "none swept" else (3,))
+    if pattern == "one point":
+        path = tmp_path / "drift.dat"
+        lines = path.read_text().splitlines()
+        # code 0 at -35 C marked solved, a fourth point of a screened code
+        words = lines[2].split()
+        words[-1] = f"{1.0:.10e}"
+        lines[2] = " ".join(words)
+        path.write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift"]) == 1
 
 
 def test_drift_notes_points_solved_by_power_ups(tmp_path, monkeypatch, capsys):

@@ -14,10 +14,10 @@ def linear_curves(level, step, slopes):
 
 def drift_folder(path, curves, current=1.5e-6):
     path.mkdir(parents=True)
-    lines = ["temperature code vref id1 tap powerup"]
+    lines = ["temperature code vref id1 tap powerup solved"]
     for code in range(8):
         for index, temperature in enumerate(T):
-            lines.append(f"{temperature} {code} {curves[code][1][index]:.10e} {current} {curves[code][1][index]:.10e} 0")
+            lines.append(f"{temperature} {code} {curves[code][1][index]:.10e} {current} {curves[code][1][index]:.10e} 0 1")
     (path / "drift.dat").write_text("\n".join(lines) + "\n")
 
 
