@@ -11,6 +11,7 @@
 .include ../cells/hv_startup.spice
 .include ../cells/hv_enable.spice
 .include ../cells/hv_select.spice
+.include ../cells/hv_clock.spice
 .include ../cells/halfvolt.spice
 
 .include drives.inc
