@@ -13,6 +13,7 @@ ven en_logic 0 1
 vvsel vsel_logic 0 {vsel}
 
 .control
+set num_threads=1
 save v(vref) i(vreplica) v(vdd) v(sd1) v(xdut.vr05) v(screen)
 set wr_singlescale
 set wr_vecnames

@@ -8,6 +8,7 @@ ven en_logic 0 pwl(0 0 60u 0 60.1u 1 160u 1 160.1u 0 162u 0 162.1u 1 262u 1 262.
 vvsel vsel_logic 0 pwl(0 0 160.5u 0 160.6u 1 300u 1 300.1u 0)
 
 .control
+set num_threads=1
 save v(vref) i(vsup) i(vload) v(vdd) i(vreplica) v(xdut.sd1) v(xdut.xopen.vr05)
 tran 0.2u 562u uic
 

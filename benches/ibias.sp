@@ -8,6 +8,7 @@ ven en_logic 0 1
 vvsel vsel_logic 0 {vsel}
 
 .control
+set num_threads=1
 save v(vref) i(vload) i(vreplica) v(vdd) v(sd1) v(xdut.vr05)
 tran 0.2u 150u uic
 meas tran ibias_powerup_a avg i(vload) from=140u to=150u

@@ -7,6 +7,7 @@ ven en_logic 0 1
 vvsel vsel_logic 0 {vsel}
 
 .control
+set num_threads=1
 save v(vref) v(vdd) i(vreplica) v(sd1) v(xdut.vr05)
 tran 0.2u 360u uic
 let id1 = (v(vdd) - v(sd1)) * (-i(vreplica))

@@ -11,6 +11,7 @@ vvsel vsel_logic 0 {vsel}
 .options sparse
 
 .control
+set num_threads=1
 save v(vref) i(vreplica) v(vdd) v(sd1) v(xdut.vr05)
 tran 0.2u 150u uic
 meas tran vref_powerup_v avg v(vref) from=140u to=150u

@@ -11,6 +11,7 @@ ven en_logic 0 pwl(0 1 50u 1 50.1u 0
 + 750.33u 0 750.43u 1 800.66u 1 800.76u 0 1000.71u 0)
 
 .control
+set num_threads=1
 save i(vsup) v(vdd) i(vreplica) v(xdut.sd1) v(xdut.xopen.vr05) v(xdut.p1) v(en)
 tran 0.2u 1000.71u uic
 let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))

@@ -6,6 +6,7 @@ ven en_logic 0 1
 vvsel vsel_logic 0 {vsel}
 
 .control
+set num_threads=1
 save v(vref) i(vsup) i(vload) i(vreplica) v(vdd) v(xdut.sd1) v(xdut.xopen.vr05) v(xdut.p1) v(xdut.p2)
 tran 0.2u 150u uic
 

@@ -9,6 +9,7 @@ vvsel vsel_logic 0 {vsel}
 .options reltol=1e-5
 
 .control
+set num_threads=1
 save v(vref) i(vreplica) v(vdd) v(xdut.sd1) v(xdut.xopen.vr05) v(xdut.p1)
 tran 0.2u 80u uic
 let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))

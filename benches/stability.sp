@@ -19,6 +19,7 @@ iinj3 0 bg dc 0 ac 0
 .nodeset v(xdut.a)=0.7 v(xdut.vr05)=0.5 v(xdut.vr09)=0.9
 
 .control
+set num_threads=1
 save v(vref) i(vreplica) v(vdd) v(sd1) v(a1o) v(pg) v(a2o) v(cg) v(a3o) v(bg) i(vinj1) i(vinj2) i(vinj3) v(xdut.vr05)
 tran 0.2u 150u uic
 meas tran vref_powerup_v avg v(vref) from=140u to=150u
