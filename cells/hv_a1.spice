@@ -2,30 +2,57 @@
 
 * bias mirror
 xbias IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three units of 2/4, turns ib round
-xtail tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4x ib, 6 uA tail, since the pair's noise falls with its current
+xtail tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2:1, 1.4 uA a side at tt, which the noise at 100 kHz needs
 xsink OUT sink VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5/3 of ib, saturated with pg at 0.25 V
 
 * sink gate filter
 * ib comes from a source driven by PG, so an unfiltered sink carries PG straight to OUT around the
-* amplifier; above a few hundred kHz that path outweighs the loop and sets its -180 degree point
-xfilter_a IB fmid VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 100 kohm in two units
-xfilter_b fmid sink VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ second unit
-xfiltcap VSS sink VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.3 pF, a pole near 1 MHz with the sink gate and xfilter
+* amplifier; a pole at 300 kHz rather than 1 MHz raises A1's gain margin from about 15 to 21 dB,
+* since the pair in weak inversion leaves the amplifier little gain to outweigh that path
+xfilter_a IB fmid1 VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 200 kohm in four units
+xfilter_b fmid1 fmid2 VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ second unit
+xfilter_c fmid2 fmid3 VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ third unit
+xfilter_d fmid3 sink VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ fourth unit
+xfiltcap VSS sink VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.6 pF, a pole near 300 kHz with xfilter
+
+* phase complements for the output chopper
+xinv1p p1n P1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv1n p1n P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv2p p2n P2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv2n p2n P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* input chopper
+* the residual offset of the chopped amplifier grows with these switches' charge, so they are as
+* small as the noise of their resistance allows (18 kohm at ss_cold, 3 kohm at ff_hot)
+xinpa INP P1 gate_a VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inputs at 0.58 to 0.81 V leave 0.8 V of drive
+xinnb INN P1 gate_b VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+xinna INN P2 gate_a VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+xinpb INP P2 gate_b VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
 
 * input pair, halves drawn ABBA
-xinn_a diode INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 200 um2 a side for offset, weak inversion at 0.57 V input
-xinn_b diode INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second half
-xinp_a first INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xinn
-xinp_b first INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xinn
+xpaira_a drain_a gate_a tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 360 um2 a side: the offset current of 90 um2 at half the current; 0.2 V left for the tail at ff_hot
+xpaira_b drain_a gate_a tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ second half
+xpairb_a drain_b gate_b tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xpaira
+xpairb_b drain_b gate_b tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xpaira
 
 * mirror load, halves drawn ABBA
-xloadd_a diode diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 200 um2 a side, low gm/id for offset, 0.86 V drop at ss_cold
-xloadd_b diode diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second half
-xloadf_a first diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xloadd
-xloadf_b first diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xloadd
+xloada_a drain_a mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long, since the load's offset current falls with l; 0.88 V drop at ss_cold
+xloada_b drain_a mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ second half
+xloadb_a drain_b mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xloada
+xloadb_b drain_b mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xloada
+
+* output chopper: drain_b is the mirror's diode in phase 1, drain_a in phase 2
+* the drains sit at 0.75 V (ss_cold) to 1.34 V (ff_hot), where an nfet is off at the top. pfet
+* switches alone are used, not transmission gates: an nfet half on these nodes stops ngspice's
+* operating point converging in the stability and noise benches. At ss_cold they conduct below
+* threshold (about 70 kohm), which is enough for nodes that carry no dc current.
+xfirsta drain_a p1n first VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ all four alike, so their charge lands alike on both drains
+xfirstb drain_b p2n first VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+xmirrora drain_a p2n mirror VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+xmirrorb drain_b p1n mirror VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
 
 * output stage
-xdrive OUT first VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ same vsg as the load at 5/6 of its current
+xdrive OUT first VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.9 l=4 ad=1.421 as=1.421 pd=10.38 ps=10.38 $ same vsg as the load at 5/3 of its current
 
 * idle clamp
 * with no bias current the output device would be left on and fight the start-up, so its gate is held at vdd until ib flows
@@ -36,9 +63,9 @@ xactn active idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=
 xclamp first active VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drain on the high-impedance node
 
 * compensation
-xnull_a first nmid VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 100 kohm in two units, about 1.9/gm of xdrive, puts the zero in the left half plane
+xnull_a first nmid VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 100 kohm in two units, about 1.7/gm of xdrive, puts the zero in the left half plane
 xnull_b nmid zero VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ second unit
-xmiller1 zero OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=16.875 $ four plates, 4.1 pF in all, crossover near 300 kHz with 2.5 pF on pg
+xmiller1 zero OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=16.875 $ four plates, 4.1 pF in all, ripple on pg of i_os/(2 f_chop 4.1 pF)
 xmiller2 zero OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=16.875 $ same plate
 xmiller3 zero OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=16.875 $ same plate
 xmiller4 zero OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=16.875 $ same plate
