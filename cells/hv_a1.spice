@@ -30,10 +30,10 @@ xinna INN P2 gate_a VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd
 xinpb INP P2 gate_b VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
 
 * input pair, halves drawn ABBA
-xpaira_a drain_a gate_a tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 360 um2 a side: the offset current of 90 um2 at half the current; 0.2 V left for the tail at ff_hot
-xpaira_b drain_a gate_a tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ second half
-xpairb_a drain_b gate_b tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xpaira
-xpairb_b drain_b gate_b tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xpaira
+xpaira_a drain_a gate_a tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 180 um2 a side in weak inversion; a larger pair raised the residual offset once chopped
+xpaira_b drain_a gate_a tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second half
+xpairb_a drain_b gate_b tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xpaira
+xpairb_b drain_b gate_b tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xpaira
 
 * mirror load, halves drawn ABBA
 xloada_a drain_a mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long, since the load's offset current falls with l; 0.88 V drop at ss_cold
@@ -42,14 +42,14 @@ xloadb_a drain_b mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=
 xloadb_b drain_b mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xloada
 
 * output chopper: drain_b is the mirror's diode in phase 1, drain_a in phase 2
-* the drains sit at 0.75 V (ss_cold) to 1.34 V (ff_hot), where an nfet is off at the top. pfet
+* the drains sit at 0.74 V (ss_cold) to 1.32 V (ff_hot), where an nfet is off at the top. pfet
 * switches alone are used, not transmission gates: an nfet half on these nodes stops ngspice's
 * operating point converging in the stability and noise benches. At ss_cold they conduct below
-* threshold (about 70 kohm), which is enough for nodes that carry no dc current.
-xfirsta drain_a p1n first VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ all four alike, so their charge lands alike on both drains
-xfirstb drain_b p2n first VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
-xmirrora drain_a p2n mirror VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
-xmirrorb drain_b p1n mirror VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+* threshold (about 50 kohm), which is enough for nodes that carry no dc current.
+xfirsta drain_a p1n first VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ all four alike, so their charge lands alike on both drains
+xfirstb drain_b p2n first VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
+xmirrora drain_a p2n mirror VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
+xmirrorb drain_b p1n mirror VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
 
 * output stage
 xdrive OUT first VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.9 l=4 ad=1.421 as=1.421 pd=10.38 ps=10.38 $ same vsg as the load at 5/3 of its current
