@@ -7,13 +7,10 @@ xsink OUT sink VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 p
 
 * sink gate filter
 * ib comes from a source driven by PG, so an unfiltered sink carries PG straight to OUT around the
-* amplifier; a pole at 300 kHz rather than 1 MHz raises A1's gain margin from about 15 to 21 dB,
-* since the pair in weak inversion leaves the amplifier little gain to outweigh that path
-xfilter_a IB fmid1 VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 200 kohm in four units
-xfilter_b fmid1 fmid2 VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ second unit
-xfilter_c fmid2 fmid3 VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ third unit
-xfilter_d fmid3 sink VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ fourth unit
-xfiltcap VSS sink VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.6 pF, a pole near 300 kHz with xfilter
+* amplifier; above a few hundred kHz that path outweighs the loop and sets its -180 degree point
+xfilter_a IB fmid VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 100 kohm in two units
+xfilter_b fmid sink VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ second unit
+xfiltcap VSS sink VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.3 pF, a pole near 1 MHz with the sink gate and xfilter
 
 * phase complements for the output chopper
 xinv1p p1n P1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
