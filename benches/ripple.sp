@@ -1,6 +1,8 @@
-ripple: VREF's ripple at the chopper's frequency after power-up, clock running
+ripple: VREF's ripple with A1 chopped at the slowest clock, pin bare but for C_F
 .include dut.inc
-xdut vdd 0 en vsel trim0 trim1 trim2 vref ibias halfvolt
+.param tchop=25u
+.include chopped.inc
+xdut vdd 0 en vsel trim0 trim1 trim2 vref ibias p1_s p2_s halfvolt_chopped
 vsup vdd_s 0 dc {vdd} pwl(0 0 10u {vdd})
 ven en_logic 0 1
 vvsel vsel_logic 0 {vsel}
@@ -11,7 +13,7 @@ vvsel vsel_logic 0 {vsel}
 .control
 set num_threads=1
 save v(vref) i(vreplica) v(vdd) v(xdut.sd1) v(xdut.xopen.vr05) v(xdut.p1)
-tran 0.2u 80u uic
+tran 0.2u 55u uic
 let id1 = (v(vdd) - v(xdut.sd1)) * (-i(vreplica))
 let tap = v(xdut.xopen.vr05)
 let p1 = v(xdut.p1)
