@@ -370,3 +370,45 @@ where they worked into 0.5 V before, and their ratio to the core's copies moves 
 way and more strongly: the model bench's fit of the copies' line sensitivity at tt went from
 -0.37 and -0.41 to +0.57 and +0.67 per mille per volt (kp and kc). Both modes stay far inside
 their line rows (5 and 9 mV/V), so the string was left as it is.
+
+A relaxation oscillator for the chopper's clock
+-----------------------------------------------
+
+The first hv_clock was a relaxation oscillator: the core's PTAT copy charged a MOS capacitor, a
+self-timed trip emptied it, a toggle and a non-overlap gate made the phases. It met its figures
+(2.12 MHz at ss_cold, 3.21 MHz at tt, 4.55 MHz at ff_hot), but a power-up with it took 384 s of CPU
+at tt against about 8 s before (``signoff sim`` of the powerup bench, schematic, 2026-12-25), and
+the enable bench 789 s. Each trip cost about 50 accepted and 15 rejected time steps at about 13
+Newton iterations a step: ngspice doubles its step along the linear ramp and the trip then lands
+inside a trial step. The clock is now a current-starved ring oscillator on the same copy, whose
+nodes ramp smoothly, with a single-phase toggle and the non-overlap gate behind it. It keeps what
+the relaxation oscillator was for: it runs only once the core conducts and is slowest at ss_cold.
+A power-up with it still costs about 270 s of CPU at tt (ngspice alone, 150 us, 2026-12-25), so the
+benches run the block's own clock only where its behaviour is what they measure (see the benches
+in the README).
+
+Toggles flip on rejected time steps
+-----------------------------------
+
+ngspice starts the retry of a rejected time step from the failed attempt's last iterate, so a latch
+that a trial step flipped stays flipped. With keeper latches the first clock missed or doubled about
+one toggle in ten. The single-phase toggle without keepers still doubled one toggle in about 100
+periods at ff_hot at ngspice's default tolerances, and none with ``trtol=1`` or ``reltol=1e-4``
+(ngspice runs of the whole block at ff_hot, schematic, 2026-12-25), so the doubling is the
+simulator's. It lengthens or shortens one phase once; the ripple bench runs at reltol 1e-5, where
+it does not occur.
+
+ngspice's ``.if`` and the kit
+-----------------------------
+
+A deck that chose its netlist with ``.if`` on the kit's mismatch switch made ngspice lose the kit's
+own parameters ("Undefined parameter [rrdl]"), whatever the condition. The powerup bench is a
+command bench instead, ``benches/powerup.tcl``, which writes the deck for a corner or for a
+mismatch sample.
+
+ngspice on one thread
+---------------------
+
+Several decks left out ``set num_threads=1``, so ngspice ran its device evaluation on as many
+threads as the machine has. Three clocked runs side by side then took 124 s of CPU for what one
+thread does in 27 s. Every deck now sets one thread.
