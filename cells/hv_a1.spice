@@ -12,25 +12,38 @@ xfilter_a IB fmid VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 100 kohm in two un
 xfilter_b fmid sink VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ second unit
 xfiltcap VSS sink VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.3 pF, a pole near 1 MHz with the sink gate and xfilter
 
-* phase complements for the output chopper
-xinv1p p1n P1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv1n p1n P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinv2p p2n P2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv2n p2n P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* local phases: a NOR latch, q set by P1 and qn by P2, holds through the clock's non-overlap gap
+* so that neither chopper is left open. When P2 rises q falls before qn rises: the input switches
+* break before they make, and the output chopper makes before it breaks. Output nodes left floating
+* in the gap slewed on the pair's signal current and dumped it into the mirror gate each half
+* period, an error that grew with f_chop until the loop latched near 13 MHz (design notes)
+xnorqp1 qs P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum NOR, 2:1 for the stacked pfets
+xnorqp2 q qn qs VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same
+xnorqn1 q P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xnorqn2 q qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xnorbp1 qns P1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xnorqp1
+xnorbp2 qn q qns VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same
+xnorbn1 qn P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xnorbn2 qn q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* input reservoirs: INP is the trim tap, about 120 kohm, and the pair's gates are swapped between
+* INP and INN each half period; 1.8 pF on each input keeps that charge sharing to a small step
+xcinp INP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, about 3 pair gates
+xcinn INN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ same, so the two inputs load alike
 
 * input chopper
 * the residual offset of the chopped amplifier grows with these switches' charge, so they are as
 * small as the noise of their resistance allows (18 kohm at ss_cold, 3 kohm at ff_hot)
-xinpa INP P1 gate_a VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inputs at 0.58 to 0.81 V leave 0.8 V of drive
-xinnb INN P1 gate_b VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
-xinna INN P2 gate_a VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
-xinpb INP P2 gate_b VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+xinpa INP q gate_a VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inputs at 0.58 to 0.81 V leave 0.8 V of drive
+xinnb INN q gate_b VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+xinna INN qn gate_a VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+xinpb INP qn gate_b VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
 
 * input pair, halves drawn ABBA
-xpaira_a drain_a gate_a tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 180 um2 a side in weak inversion; a larger pair raised the residual offset once chopped
-xpaira_b drain_a gate_a tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second half
-xpairb_a drain_b gate_b tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xpaira
-xpairb_b drain_b gate_b tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xpaira
+xpaira_a drain_a gate_a tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 90 um2 a side, about 40 uS in weak inversion; twice this area doubled the gate charge that the chopper swaps, and the error it leaves
+xpaira_b drain_a gate_a tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second half
+xpairb_a drain_b gate_b tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xpaira
+xpairb_b drain_b gate_b tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xpaira
 
 * mirror load, halves drawn ABBA
 xloada_a drain_a mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long, since the load's offset current falls with l; 0.88 V drop at ss_cold
@@ -39,14 +52,17 @@ xloadb_a drain_b mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=
 xloadb_b drain_b mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xloada
 
 * output chopper: drain_b is the mirror's diode in phase 1, drain_a in phase 2
-* the drains sit at 0.74 V (ss_cold) to 1.32 V (ff_hot), where an nfet is off at the top. pfet
-* switches alone are used, not transmission gates: an nfet half on these nodes stops ngspice's
-* operating point converging in the stability and noise benches. At ss_cold they conduct below
-* threshold (about 50 kohm), which is enough for nodes that carry no dc current.
-xfirsta drain_a p1n first VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ all four alike, so their charge lands alike on both drains
-xfirstb drain_b p2n first VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
-xmirrora drain_a p2n mirror VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
-xmirrorb drain_b p1n mirror VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
+* the drains sit at 0.74 V (ss_cold) to 1.32 V (ff_hot). Transmission gates: a pfet alone is below
+* threshold at ss_cold, and a drain that fell cut its own switch off, so the amplifier lost its gain
+* above 4 MHz; the nfet half conducts best exactly there
+xfirsta drain_a qn first VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ all four alike, so their charge lands alike on both drains
+xfirstb drain_b q first VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
+xmirrora drain_a q mirror VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
+xmirrorb drain_b qn mirror VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
+xnfirsta drain_a q first VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet's width, for about its charge
+xnfirstb drain_b qn first VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same
+xnmirrora drain_a qn mirror VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same
+xnmirrorb drain_b q mirror VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same
 
 * output stage
 xdrive OUT first VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.9 l=4 ad=1.421 as=1.421 pd=10.38 ps=10.38 $ same vsg as the load at 5/3 of its current

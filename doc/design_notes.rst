@@ -412,3 +412,34 @@ ngspice on one thread
 Several decks left out ``set num_threads=1``, so ngspice ran its device evaluation on as many
 threads as the machine has. Three clocked runs side by side then took 124 s of CPU for what one
 thread does in 27 s. Every deck now sets one thread.
+
+The chopped A1 latched at high clock rates
+------------------------------------------
+
+The first chopped A1 kept VREF at 498 mV with a 2 MHz bench clock but 483 mV at 6 MHz and 805 mV at
+13 MHz (tt, schematic, whole block chopped from the bench, VREF averaged over 30 to 40 us). With its
+own clock the block then latched at tt: the ring's rate follows the core's current, so at 805 mV
+the clock ran at 13.7 MHz, where A1 no longer regulated. Three causes, each found by running the
+block with one of them removed:
+
+* The clock's non-overlap gap opened every output switch. The output drain, a node of about
+  0.1 pF, slewed on the pair's signal current for the 10 to 20 ns of each gap and then dumped that
+  charge into the mirror gate. A NOR latch in A1 now holds the phases through the gap, so the output
+  chopper makes before it breaks and the input chopper breaks before it makes.
+* The output switches were pfets alone. At ss_cold the drains sit at 0.74 V, a pfet with its gate
+  at ground is below threshold there, and a drain that fell turned its own switch further off: at
+  6 MHz the drains swung 300 mV and A1 lost its gain (733 mV at ss_cold). They are transmission
+  gates now.
+* The pair's gates, 1.5 pF each at 180 um2 a side, were swapped each half period between D1 and the
+  trim tap, about 120 kohm, whose own capacitance is a third of a gate's. The tap sagged by two thirds
+  of the gate step at every swap and had not recovered by the next; the loop answered by raising the
+  tap, and at high rates the sag outgrew it. The pair is now 90 um2 a side, the least the
+  architecture's budget for A1's flicker noise allows, and each input has 1.8 pF of its own.
+
+With all three (same runs): tt 501.1, 501.6, 503.7, 513.8 and 537.2 mV at 2, 3, 6, 13 and 20 MHz
+against 500.3 mV with the phases held; ss_cold 498.6 mV at 2 MHz and 528 mV at 13 MHz; ff_hot
+502.0 mV at 2 MHz and 582.7 mV at 20 MHz. The block with its own clock settles at 500.3, 498.5 and
+500.4 mV at tt, ss_cold and ff_hot (powerup bench, schematic). A residue of about 0.4 mV on VREF
+for each MHz at tt and 1.4 mV per MHz at ff_hot is left. Ideal switches in place of either chopper
+changed it by less than half, so most of it is the gates' and drains' charge sharing rather than
+the switches' own charge; it is the same at every sample and is trimmed with the rest at 27 C.
