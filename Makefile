@@ -56,13 +56,17 @@ model-params: setup cells layout
 	    sed '1s|$$|; written by make model-params|' build/model-params/spec/model/$$corner/fit.svh >model/halfvolt_$$corner.svh || exit 1; \
 	done
 
+# the outside-CI runs simulate the extracted core unless CORE=schematic
+CORE ?= extracted
+CORE_FLAG := $(if $(filter schematic,$(CORE)),--schematic,)
+
 # 300 mismatch samples of the power-up at ss_cold in each output mode, outside CI; the
 # typical-only rows that the tool also judges at this corner are left out of the verdict
 MISMATCH_JOBS ?= 8
 
 mismatch: setup cells layout
 	mkdir -p build
-	signoff sim $(CONFIG) powerup --corner ss_cold --samples 300 -j $(MISMATCH_JOBS) --out build/mismatch >build/mismatch.log 2>&1 || true
+	signoff sim $(CONFIG) powerup --corner ss_cold --samples 300 $(CORE_FLAG) -j $(MISMATCH_JOBS) --out build/mismatch >build/mismatch.log 2>&1 || true
 	grep -E '^powerup ss_cold.* mismatch|^row vref(09)?_spread' build/mismatch.log
 	grep -q '^row vref_spread, met' build/mismatch.log
 	grep -q '^row vref09_spread, met' build/mismatch.log
@@ -93,9 +97,9 @@ split: setup cells
 # at tt with the core extracted, outside CI; about 12 minutes on 4 cores
 trim: setup cells layout
 	mkdir -p build/split
-	signoff sim $(CONFIG) drift --corner tt --samples 20 -j 4 --at screen=0 --out build/split/trim >build/split/trim.log 2>&1 || true
+	signoff sim $(CONFIG) drift --corner tt --samples 20 $(CORE_FLAG) -j 4 --at screen=0 --out build/split/trim >build/split/trim.log 2>&1 || true
 	grep -E '^drift tt' build/split/trim.log
-	$(PYTHON) -m analysis.trim build/split/trim/spec/drift --samples 20 --record doc/trim_procedure.txt --command "make trim"
+	$(PYTHON) -m analysis.trim build/split/trim/spec/drift --samples 20 --core $(CORE) --record doc/trim_procedure.txt --command "make trim CORE=$(CORE)"
 
 # drift at ss_cold on mismatch samples, each at its own best code, core extracted, outside CI;
 # about 2.5 CPU minutes a sample, so about an hour on 4 cores for 100
@@ -104,10 +108,10 @@ DRIFT_JOBS ?= 4
 
 drift-yield: setup cells layout
 	mkdir -p build
-	signoff sim $(CONFIG) drift --corner ss_cold --samples $(DRIFT_SAMPLES) -j $(DRIFT_JOBS) --out build/drift-yield >build/drift-yield.log 2>&1 || true
+	signoff sim $(CONFIG) drift --corner ss_cold --samples $(DRIFT_SAMPLES) $(CORE_FLAG) -j $(DRIFT_JOBS) --out build/drift-yield >build/drift-yield.log 2>&1 || true
 	grep -E '^drift ss_cold' build/drift-yield.log
 	$(PYTHON) -m analysis.drift_yield build/drift-yield/spec/drift --corner ss_cold --samples $(DRIFT_SAMPLES) \
-	    --record doc/drift_yield.txt --command "make drift-yield DRIFT_SAMPLES=$(DRIFT_SAMPLES)"
+	    --core $(CORE) --record doc/drift_yield.txt --command "make drift-yield DRIFT_SAMPLES=$(DRIFT_SAMPLES) CORE=$(CORE)"
 
 # the kit's own library and parameter checks, as a user's simulator reads the IP, outside signoff;
 # each corner as name:process:temperature:supply

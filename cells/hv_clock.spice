@@ -63,7 +63,7 @@ xtogglebn toggleb toggle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 
 
 * non-overlap gate
 * each phase rises only after the other's delayed copy has fallen: about 10 ns at ff_hot and
-* 20 ns at ss_cold, longer than the inverter that makes A1's local complement
+* 20 ns at ss_cold, so A1's phase latch is never driven from both sides at once
 xnoronepa norones toggleb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnoronepb norone latetwo norones VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnoronena norone toggleb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

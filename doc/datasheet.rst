@@ -232,6 +232,57 @@ that the monitor's own switching within a step is not counted (sign-off run).
 
 [9] brownout bench (sign-off run).
 
+Chopper and clock
+-----------------
+
+A1 is chopped, so its own offset and its flicker noise are moved to the clock frequency and
+filtered by its Miller capacitor. The input chopper exchanges A1's inputs at the pair's gates and
+the output chopper exchanges which drain of the pair feeds the mirror load's gate, so the offset
+of pair and load changes sign every half period. A NOR latch inside A1 holds the phases through
+the clock's non-overlap gap: the input switches break before they make, and the output switches
+make before they break.
+
+hv_clock is a three-stage ring starved by a copy of the core's PTAT current, followed by a toggle
+and a non-overlap gate. It runs only once the core conducts, and is slowest at ss_cold. EN low
+stops it with P1 high. Its figures, from the powerup bench with the block's own clock (``signoff
+sim`` of 2026-12-25, schematic), VSEL low:
+
+=================================== ========== ========== ========== =============================
+Figure                              ss_cold    tt         ff_hot     Note
+=================================== ========== ========== ========== =============================
+f_chop                              2.242      2.804      2.997      MHz, at least 2 (row
+                                                                     chop_frequency)
+P1 high, share of the period        0.440      0.449      0.469
+Non-overlap gap, shortest           21.2       14.6       0.29       ns [10]
+VREF with the own clock             498.49     500.33     500.45     mV
+Supply current at f_chop            47         87         52         nA, amplitude
+Supply current at 2 f_chop          1850       2515       56         nA, amplitude [10]
+Supply current at 3 f_chop          133        167        122        nA, amplitude
+Supply current at 4 f_chop          2530       2207       162        nA, amplitude [10]
+Supply current at 5 f_chop          152        77         79         nA, amplitude
+=================================== ========== ========== ========== =============================
+
+The supply current's lines are the amplitudes of its projections onto f_chop and its harmonics over
+the run's last 20 us. Its even lines are the largest, as the gates switch on both phases.
+
+VREF ripple at f_chop is at most 0.239 mV peak to peak over 10 mismatch samples at tt and 10 at
+ss_cold (ripple bench, 2 MHz bench clock, pin bare but for C_F, reltol 1e-5), against the 0.5 mV
+row. The chopped A1 leaves a residual offset that grows with f_chop: VREF reads about 0.4 mV higher
+for each MHz at tt and 1.4 mV higher for each MHz at ff_hot than with the phases held (whole
+block chopped from a bench clock, schematic, design notes). It comes from charge sharing in the
+circuit itself, as those runs have no mismatch, and the trim at 27 C takes up its value there.
+
+Mismatch samples of the powerup bench are chopped from a bench clock at 2 MHz from 60 us, since
+the block's own clock costs about 270 s of CPU a sample. With 30 samples at ss_cold, VREF spans
+493.03 to 505.95 mV with a sigma of 3.39 mV (``signoff sim`` of the powerup bench, schematic),
+against 4.99 mV unchopped (VREF error split). The noise bench holds the phases, so its figure
+counts the pair's flicker noise at 100 kHz as if A1 were not chopped.
+
+[10] At ff_hot with VSEL low one toggle in about 60 periods doubled in this run, an artefact of
+ngspice's default tolerances (design notes). It shortens one period, which sets the shortest gap,
+and breaks the phase of the projection, so the even lines read low there. With VSEL high at
+ff_hot the same run gives a gap of 10.7 ns and 3541 and 5008 nA at 2 and 4 f_chop.
+
 VREF error split
 ----------------
 
@@ -448,7 +499,8 @@ Known limits and open items
 
 The list of open items is ``signoff/pending``; CI prints it at the end of every run.
 
-- A1 runs unchopped, and its offset is most of VREF's spread.
+- The chopped A1 leaves a residual offset of about 0.4 mV on VREF for each MHz of f_chop at tt and
+  1.4 mV at ff_hot, trimmed with the rest at 27 C.
 - The drift limit holds at each part's flattest code. A one-reading trim at room temperature
   trims the level only, and at code 100 one of the 20 mismatch samples at tt read 85.7 ppm/C, over
   80 ppm/C (Trim procedure, run before the output modes were added).
@@ -465,4 +517,5 @@ The list of open items is ``signoff/pending``; CI prints it at the end of every 
   mismatch.
 - Only hv_core is drawn. The decoder, the select gates, A2, A3, the bias branch, the start-up and
   the enable circuits are simulated as schematics with estimated wire loads.
-- The block has no clocked logic, so it has no logic flow or logic fault.
+- The trim search, with the block's first synthesised logic, is not built; the code is set on
+  static pins.

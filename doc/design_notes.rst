@@ -442,4 +442,5 @@ against 500.3 mV with the phases held; ss_cold 498.6 mV at 2 MHz and 528 mV at 1
 500.4 mV at tt, ss_cold and ff_hot (powerup bench, schematic). A residue of about 0.4 mV on VREF
 for each MHz at tt and 1.4 mV per MHz at ff_hot is left. Ideal switches in place of either chopper
 changed it by less than half, so most of it is the gates' and drains' charge sharing rather than
-the switches' own charge; it is the same at every sample and is trimmed with the rest at 27 C.
+the switches' own charge. These runs have no mismatch, and the trim at 27 C takes up the
+residue's value there.

@@ -222,3 +222,51 @@ by one more reviewer who had no part in it. Each fault is listed here with its f
        a change of VSEL with EN high until EN next falls, and the enable bench changes VSEL in
        its low windows.
      - enable bench (enable_vref, enable_vref09), the model's testbench
+
+Review of the chopped A1 plan
+-----------------------------
+
+The plan for the chopped A1 and its clock was read by one more reviewer who had no part in it.
+The figures in the last column are from ``signoff sim`` runs of the schematic on 2026-12-25, each
+named by its bench, unless the README's sign-off run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The ripple budget counted the pair's offset alone at 1 MHz with the user's 5 pF. The load's
+       mismatch adds about 75 nA of offset current at 3 sigma, the clock is slowest at ss_cold,
+       and with C_F alone VREF would carry 0.8 mV peak to peak against the 0.5 mV row.
+     - serious
+     - The Miller capacitor of 4.1 pF integrates the offset current of pair and load together,
+       the clock runs at 2 MHz or more at ss_cold, and the row is judged with C_F alone on the pin.
+     - ripple bench at tt and ss_cold, 10 mismatch samples at each: at most 0.239 mV; row
+       chop_frequency: 2.24 MHz at ss_cold (powerup bench)
+   * - A pair brought to 20 uS in strong inversion needs 0.11 to 0.22 V more VGS, and with A1's
+       inputs at 0.59 V at ff_hot its tail keeps 0.05 V or nothing.
+     - serious
+     - The pair runs in weak inversion, 1.4 uA a side in two halves of 10/4.5, 90 um2 a side.
+     - powerup and stability benches at ff_hot
+   * - A clock in every transient needs 15 to 30 times the time points, and CI would take 25 to
+       48 minutes on 8 cores.
+     - serious
+     - The block's own clock runs in the powerup bench at the corners, the enable bench and the
+       powerdown bench. The ripple bench and the powerup bench's mismatch samples chop A1 from
+       a bench clock at 2 MHz from 25 us and 60 us, and every other bench holds the phases
+       static (phase 1, or both phases averaged in the drift bench). One clocked power-up was
+       timed first (about 270 s of CPU at tt).
+     - CPU time of ``.ci/run``, recorded in the README
+   * - EN low froze the relaxation oscillator's capacitor mid-ramp, so its comparator could sit
+       with both devices on, 1 to 5 uA for the whole power-down.
+     - serious
+     - The clock is a current-starved ring with no comparator, and ENN holds P1 high and P2 low.
+       The powerdown bench drops EN three times at different points of the clock's cycle.
+     - row powerdown: 0.028, 0.049 and 0.033 uA at tt, ss_cold and ff_hot (powerdown bench)
+   * - ngspice's default reltol allows about 0.5 mV on VREF, the size of the ripple row.
+     - minor
+     - The ripple bench runs at reltol 1e-5.
+     - ripple bench
