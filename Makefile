@@ -71,10 +71,11 @@ mismatch: setup cells layout
 	grep -q '^row vref_spread, met' build/mismatch.log
 	grep -q '^row vref09_spread, met' build/mismatch.log
 
-# VREF spread at ss_cold split into groups of cells, outside CI: one copy of the project a group
+# VREF spread at ss_cold with VSEL low split into groups of cells, outside CI: one copy of the project a group
 # under build/split, with the kit's mismatch switched off in every cell outside the group, and a
 # whole run in which every cell varies; schematic core, since the extracted one is flat
 SPLIT_SAMPLES ?= 100
+SPLIT_JOBS ?= 4
 SPLIT_GROUPS := amplifiers copies diodes resistors other
 CELLS_amplifiers := hv_a1 hv_a2 hv_a3
 CELLS_copies := hv_mirror
@@ -87,7 +88,7 @@ CELLS_whole := $(LEAF_CELLS)
 split: setup cells
 	$(foreach group,whole $(SPLIT_GROUPS),tclsh scripts/mismatch_copy.tcl build/split/$(group) $(filter-out $(CELLS_$(group)),$(LEAF_CELLS)) &&) true
 	for group in whole $(SPLIT_GROUPS); do \
-	    (cd build/split/$$group && signoff sim $(CONFIG) powerup --corner ss_cold --schematic --samples $(SPLIT_SAMPLES) -j 4 --out build/powerup >sim.log 2>&1); \
+	    (cd build/split/$$group && signoff sim $(CONFIG) powerup --corner ss_cold --schematic --samples $(SPLIT_SAMPLES) --at vsel=0 -j $(SPLIT_JOBS) --out build/powerup >sim.log 2>&1); \
 	    grep -E '^powerup ss_cold mismatch' build/split/$$group/sim.log | sed "s/^/$$group: /"; \
 	done
 	$(PYTHON) -m analysis.split $(addprefix build/split/,$(SPLIT_GROUPS)) --whole build/split/whole --samples $(SPLIT_SAMPLES) \

@@ -1,3 +1,4 @@
+import argparse
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +14,7 @@ TEMPLATE = (CASES / "powerup_run.log").read_text()
 def run_log(folder, vref):
     folder.mkdir(parents=True, exist_ok=True)
     text = TEMPLATE.replace("vref_mv = 4.9364880000e+02", f"vref_mv = {vref:.10e}")
-    (folder / "run.log").write_text(text)
+    (folder / "powerup.log").write_text(text)
 
 
 def runs(folder, nominal, values, corner="ss_cold"):
@@ -31,7 +32,7 @@ def copy(root, name, cells, silenced, nominal, values):
         lines += ["xm A B A B sky130_fd_pr__nfet_01v8 w=1 l=1", ".ends"]
         (root / name / "cells").mkdir(parents=True, exist_ok=True)
         (root / name / "cells" / f"{cell}.spice").write_text("\n".join(lines) + "\n")
-    runs(root / name / split.RUNS, nominal, values)
+    runs(root / name / split.RUNS, nominal, values, corner="ss_cold_vsel_0.0")
     return root / name
 
 
@@ -58,7 +59,7 @@ def test_missing_sample_fails(tmp_path):
 
 def test_sample_without_log_fails(tmp_path):
     runs(tmp_path, 500.0, [501.0, 499.0])
-    (tmp_path / "ss_cold_sample_2" / "run.log").unlink()
+    (tmp_path / "ss_cold_sample_2" / "powerup.log").unlink()
     with pytest.raises(MeasureError):
         split.read_runs(tmp_path, "ss_cold", 2)
 
@@ -70,7 +71,7 @@ def test_sample_without_log_fails(tmp_path):
     "vref_mv = 5.0e+02\nvref_mv = 5.0e+02\n",
 ])
 def test_garbled_log_fails(tmp_path, text):
-    (tmp_path / "run.log").write_text(text)
+    (tmp_path / "powerup.log").write_text(text)
     with pytest.raises(MeasureError):
         split.vref_mv(tmp_path)
 
@@ -148,3 +149,10 @@ def test_main_with_a_missing_run_fails(tmp_path):
     record = tmp_path / "split.txt"
     assert split.main([str(amplifiers), "--whole", str(whole), "--samples", "3", "--record", str(record)]) == 1
     assert not record.exists()
+
+
+def test_run_name_joins_corner_and_mode():
+    options = argparse.Namespace(corner="ss_cold", mode="vsel_0.0")
+    assert split.run_name(options) == "ss_cold_vsel_0.0"
+    options.mode = ""
+    assert split.run_name(options) == "ss_cold"
