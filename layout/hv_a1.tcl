@@ -171,44 +171,133 @@ proc ringbar {instance side} {
     return [expr {$bottom + 0.085}]
 }
 
-generate pair sky130_fd_pr__nfet_01v8_lvt w 10 l 5 nf 2 guard 1
-generate load sky130_fd_pr__pfet_01v8_lvt w 10 l 10 nf 1 guard 1 topc 0 viagt 90
-generate drive sky130_fd_pr__pfet_01v8_lvt w 3.35 l 4 nf 2 guard 1 topc 0 viagt 90
+generate pair sky130_fd_pr__nfet_01v8_lvt w 10 l 4.5 nf 1 guard 1 topc 0
+generate load sky130_fd_pr__pfet_01v8_lvt w 8 l 20 nf 1 guard 1 topc 0 viagt 90
+generate switch sky130_fd_pr__nfet_01v8_lvt w 1 l 0.5 nf 1 guard 1 botc 0
+generate passp sky130_fd_pr__pfet_01v8_lvt w 3 l 0.35 nf 1 guard 1 topc 0
+generate passn sky130_fd_pr__nfet_01v8_lvt w 1.5 l 0.35 nf 1 guard 1 topc 0
+generate norp sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 1 botc 0
+generate norn sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 1 botc 0
+generate drive sky130_fd_pr__pfet_01v8_lvt w 2.45 l 4 nf 2 guard 1 topc 0 viagt 90
 generate clamp sky130_fd_pr__pfet_01v8 w 1 l 0.5 nf 1 guard 1 topc 0 viagt 90
 generate actp sky130_fd_pr__pfet_01v8 w 0.42 l 1 nf 1 guard 1 topc 0 viagt 90
 generate idlep sky130_fd_pr__pfet_01v8 w 0.5 l 20 nf 1 guard 1 topc 0 viagt 90
 generate bias sky130_fd_pr__nfet_01v8 w 6 l 4 nf 1 guard 1 botc 0 viagb 90
-generate tail sky130_fd_pr__nfet_01v8 w 6 l 4 nf 4 guard 1 botc 0 viagb 90
+generate tail sky130_fd_pr__nfet_01v8 w 6 l 4 nf 2 guard 1 botc 0 viagb 90
 generate sink sky130_fd_pr__nfet_01v8 w 5 l 4 nf 2 guard 1 botc 0 viagb 90
 generate filtcap sky130_fd_pr__nfet_01v8 w 10 l 10 nf 2 guard 1 botc 0 viagb 90
 generate idlen sky130_fd_pr__nfet_01v8_lvt w 1 l 1 nf 1 guard 1 botc 0 viagb 90
 generate actn sky130_fd_pr__nfet_01v8 w 0.42 l 1 nf 1 guard 1 botc 0 viagb 90
 generate resistor sky130_fd_pr__res_high_po_0p35 w 0.35 l 50
 generate miller sky130_fd_pr__cap_mim_m3_1 w 30 l 16.875
+generate reservoir sky130_fd_pr__cap_mim_m3_1 w 30 l 30
 
-# floor plan
+# floor plan: the amplifier core to the left of the channel tracks, the output stage and the
+# miller plates to their right
+set left -41.0
 set width 120.0
-set height 38.4
-set pairy 17.97
-set loady 31.12
+set height 40.4
 set nmosfloor 1.45
-set tailbus 13.67
-set firstbus 20.47
-set diodebus 22.27
-set ibline 9.75
-set inpline 11.25
-set innline 24.4
+set upperfloor 15.6
 set track(IB) 49.85
 set track(first) 50.45
 set track(sink) 51.05
 set track(OUT) 51.65
 set zerox 54.25
 
-# rails
-rect metal1 0 0 $width 1.2
-rect metal1 0 [expr {$height - 1.4}] $width $height
+# lines below the pair and chopper row
+set outline 9.5
+set sinkline 10.2
+set qnline 10.9
+set qline 11.6
+set ibline 12.3
+set innline 13.0
+set vddline 13.0
+set inpline 13.7
+set vssline 13.7
+set gateline(a) 14.4
+set gateline(b) 15.1
 
-# ring to rail and stripes to ring
+# buses over the pair and the output chopper, lines and buses under the load
+set tailbus 17.5
+set drainbus(a) 24.1
+set drainbus(b) 24.8
+set firstline 28.0
+set mirrorline 28.7
+set loadbus(b) 31.0
+set loadbus(a) 31.7
+set pairy 21.47
+set loady 33.6
+
+# rails
+rect metal1 $left 0 $width 1.2
+rect metal1 $left [expr {$height - 1.4}] $width $height
+
+proc line {y x0 x1} {
+    hwire metal2 $y $x0 $x1
+}
+
+proc drop {x y0 y1} {
+    vwire metal1 $x $y0 $y1 0.23
+}
+
+# a stripe carried on metal1 to a line, with the via there
+proc stripeto {instance index y} {
+    lassign [stripe $instance $index] x y0 y1
+    if {$y < $y0} {
+        rect metal1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] [expr {$y0 + 0.1}]
+    } else {
+        rect metal1 [expr {$x - 0.115}] [expr {$y1 - 0.1}] [expr {$x + 0.115}] [expr {$y + 0.16}]
+    }
+    via via1 $x $y
+    return $x
+}
+
+# a stripe tapped on a bus that runs over the device
+proc stripetap {instance index y} {
+    set x [lindex [stripe $instance $index] 0]
+    via via1 $x $y
+    return $x
+}
+
+# gate bar carried on metal1 to a line, optionally sideways to x first
+proc gateto {instance side y {x {}}} {
+    lassign [gatebar $instance $side] left right level
+    set centre [expr {($left + $right) / 2.0}]
+    if {$x eq ""} {
+        set x $centre
+    } else {
+        rect metal1 [expr {min($x, $centre) - 0.115}] [expr {$level - 0.115}] [expr {max($x, $centre) + 0.115}] [expr {$level + 0.115}]
+    }
+    drop $x $level $y
+    via via1 $x $y
+    return $x
+}
+
+# ring tie: a contact on the ring's bottom row, carried on metal1 to a line
+proc ringtie {instance offset y} {
+    lassign [ring $instance] left bottom right top
+    global placed geometry
+    set x [expr {[lindex $placed($instance) 1] + $offset}]
+    set level [expr {$bottom + 0.085}]
+    via mcon $x $level
+    drop $x $level $y
+    if {$y > 1.2} {
+        via via1 $x $y
+    }
+    return $x
+}
+
+# bias row: bias and sink at the left end, the tail under the pair
+proc floorplace {name instance x floor} {
+    global geometry
+    set bottom 1e9
+    foreach box [dict get $geometry($name) psubdiffcont] {
+        set bottom [expr {min($bottom, [lindex $box 1])}]
+    }
+    place $name $instance $x [expr {$floor - $bottom}]
+}
+
 proc toground {instance indices {rail 1}} {
     set level [ringbar $instance bottom]
     lassign [ring $instance] left bottom right top
@@ -232,7 +321,6 @@ proc tosupply {instance indices} {
     }
 }
 
-# gate bar with a metal1 pad running up or down to level
 proc gatepad {instance side level {x {}}} {
     lassign [gatebar $instance $side] left right y
     if {$x eq ""} {
@@ -246,38 +334,21 @@ proc gatepad {instance side level {x {}}} {
     return $x
 }
 
-# bias row
-proc floorplace {name instance x floor} {
-    global geometry
-    set bottom 1e9
-    foreach box [dict get $geometry($name) psubdiffcont] {
-        set bottom [expr {min($bottom, [lindex $box 1])}]
-    }
-    place $name $instance $x [expr {$floor - $bottom}]
-}
-floorplace bias xbias 4.855 $nmosfloor
-floorplace tail xtail 17.49 $nmosfloor
-floorplace sink xsink 32.27 $nmosfloor
-
+floorplace bias xbias -36.0 $nmosfloor
+floorplace sink xsink -27.0 $nmosfloor
+floorplace tail xtail 12.3 $nmosfloor
 toground xbias {0}
-toground xtail {0 2 4}
 toground xsink {1}
+toground xtail {0 2}
 
-hwire metal1 $ibline 0.7 $track(IB)
-gatepad xbias top $ibline
+# bias: diode to the gate bar, gate up to the ib line
+via via1 [gatepad xbias top $ibline] $ibline
 lassign [stripe xbias 1] x y0 y1
 lassign [gatebar xbias top] left right y
 rect metal1 [expr {$x - 0.115}] [expr {$y1 - 0.3}] [expr {$x + 0.115}] [expr {$y + 0.115}]
 rect metal1 $right [expr {$y - 0.115}] [expr {$x + 0.115}] [expr {$y + 0.115}]
-gatepad xtail top $ibline [expr {[lindex [stripe xtail 2] 0] + 2.145}]
 
-foreach index {1 3} {
-    set x [lindex [stripe xtail $index] 0]
-    via via1 $x 6.5
-    vwire metal2 $x 6.5 $tailbus
-}
-
-# sink: drains outside, the gate leaves sideways above the drain's end
+# sink: drains joined on metal2 and up to the output line, gate to the sink line
 set drains {}
 foreach index {0 2} {
     set x [lindex [stripe xsink $index] 0]
@@ -285,83 +356,259 @@ foreach index {0 2} {
     lappend drains $x
 }
 hwire metal2 4.0 {*}$drains
-hwire metal1 4.0 [lindex $drains 1] $track(OUT)
-via via1 $track(OUT) 4.0
-lassign [gatebar xsink top] left right y
-hwire metal1 $y $left $track(sink) 0.23
-via via1 $track(sink) $y
+vwire metal2 [lindex $drains 1] 4.0 $outline
+via via1 [gatepad xsink top $sinkline] $sinkline
 
-# input pair, ABBA, sources on the tail bus
-set pairx {}
-foreach index {0 1 2 3} instance {xinp_a xinn_a xinn_b xinp_b} {
-    set x [expr {8.0 + 11.72 * $index}]
-    lappend pairx $x
-    place pair $instance $x $pairy
-    foreach stripe {0 2} {
-        via via1 [lindex [stripe $instance $stripe] 0] $tailbus
-    }
-}
-hwire metal2 $tailbus [lindex [stripe xinp_a 0] 0] [lindex [stripe xinp_b 2] 0]
+# tail: drain up to the tail bus over the pair, gate to the ib line
+lassign [stripe xtail 1] x y0 y1
+via via1 $x 4.5
+vwire metal2 $x 4.5 9.0
+via via1 $x 9.0
+drop $x 9.0 $tailbus
+via via1 $x $tailbus
+gatepad xtail top $ibline 9.0
+via via1 9.0 $ibline
 
-foreach instance {xinp_a xinp_b} {
-    set x [lindex [stripe $instance 1] 0]
-    via via1 $x $firstbus
-    gatepad $instance bottom $inpline [expr {$x + 2.645}]
-}
-foreach instance {xinn_a xinn_b} {
-    set x [lindex [stripe $instance 1] 0]
-    via via1 $x $diodebus
-    gatepad $instance top $innline [expr {$x + 2.645}]
-}
-hwire metal1 $inpline 0.7 [expr {[lindex $pairx 3] + 2.645}]
-hwire metal1 $innline 0.7 [expr {[lindex $pairx 2] + 2.645}]
-hwire metal2 $diodebus [lindex $pairx 1] [lindex $pairx 2]
+line $outline [lindex $drains 1] 49.2
+line $sinkline -27.0 49.2
+line $ibline -36.0 $track(IB)
 
-# the pair's ring joins the bias row's ring on li
-lassign [ring xinp_a] left bottom
-set top [lindex [ring xbias] 3]
-rect li $left [expr {$top - 0.17}] [expr {$left + 0.17}] [expr {$bottom + 0.17}]
-
-# mirror load, ABBA, gates on one bar along the bottom
-set loadx {}
-foreach index {0 1 2 3} instance {xloadf_a xloadd_a xloadd_b xloadf_b} {
-    set x [expr {8.435 + 11.43 * $index}]
-    lappend loadx $x
-    place load $instance $x $loady
-    tosupply $instance {1}
+# output and sink lines hop the tracks on metal1
+foreach y [list $outline $sinkline] net {OUT sink} {
+    via via1 49.2 $y
+    hwire metal1 $y 49.2 $track($net) 0.23
+    via via1 $track($net) $y
 }
-lassign [gatebar xloadf_a bottom] left right gatey
-set right [lindex [gatebar xloadf_b bottom] 1]
+
+# input pair, ABBA, gates along the bottom, sources and drains on buses over the devices
+set pairs {xpaira_a xpairb_a xpairb_b xpaira_b}
+set pairx {2.25 8.95 15.65 22.35}
+foreach instance $pairs x $pairx side {a b b a} orient {{} {} h h} {
+    place pair $instance $x $pairy $orient
+    gateto $instance bottom $gateline($side)
+}
+foreach instance $pairs source {0 0 1 1} drain {1 1 0 0} side {a b b a} {
+    stripetap $instance $source $tailbus
+    stripetap $instance $drain $drainbus($side)
+}
+line $tailbus [lindex [stripe xpaira_a 0] 0] [lindex [stripe xpaira_b 1] 0]
+
+# pair rings: joined along their bottom row and down to the tail's ring on li
+lassign [ring xpaira_a] left bottom
+set right [lindex [ring xpaira_b] 2]
+rect li $left $bottom $right [expr {$bottom + 0.17}]
+rect li 12.15 [expr {[lindex [ring xtail] 3] - 0.17}] 12.45 [expr {$bottom + 0.17}]
+
+# input chopper: inpa inna | innb inpb, the right half mirrored, so that each phase's pair of
+# switches is the mirror image of the other's
+set switchy [expr {$upperfloor + 1.215}]
+foreach instance {xinpa xinna xinnb xinpb} x {-19.0 -16.0 -12.0 -9.0} orient {{} {} h h} {
+    place switch $instance $x $switchy $orient
+}
+stripeto xinpa 0 $inpline
+stripeto xinpa 1 $gateline(a)
+stripeto xinna 0 $innline
+stripeto xinna 1 $gateline(a)
+stripeto xinnb 1 $innline
+stripeto xinnb 0 $gateline(b)
+stripeto xinpb 1 $inpline
+stripeto xinpb 0 $gateline(b)
+gateto xinpa top $qline -17.7
+gateto xinna top $qnline -14.7
+gateto xinnb top $qline -13.3
+gateto xinpb top $qnline -10.3
+
+lassign [ring xinpa] left bottom
+set right [lindex [ring xinpb] 2]
+rect li [expr {$left - 0.9}] $bottom $right [expr {$bottom + 0.17}]
+via mcon [expr {$left - 0.6}] [expr {$bottom + 0.085}]
+drop [expr {$left - 0.6}] 1.0 [expr {$bottom + 0.085}]
+
+# inputs: pins at the bottom edge, up on metal1 to the reservoirs' plates
+set inputx(INP) -6.8
+set inputx(INN) -5.2
+set islandy 17.5
+foreach net {INP INN} y [list $inpline $innline] {
+    set x $inputx($net)
+    drop $x 1.6 $islandy
+    via via1 $x $y
+    via via1 $x $islandy
+    via via2 $x $islandy
+    via via3 $x $islandy
+    rect metal3 [expr {$x - 0.4}] [expr {$islandy - 0.4}] [expr {$x + 0.4}] [expr {$islandy + 0.4}]
+}
+line $inpline [lindex [stripe xinpa 0] 0] $inputx(INP)
+line $innline [lindex [stripe xinna 0] 0] $inputx(INN)
+line $gateline(a) [lindex [stripe xinpa 1] 0] 22.35
+line $gateline(b) [lindex [stripe xinnb 0] 0] 15.65
+
+# input reservoirs, their metal3 plates joined on VSS above the islands and tied down at the left
+set reservoiry 24.8
+place reservoir xcinp -24.33 $reservoiry h
+place reservoir xcinn 12.33 $reservoiry
+rect metal3 -40.26 9.6 -8.4 40.0
+rect metal3 -3.6 9.6 28.26 40.0
+rect metal3 -8.4 30.0 -3.6 31.5
+rect metal4 -9.0 [expr {$islandy - 0.3}] [expr {$inputx(INP) + 0.3}] [expr {$islandy + 0.3}]
+rect metal4 [expr {$inputx(INN) - 0.3}] [expr {$islandy - 0.3}] -3.0 [expr {$islandy + 0.3}]
+via via2 -39.5 20.0
+via via1 -39.5 20.0
+drop -39.5 1.0 20.0
+
+# mirror load, ABBA, gates on one bar along the bottom, drains on buses over the devices
+set loads {xloada_a xloadb_a xloadb_b xloada_b}
+foreach instance $loads x {-29.5 -7.3 14.9 37.1} orient {{} {} h h} supply {0 0 1 1} {
+    place load $instance $x $loady $orient
+    tosupply $instance [list $supply]
+}
+rect nwell -40.48 28.68 48.08 38.52
+lassign [gatebar xloada_a bottom] left right gatey
+set right [lindex [gatebar xloada_b bottom] 1]
 rect metal1 $left [expr {$gatey - 0.115}] $right [expr {$gatey + 0.115}]
-foreach instance {xloadd_a xloadd_b} {
-    lassign [stripe $instance 0] x y0 y1
-    rect metal1 [expr {$x - 0.115}] [expr {$gatey - 0.1}] [expr {$x + 0.115}] [expr {$y0 + 0.1}]
-}
-set diodex [expr {([lindex $loadx 1] + [lindex $loadx 2]) / 2.0}]
-vwire metal2 $diodex $diodebus $gatey
-via via1 $diodex $gatey
+set loaddrain(a) [list [stripetap xloada_a 1 $loadbus(a)] [stripetap xloada_b 0 $loadbus(a)]]
+set loaddrain(b) [list [stripetap xloadb_a 1 $loadbus(b)] [stripetap xloadb_b 0 $loadbus(b)]]
+line $loadbus(a) {*}$loaddrain(a)
+line $loadbus(b) [lindex $loaddrain(b) 0] 12.3
 
-set firstx {}
-foreach instance {xloadf_a xloadf_b} {
-    set x [lindex [stripe $instance 0] 0]
-    lappend firstx $x
-    via via1 $x 27.0
-    vwire metal2 $x $firstbus 27.0
-}
-hwire metal2 $firstbus [lindex $firstx 0] 49.35
-via via1 49.35 $firstbus
-hwire metal1 $firstbus 49.35 $track(first)
-via via1 $track(first) $firstbus
+# drains from the pair's buses up to the load's
+vwire metal2 12.3 $drainbus(b) $loadbus(b)
+via via1 19.0 $drainbus(a)
+drop 19.0 $drainbus(a) 25.5
+via via1 19.0 25.5
+vwire metal2 19.0 25.5 $loadbus(a)
 
-# pins on the left edge
-foreach {name y index} [list INP $inpline 1 INN $innline 2 IB $ibline 4] {
-    rect metal2 0.2 [expr {$y - 0.5}] 1.2 [expr {$y + 0.5}]
-    via via1 0.7 $y
-    box values 0.7um ${y}um 0.7um ${y}um
-    label $name FreeSans 0.3um 0 0 0 c metal2
-    port make $index
+# output chopper: transmission gates, the right half mirrored, so that phase one's switches are
+# the mirror image of phase two's
+set chopper {
+    xnmirrora passn 27.49 {} a mirror qn
+    xmirrora passp 30.62 {} a mirror q
+    xfirsta passp 33.12 {} a first qn
+    xnfirsta passn 36.25 {} a first q
+    xnfirstb passn 38.95 h b first qn
+    xfirstb passp 42.08 h b first q
+    xmirrorb passp 44.58 h b mirror qn
+    xnmirrorb passn 47.71 h b mirror q
 }
-via via1 $track(IB) $ibline
+foreach {instance kind x orient side net gate} $chopper {
+    set y [expr {$kind eq "passp" ? 24.5 : 24.3}]
+    place $kind $instance $x $y $orient
+    set outer [expr {$orient eq "h" ? 1 : 0}]
+    stripetap $instance $outer $drainbus($side)
+    stripeto $instance [expr {1 - $outer}] [set ${net}line]
+    gateto $instance bottom [set ${gate}line]
+    set offset [expr {$orient eq "h" ? 0.6 : -0.6}]
+    ringtie $instance $offset [expr {$kind eq "passp" ? $vddline : $vssline}]
+}
+rect nwell 29.2 22.08 34.5 26.92
+rect nwell 40.7 22.08 46.0 26.92
+line $drainbus(a) [lindex [stripe xpaira_a 1] 0] [lindex [stripe xnfirsta 0] 0]
+line $drainbus(b) [lindex [stripe xpairb_a 1] 0] [lindex [stripe xnmirrorb 1] 0]
+line $mirrorline 26.5 48.2
+line $firstline 26.5 49.2
+via via1 37.6 $mirrorline
+drop 37.6 $mirrorline $gatey
+via via1 49.2 $firstline
+hwire metal1 $firstline 49.2 $track(first) 0.23
+via via1 $track(first) $firstline
+
+# supplies of the lower rows: VDD down from the top rail, hopping the load's gate bar, VSS down
+# to the bottom rail
+drop 26.0 [expr {$gatey + 0.8}] [expr {$height - 1.3}]
+via via1 26.0 [expr {$gatey + 0.8}]
+vwire metal2 26.0 [expr {$gatey - 0.6}] [expr {$gatey + 0.8}]
+via via1 26.0 [expr {$gatey - 0.6}]
+drop 26.0 2.3 [expr {$gatey - 0.6}]
+via via1 26.0 $vddline
+via via1 26.0 2.3
+line $vddline 26.0 48.2
+drop 25.0 1.0 $vssline
+via via1 25.0 $vssline
+line $vssline 25.0 48.2
+
+# phase latch: two NOR gates, the second mirrored about x = 37.2
+set latch {
+    xnorqn1 norn 28.0 {} 
+    xnorqn2 norn 30.2 {}
+    xnorqp1 norp 32.7 {}
+    xnorqp2 norp 34.9 {}
+    xnorbp2 norp 39.5 h
+    xnorbp1 norp 41.7 h
+    xnorbn2 norn 44.2 h
+    xnorbn1 norn 46.4 h
+}
+set latchfloor 4.2
+foreach {instance kind x orient} $latch {
+    set bottom 1e9
+    foreach layer {psubdiffcont nsubdiffcont} {
+        if {[dict exists $geometry($kind) $layer]} {
+            foreach box [dict get $geometry($kind) $layer] {
+                set bottom [expr {min($bottom, [lindex $box 1])}]
+            }
+        }
+    }
+    place $kind $instance $x [expr {$latchfloor - $bottom}] $orient
+}
+rect nwell 31.6 4.0 36.0 6.8
+rect nwell 38.4 4.0 42.8 6.8
+
+set localvdd 2.3
+set localq 3.0
+set strapy 3.6
+set p2line 7.3
+set p1line 8.0
+
+# sources to the rails, each with a contact to its ring on the way
+foreach {instance index} {xnorqn1 0 xnorqn2 1 xnorbn2 0 xnorbn1 1} {
+    lassign [stripe $instance $index] x y0
+    drop $x 1.0 [expr {$y0 + 0.1}]
+    via mcon $x [expr {[lindex [ring $instance] 1] + 0.085}]
+}
+foreach {instance index} {xnorqp1 0 xnorbp1 1} {
+    lassign [stripe $instance $index] x y0
+    drop $x [expr {$localvdd - 0.16}] [expr {$y0 + 0.1}]
+    via via1 $x $localvdd
+    via mcon $x [expr {[lindex [ring $instance] 1] + 0.085}]
+}
+line $localvdd 26.0 [lindex [stripe xnorbp1 1] 0]
+
+# outputs: q on the left half, qn on the right, each up to its line at the centre
+foreach {instance index} {xnorqn1 1 xnorqn2 0 xnorqp2 1} {
+    stripeto $instance $index $localq
+}
+foreach {instance index} {xnorbn1 0 xnorbn2 1 xnorbp2 0} {
+    stripeto $instance $index $localq
+}
+line $localq [lindex [stripe xnorqn1 1] 0] 36.8
+line $localq 37.8 [lindex [stripe xnorbn1 0] 0]
+foreach x {36.8 37.8} y [list $qline $qnline] {
+    via via1 $x $localq
+    drop $x $localq $y
+    via via1 $x $y
+}
+
+# series nodes between the pfets
+foreach {upper lower} {xnorqp1 xnorqp2 xnorbp2 xnorbp1} {
+    lassign [stripe $upper 1] a y0
+    drop $a $strapy [expr {$y0 + 0.1}]
+    lassign [stripe $lower 0] b y0
+    drop $b $strapy [expr {$y0 + 0.1}]
+    hwire metal1 $strapy $a $b 0.23
+}
+
+# gates
+foreach {instance y} [list xnorqn1 $p2line xnorqp1 $p2line xnorqn2 $qnline xnorqp2 $qnline \
+    xnorbp2 $qline xnorbp1 $p1line xnorbn1 $p1line] {
+    gateto $instance top $y
+}
+gateto xnorbn2 top $qline 43.9
+line $p2line 26.6 32.7
+line $p1line 41.7 47.8
+foreach x {26.6 47.8} y [list $p2line $p1line] {
+    drop $x 1.6 $y
+    via via1 $x $y
+}
+line $qline -17.7 47.71
+line $qnline -14.7 44.58
 
 # compensation and sink filter resistors, under the capacitor
 set barx 87.26
@@ -472,7 +719,7 @@ vwire metal1 88.5 1.0 23.3 0.5
 vwire metal2 $track(IB) [lindex $bary 0] $iby
 vwire metal2 $track(first) [lindex $bary 2] $firsty
 vwire metal2 $track(sink) [lindex $bary 1] $sinktop
-vwire metal2 $track(OUT) 4.0 $outy
+vwire metal2 $track(OUT) $outline $outy
 
 # miller plates, bottom-plate contacts turned outwards
 set platex {70.93 103.59}
@@ -499,17 +746,34 @@ vwire metal2 $zerox [lindex $bary 3] 20.075
 # bottom plate down to the output track
 via via2 56.09 $outy
 
-# ports on the output track and the rails
+
+# ports: inputs, bias and phases at the bottom edge, the output on its track, the rails
+set ports {INP INN OUT IB P1 P2 VDD VSS}
+proc pin {name x} {
+    rect metal2 [expr {$x - 0.4}] 0.1 [expr {$x + 0.4}] 1.9
+    via via1 $x 1.6
+    box values ${x}um 0.5um ${x}um 0.5um
+    label $name FreeSans 0.3um 0 0 0 c metal2
+    port make [expr {[lsearch $::ports $name] + 1}]
+}
+pin INP $inputx(INP)
+pin INN $inputx(INN)
+pin IB 0.0
+pin P2 26.6
+pin P1 47.8
+drop 0.0 1.6 $ibline
+via via1 0.0 $ibline
+
 rect metal2 [expr {$track(OUT) - 0.15}] 24.5 [expr {$track(OUT) + 0.85}] 25.5
 box values [expr {$track(OUT) + 0.35}]um 25.0um [expr {$track(OUT) + 0.35}]um 25.0um
 label OUT FreeSans 0.3um 0 0 0 c metal2
 port make 3
-box values 0.6um [expr {$height - 0.7}]um 0.6um [expr {$height - 0.7}]um
+box values [expr {$left + 0.6}]um [expr {$height - 0.7}]um [expr {$left + 0.6}]um [expr {$height - 0.7}]um
 label VDD FreeSans 0.3um 0 0 0 c metal1
-port make 5
-box values 0.6um 0.6um 0.6um 0.6um
+port make 7
+box values [expr {$left + 0.6}]um 0.6um [expr {$left + 0.6}]um 0.6um
 label VSS FreeSans 0.3um 0 0 0 c metal1
-port make 6
+port make 8
 
 cellname filepath hv_a1 $magdir
 writeall force hv_a1 {*}$generated

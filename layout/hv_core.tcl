@@ -26,7 +26,7 @@ proc via {x y from to} {
     }
 }
 
-set ports {A1O PG CG A R2T VR05 VR09 VREF IB2 IB3 ISH ISU SD1 S0 S1 S2 S3 S4 S5 S6 S7 VDD VSS}
+set ports {A1O PG CG A R2T VR05 VR09 VREF IB2 IB3 ISH ISU SD1 CKI P1 P2 S0 S1 S2 S3 S4 S5 S6 S7 VDD VSS}
 
 proc pin {name layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -35,21 +35,21 @@ proc pin {name layer x0 y0 x1 y1} {
 }
 
 # floorplan: diodes and resistors beside the pmos row, a1 above both across a routing channel, the
-# output filter over the resistors
+# output filter over the resistors; a1's own origin lies 41 um in from its left edge
 set size(hv_array) {85.8 96.12}
-set size(hv_mirror) {49.2 131.6}
-set size(hv_a1) {120.0 38.4}
+set size(hv_mirror) {52.63 131.6}
+set size(hv_a1) {161.0 40.4}
 lassign $size(hv_array) arrayw
 lassign $size(hv_mirror) mirrorw mirrorh
 lassign $size(hv_a1) a1w a1h
 set gap 4.0
-set margin 8.0
 set tracks {A T0 TB R2T VR09 IB1}
+set clocks {P2 P1}
 set channel [expr {$mirrorh + 2.0}]
 set place(hv_array) {0 0}
 set place(hv_mirror) [list [expr {$arrayw + $gap}] 0]
-set place(hv_a1) [list $margin [expr {$channel + 1.6 * [llength $tracks] + 1.0}]]
-set width [expr {$arrayw + $gap + $mirrorw + 6.4}]
+set place(hv_a1) [list 41.0 [expr {$channel + 1.6 * ([llength $tracks] + [llength $clocks]) + 1.0}]]
+set width [expr {$a1w + 2.5}]
 set height [expr {[lindex $place(hv_a1) 1] + $a1h}]
 foreach block {hv_array hv_mirror hv_a1} {
     lassign $place($block) x y
@@ -57,8 +57,7 @@ foreach block {hv_array hv_mirror hv_a1} {
     identify [string map {hv_ x} $block]
 }
 
-# pin centres in each block; the mirror's shared nets are tapped along their buses, and a1's
-# left-edge pins, which stand one above another, are carried into the margin first
+# pin centres in each block; the mirror's shared nets are tapped along their buses
 set taps {
     hv_array {
         A {29.99 36.39} T0 {72.0 36.2} TB {54.2 30.2} R2T {75.4 78.0}
@@ -67,17 +66,13 @@ set taps {
         S4 {62.195 27.6} S5 {60.265 27.6} S6 {58.335 27.6} S7 {56.405 27.6}
     }
     hv_mirror {
-        PG {42.5 126.7} CG {36.5 129.8} A {27.555 125.1} T0 {24.125 125.1} VR09 {17.3 123.5}
-        R2T {20.7 121.9} IB1 {10.405 125.1} IB2 {41.275 125.1} IB3 {6.975 125.1}
-        ISH {13.835 125.1} ISU {44.705 125.1} SD1 {25.265 120.3}
+        PG {42.5 126.7} CG {36.5 129.8} A {30.985 125.1} T0 {27.555 125.1} VR09 {21.0 123.5}
+        R2T {24.3 121.9} IB1 {13.835 125.1} IB2 {44.705 125.1} IB3 {10.405 125.1}
+        ISH {17.265 125.1} ISU {48.135 125.1} SD1 {28.695 120.3} CKI {6.975 125.1}
     }
     hv_a1 {
-        A {-6.5 24.4} TB {-4.5 11.25} IB1 {-2.5 9.75} A1O {52.0 25.0}
+        A {-5.2 0.5} TB {-6.8 0.5} IB1 {0.0 0.5} A1O {52.0 25.0}
     }
-}
-lassign $place(hv_a1) blockx blocky
-foreach {x y} {-6.5 24.4 -4.5 11.25 -2.5 9.75} {
-    rect metal2 [expr {$blockx + $x - 0.4}] [expr {$blocky + $y - 0.5}] [expr {$blockx + 0.7}] [expr {$blocky + $y + 0.5}]
 }
 
 # taps of each net in the core's coordinates
@@ -94,6 +89,21 @@ dict for {block list} $taps {
 set level [dict create]
 foreach net $tracks {
     dict set level $net [expr {$channel + 1.6 * [lsearch $tracks $net]}]
+}
+
+# chopper phases: from a1's bottom edge down to a level of their own above the tracks, east past
+# the pmos row on metal4 and down to the bottom edge there, clear of a1's inputs and the diodes
+lassign $place(hv_a1) blockx blocky
+foreach net $clocks eastx {150.0 152.0} {
+    set y [expr {$channel + 1.6 * ([llength $tracks] + [lsearch $clocks $net])}]
+    set x [expr {$blockx + [dict get {P2 26.6 P1 47.8} $net]}]
+    via $x [expr {$blocky + 0.5}] metal2 metal3
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.4}] [expr {$x + 0.3}] [expr {$blocky + 0.9}]
+    via $x $y metal3 metal4
+    rect metal4 [expr {$x - 0.4}] [expr {$y - 0.3}] [expr {$eastx + 0.4}] [expr {$y + 0.3}]
+    via $eastx $y metal3 metal4
+    rect metal3 [expr {$eastx - 0.3}] 0.0 [expr {$eastx + 0.3}] [expr {$y + 0.4}]
+    pin $net metal3 [expr {$eastx - 0.4}] 0.0 [expr {$eastx + 0.4}] 0.8
 }
 
 # array nets that climb to the channel beside the filter: from their lowest tap along metal4 at the
@@ -202,7 +212,7 @@ rect metal1 0 0 $width 1.0
 rect metal1 [expr {$arrayw + 1.0}] 0 [expr {$arrayw + $gap - 1.0}] [expr {$a1y + 1.2}]
 pin VSS metal1 0 0 $width 1.0
 rect metal1 [expr {$arrayw + $gap + $mirrorw}] [expr {$mirrorh - 1.2}] $width $mirrorh
-rect metal1 [expr {$margin + $a1w}] [expr {$height - 1.4}] $width $height
+rect metal1 [expr {$a1w - 0.5}] [expr {$height - 1.4}] $width $height
 rect metal1 [expr {$width - 2.0}] [expr {$mirrorh - 1.2}] $width $height
 pin VDD metal1 0 [expr {$height - 1.4}] $width $height
 

@@ -20,7 +20,7 @@ proc via1 {x y} {
     units microns
 }
 
-set ports {PG CG A T0 VREF R2T IB1 IB2 IB3 ISH ISU SD1 VDD VSS}
+set ports {PG CG A T0 VREF R2T IB1 IB2 IB3 ISH ISU SD1 CKI VDD VSS}
 
 proc pin {name layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -45,7 +45,7 @@ generate hv_mirror_res sky130::sky130_fd_pr__res_high_po_0p35 \
 
 # unit order, dummies at the ends: drain net and gate net
 set units {
-    {VDD VDD} {IB3 PG} {IB1 PG} {ISH PG} {VREF CG} {R2T CG} {T0 PG}
+    {VDD VDD} {CKI PG} {IB3 PG} {IB1 PG} {ISH PG} {VREF CG} {R2T CG} {T0 PG}
     {A PG} {VREF PG} {R2T CG} {VREF CG} {IB2 PG} {ISU PG} {VDD VDD}
 }
 # at this pitch neighbouring guard rings land on each other, so the row shares one n-well
