@@ -608,7 +608,7 @@ foreach x {26.6 47.8} y [list $p2line $p1line] {
     via via1 $x $y
 }
 line $qline -17.7 47.71
-line $qnline -14.7 44.58
+line $qnline -17.7 47.71
 
 # compensation and sink filter resistors, under the capacitor
 set barx 87.26
