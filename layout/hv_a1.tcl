@@ -438,9 +438,9 @@ foreach net {INP INN} y [list $inpline $innline] {
     rect metal3 [expr {$x - 0.4}] [expr {$islandy - 0.4}] [expr {$x + 0.4}] [expr {$islandy + 0.4}]
 }
 line $inpline [lindex [stripe xinpa 0] 0] $inputx(INP)
-line $innline [lindex [stripe xinna 0] 0] $inputx(INN)
+line $innline -18.0 $inputx(INN)
 line $gateline(a) [lindex [stripe xinpa 1] 0] 22.35
-line $gateline(b) [lindex [stripe xinnb 0] 0] 15.65
+line $gateline(b) [lindex [stripe xinpa 1] 0] 22.35
 
 # input reservoirs, their metal3 plates joined on VSS above the islands and tied down at the left
 set reservoiry 24.8
@@ -768,6 +768,7 @@ rect metal2 [expr {$track(OUT) - 0.15}] 24.5 [expr {$track(OUT) + 0.85}] 25.5
 box values [expr {$track(OUT) + 0.35}]um 25.0um [expr {$track(OUT) + 0.35}]um 25.0um
 label OUT FreeSans 0.3um 0 0 0 c metal2
 port make 3
+rect metal1 [expr {$width - 0.8}] 1.6 $width [expr {$height - 1.3}]
 box values [expr {$left + 0.6}]um [expr {$height - 0.7}]um [expr {$left + 0.6}]um [expr {$height - 0.7}]um
 label VDD FreeSans 0.3um 0 0 0 c metal1
 port make 7

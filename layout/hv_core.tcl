@@ -46,10 +46,11 @@ set gap 4.0
 set tracks {A T0 TB R2T VR09 IB1}
 set clocks {P2 P1}
 set channel [expr {$mirrorh + 2.0}]
+set pitch 1.2
 set place(hv_array) {0 0}
 set place(hv_mirror) [list [expr {$arrayw + $gap}] 0]
-set place(hv_a1) [list 41.0 [expr {$channel + 1.6 * ([llength $tracks] + [llength $clocks]) + 1.0}]]
-set width [expr {$a1w + 2.5}]
+set place(hv_a1) [list 41.0 [expr {$channel + $pitch * ([llength $tracks] + [llength $clocks]) + 1.0}]]
+set width $a1w
 set height [expr {[lindex $place(hv_a1) 1] + $a1h}]
 foreach block {hv_array hv_mirror hv_a1} {
     lassign $place($block) x y
@@ -88,14 +89,14 @@ dict for {block list} $taps {
 # one metal4 track for each shared net in the channel
 set level [dict create]
 foreach net $tracks {
-    dict set level $net [expr {$channel + 1.6 * [lsearch $tracks $net]}]
+    dict set level $net [expr {$channel + $pitch * [lsearch $tracks $net]}]
 }
 
 # chopper phases: from a1's bottom edge down to a level of their own above the tracks, east past
 # the pmos row on metal4 and down to the bottom edge there, clear of a1's inputs and the diodes
 lassign $place(hv_a1) blockx blocky
 foreach net $clocks eastx {150.0 152.0} {
-    set y [expr {$channel + 1.6 * ([llength $tracks] + [lsearch $clocks $net])}]
+    set y [expr {$channel + $pitch * ([llength $tracks] + [lsearch $clocks $net])}]
     set x [expr {$blockx + [dict get {P2 26.6 P1 47.8} $net]}]
     via $x [expr {$blocky + 0.5}] metal2 metal3
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.4}] [expr {$x + 0.3}] [expr {$blocky + 0.9}]
@@ -206,14 +207,16 @@ via $vrefx 120.2 metal3 metal4
 riser VREF $vrefx {120.2 0.4}
 pin VREF metal3 [expr {$vrefx - 0.4}] 0.0 [expr {$vrefx + 0.4}] 0.8
 
-# supplies: VSS along the bottom and up the gap to a1, VDD along the top and down the right edge
+# supplies: VSS along the bottom and up the gap to a1, VDD along the top, down a1's right edge and
+# on metal2 across its VSS rail to the pmos row
 set a1y [lindex $place(hv_a1) 1]
 rect metal1 0 0 $width 1.0
 rect metal1 [expr {$arrayw + 1.0}] 0 [expr {$arrayw + $gap - 1.0}] [expr {$a1y + 1.2}]
 pin VSS metal1 0 0 $width 1.0
 rect metal1 [expr {$arrayw + $gap + $mirrorw}] [expr {$mirrorh - 1.2}] $width $mirrorh
-rect metal1 [expr {$a1w - 0.5}] [expr {$height - 1.4}] $width $height
-rect metal1 [expr {$width - 2.0}] [expr {$mirrorh - 1.2}] $width $height
+via [expr {$width - 0.4}] [expr {$a1y + 2.0}] metal1 metal2
+rect metal2 [expr {$width - 0.8}] [expr {$mirrorh - 1.2}] $width [expr {$a1y + 2.0}]
+via [expr {$width - 0.4}] [expr {$mirrorh - 0.6}] metal1 metal2
 pin VDD metal1 0 [expr {$height - 1.4}] $width $height
 
 # save
