@@ -596,10 +596,13 @@ foreach {upper lower} {xnorqp1 xnorqp2 xnorbp2 xnorbp1} {
 }
 
 # gates
-foreach {instance y} [list xnorqn1 $p2line xnorqp1 $p2line xnorqn2 $qnline xnorqp2 $qnline \
+foreach {instance y} [list xnorqn1 $p2line xnorqp1 $p2line xnorqp2 $qnline \
     xnorbp2 $qline xnorbp1 $p1line xnorbn1 $p1line] {
     gateto $instance top $y
 }
+
+# these two leave their gates sideways, clear of the chopper's drops to the other clock line
+gateto xnorqn2 top $qnline 29.9
 gateto xnorbn2 top $qline 43.9
 line $p2line 26.6 32.7
 line $p1line 41.7 47.8
