@@ -46,7 +46,7 @@ set gap 4.0
 set tracks {A T0 TB R2T VR09 IB1}
 set clocks {P2 P1}
 set channel [expr {$mirrorh + 2.0}]
-set pitch 1.2
+set pitch 1.6
 set place(hv_array) {0 0}
 set place(hv_mirror) [list [expr {$arrayw + $gap}] 0]
 set place(hv_a1) [list 41.0 [expr {$channel + $pitch * ([llength $tracks] + [llength $clocks]) + 1.0}]]

@@ -224,7 +224,7 @@ four in batch Magic and writes `build/gds/hv_core.gds`, which is not committed.
 
 ![hv_core](doc/hv_core_layout.png)
 
-The core is 161.0 by 184.6 um, 29,721 um2. The 3x3 pnp array has D1 at its centre, the four D2
+The core is 161.0 by 187.8 um, 30,236 um2. The 3x3 pnp array has D1 at its centre, the four D2
 units on its edges and dummies at its corners. The resistor units stand in three rows of 47 slots
 at one pitch and orientation. R1 is at the centre of the middle row with R2 on both sides, then
 R3 + R4, then R5 at both ends of every row, with a dummy at each row end. The trim pieces and their
