@@ -196,38 +196,39 @@ generate reservoir sky130_fd_pr__cap_mim_m3_1 w 30 l 30
 # miller plates to their right
 set left -41.0
 set width 120.0
-set height 40.4
+set height 41.8
 set nmosfloor 1.45
-set upperfloor 15.6
+set upperfloor 17.0
 set track(IB) 49.85
 set track(first) 50.45
 set track(sink) 51.05
 set track(OUT) 51.65
 set zerox 54.25
 
-# lines below the pair and chopper row
+# lines below the pair and chopper row; the two clock lines run between a VSS and a VDD shield,
+# since a quiet line beside only one of them took a net charge from every phase change
 set outline 9.5
 set sinkline 10.2
-set qnline 10.9
-set qline 11.6
-set ibline 12.3
-set innline 13.0
-set vddline 13.0
-set inpline 13.7
-set vssline 13.7
-set gateline(a) 14.4
-set gateline(b) 15.1
+set ibline 10.9
+set vssline 11.6
+set qnline 12.3
+set qline 13.0
+set vddline 13.7
+set innline 14.4
+set inpline 15.1
+set gateline(a) 15.8
+set gateline(b) 16.5
 
 # buses over the pair and the output chopper, lines and buses under the load
-set tailbus 17.5
-set drainbus(a) 24.1
-set drainbus(b) 24.8
-set firstline 28.0
-set mirrorline 28.7
-set loadbus(b) 31.0
-set loadbus(a) 31.7
-set pairy 21.47
-set loady 33.6
+set tailbus 18.9
+set drainbus(a) 25.5
+set drainbus(b) 26.2
+set firstline 29.4
+set mirrorline 30.1
+set loadbus(b) 32.4
+set loadbus(a) 33.1
+set pairy 22.87
+set loady 35.0
 
 # rails
 rect metal1 $left 0 $width 1.2
@@ -423,11 +424,12 @@ set right [lindex [ring xinpb] 2]
 rect li [expr {$left - 0.9}] $bottom $right [expr {$bottom + 0.17}]
 via mcon [expr {$left - 0.6}] [expr {$bottom + 0.085}]
 drop [expr {$left - 0.6}] 1.0 [expr {$bottom + 0.085}]
+via via1 [expr {$left - 0.6}] $vssline
 
 # inputs: pins at the bottom edge, up on metal1 to the reservoirs' plates
 set inputx(INP) -6.8
 set inputx(INN) -5.2
-set islandy 17.5
+set islandy 18.9
 foreach net {INP INN} y [list $inpline $innline] {
     set x $inputx($net)
     drop $x 1.6 $islandy
@@ -443,17 +445,17 @@ line $gateline(a) [lindex [stripe xinpa 1] 0] 22.35
 line $gateline(b) [lindex [stripe xinpa 1] 0] 22.35
 
 # input reservoirs, their metal3 plates joined on VSS above the islands and tied down at the left
-set reservoiry 24.8
+set reservoiry 26.2
 place reservoir xcinp -24.33 $reservoiry h
 place reservoir xcinn 12.33 $reservoiry
-rect metal3 -40.26 9.6 -8.4 40.0
-rect metal3 -3.6 9.6 28.26 40.0
-rect metal3 -8.4 30.0 -3.6 31.5
+rect metal3 -40.26 11.0 -8.4 41.4
+rect metal3 -3.6 11.0 28.26 41.4
+rect metal3 -8.4 31.4 -3.6 32.9
 rect metal4 -9.0 [expr {$islandy - 0.3}] [expr {$inputx(INP) + 0.3}] [expr {$islandy + 0.3}]
 rect metal4 [expr {$inputx(INN) - 0.3}] [expr {$islandy - 0.3}] -3.0 [expr {$islandy + 0.3}]
-via via2 -39.5 20.0
-via via1 -39.5 20.0
-drop -39.5 1.0 20.0
+via via2 -39.5 21.4
+via via1 -39.5 21.4
+drop -39.5 1.0 21.4
 
 # mirror load, ABBA, gates on one bar along the bottom, drains on buses over the devices
 set loads {xloada_a xloadb_a xloadb_b xloada_b}
@@ -461,7 +463,7 @@ foreach instance $loads x {-29.5 -7.3 14.9 37.1} orient {{} {} h h} supply {0 0 
     place load $instance $x $loady $orient
     tosupply $instance [list $supply]
 }
-rect nwell -40.48 28.68 48.08 38.52
+rect nwell -40.48 30.08 48.08 39.92
 lassign [gatebar xloada_a bottom] left right gatey
 set right [lindex [gatebar xloada_b bottom] 1]
 rect metal1 $left [expr {$gatey - 0.115}] $right [expr {$gatey + 0.115}]
@@ -472,10 +474,11 @@ line $loadbus(b) [lindex $loaddrain(b) 0] 12.3
 
 # drains from the pair's buses up to the load's
 vwire metal2 12.3 $drainbus(b) $loadbus(b)
+set hop [expr {$drainbus(b) + 0.7}]
 via via1 19.0 $drainbus(a)
-drop 19.0 $drainbus(a) 25.5
-via via1 19.0 25.5
-vwire metal2 19.0 25.5 $loadbus(a)
+drop 19.0 $drainbus(a) $hop
+via via1 19.0 $hop
+vwire metal2 19.0 $hop $loadbus(a)
 
 # output chopper: transmission gates, the right half mirrored, so that phase one's switches are
 # the mirror image of phase two's
@@ -490,18 +493,19 @@ set chopper {
     xnmirrorb passn 47.71 h b mirror q
 }
 foreach {instance kind x orient side net gate} $chopper {
-    set y [expr {$kind eq "passp" ? 24.5 : 24.3}]
+    set y [expr {$kind eq "passp" ? 25.9 : 25.7}]
     place $kind $instance $x $y $orient
     set outer [expr {$orient eq "h" ? 1 : 0}]
     stripetap $instance $outer $drainbus($side)
     stripeto $instance [expr {1 - $outer}] [set ${net}line]
     gateto $instance bottom [set ${gate}line]
-    set offset [expr {$orient eq "h" ? 0.6 : -0.6}]
+    set offset [expr {$kind eq "passn" || $orient ne "h" ? -0.6 : 0.6}]
     ringtie $instance $offset [expr {$kind eq "passp" ? $vddline : $vssline}]
 }
-rect nwell 29.2 22.08 34.5 26.92
-rect nwell 40.7 22.08 46.0 26.92
-line $drainbus(a) [lindex [stripe xpaira_a 1] 0] [lindex [stripe xnfirsta 0] 0]
+rect nwell 29.2 23.48 34.5 28.32
+rect nwell 40.7 23.48 46.0 28.32
+# drain_a runs on past its last tap so that it crosses two gates of each phase, as drain_b does
+line $drainbus(a) [lindex [stripe xpaira_a 1] 0] [lindex [stripe xnfirsta 1] 0]
 line $drainbus(b) [lindex [stripe xpairb_a 1] 0] [lindex [stripe xnmirrorb 1] 0]
 line $mirrorline 26.5 48.2
 line $firstline 26.5 49.2
@@ -520,10 +524,10 @@ via via1 26.0 [expr {$gatey - 0.6}]
 drop 26.0 2.3 [expr {$gatey - 0.6}]
 via via1 26.0 $vddline
 via via1 26.0 2.3
-line $vddline 26.0 48.2
+line $vddline -20.0 48.2
 drop 25.0 1.0 $vssline
 via via1 25.0 $vssline
-line $vssline 25.0 48.2
+line $vssline -20.65 48.2
 
 # phase latch: two NOR gates, the second mirrored about x = 37.2
 set latch {
@@ -555,7 +559,7 @@ set localvdd 2.3
 set localq 3.0
 set strapy 3.6
 set p2line 7.3
-set p1line 8.0
+set p1line 7.3
 
 # sources to the rails, each with a contact to its ring on the way
 foreach {instance index} {xnorqn1 0 xnorqn2 1 xnorbn2 0 xnorbn1 1} {

@@ -38,7 +38,7 @@ proc pin {name layer x0 y0 x1 y1} {
 # output filter over the resistors; a1's own origin lies 41 um in from its left edge
 set size(hv_array) {85.8 96.12}
 set size(hv_mirror) {52.63 131.6}
-set size(hv_a1) {161.0 40.4}
+set size(hv_a1) {161.0 41.8}
 lassign $size(hv_array) arrayw
 lassign $size(hv_mirror) mirrorw mirrorh
 lassign $size(hv_a1) a1w a1h
@@ -49,7 +49,7 @@ set channel [expr {$mirrorh + 2.0}]
 set pitch 1.6
 set place(hv_array) {0 0}
 set place(hv_mirror) [list [expr {$arrayw + $gap}] 0]
-set place(hv_a1) [list 41.0 [expr {$channel + $pitch * ([llength $tracks] + [llength $clocks]) + 1.0}]]
+set place(hv_a1) [list 41.0 [expr {$channel + $pitch * ([llength $tracks] + [llength $clocks] + 2) + 1.0}]]
 set width $a1w
 set height [expr {[lindex $place(hv_a1) 1] + $a1h}]
 foreach block {hv_array hv_mirror hv_a1} {
@@ -93,10 +93,17 @@ foreach net $tracks {
 }
 
 # chopper phases: from a1's bottom edge down to a level of their own above the tracks, east past
-# the pmos row on metal4 and down to the bottom edge there, clear of a1's inputs and the diodes
+# the pmos row on metal4 and down to the bottom edge there, clear of a1's inputs and the diodes.
+# A VSS level on each side keeps them off the top track and a1's miller plates, which took charge
+# from one phase only.
 lassign $place(hv_a1) blockx blocky
+foreach index [list [llength $tracks] [expr {[llength $tracks] + [llength $clocks] + 1}]] right {149.2 153.0} {
+    set y [expr {$channel + $pitch * $index}]
+    rect metal4 66.8 [expr {$y - 0.3}] $right [expr {$y + 0.3}]
+    via 87.2 $y metal1 metal4
+}
 foreach net $clocks eastx {150.0 152.0} {
-    set y [expr {$channel + $pitch * ([llength $tracks] + [lsearch $clocks $net])}]
+    set y [expr {$channel + $pitch * ([llength $tracks] + 1 + [lsearch $clocks $net])}]
     set x [expr {$blockx + [dict get {P2 26.6 P1 47.8} $net]}]
     via $x [expr {$blocky + 0.5}] metal2 metal3
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.4}] [expr {$x + 0.3}] [expr {$blocky + 0.9}]
