@@ -224,7 +224,7 @@ four in batch Magic and writes `build/gds/hv_core.gds`, which is not committed.
 
 ![hv_core](doc/hv_core_layout.png)
 
-The core is 161.0 by 187.8 um, 30,236 um2. The 3x3 pnp array has D1 at its centre, the four D2
+The core is 161.0 by 192.4 um, 30,976 um2. The 3x3 pnp array has D1 at its centre, the four D2
 units on its edges and dummies at its corners. The resistor units stand in three rows of 47 slots
 at one pitch and orientation. R1 is at the centre of the middle row with R2 on both sides, then
 R3 + R4, then R5 at both ends of every row, with a dummy at each row end. The trim pieces and their
@@ -236,23 +236,23 @@ down to their ports. The PMOS row has D2, D1 and the PTAT string copy at its cen
 units around them, the other copies outward with the chopper clock's unit outermost, and a dummy
 at each end.
 
-A1 spans the core above the channel. Its input pair and load are each drawn ABBA on one axis, and
-its bias row runs underneath. The four input switches stand to the left of the pair and the eight
-devices of the output chopper to its right, and in both choppers the right half mirrors the left,
-so that the switches of one phase are the mirror image of the other phase's. The two 30 um input
-reservoirs lie over the pair and the load with their metal3 plates on VSS. Their top plates come
-down on metal4 into a gap between them, where INP and INN rise from the bottom edge beside the
+A1 spans the core above the channel. Its input pair and load are each drawn ABBA, the load above
+the pair and the bias row underneath. The four input switches stand to the left of the pair and the
+eight devices of the output chopper to its right, and in both choppers the right half mirrors the
+left, so that the switches of one phase are the mirror image of the other phase's. The two 30 um
+input reservoirs lie over the pair and the load with their metal3 plates on VSS. Their top plates
+come down on metal4 into a gap between them, where INP and INN rise from the bottom edge beside the
 input switches. The phase latch sits in the bias row under the output chopper, and its two clock
-lines run below the pair, equal in length and crossing each input wire once. The Miller capacitor
-is four MIM plates strapped on metal4 over the output stage and the compensation resistors.
+lines run below the pair between a VSS and a VDD line, equal in length and crossing each input wire
+once. The Miller capacitor is four MIM plates strapped on metal4 over the output stage and the
+compensation resistors.
 
 The blocks are wired on metal3 risers and metal4 tracks in a channel between the lower blocks and
-A1. P1 and P2 leave A1's bottom edge on two levels of their own above the tracks and come down to
-the bottom edge to the right of the PMOS row, clear of the diodes and of A1's inputs. VSS runs
-along the bottom and VDD along the top, and every port is labelled on metal3 at the bottom edge
-(A1O at the top).
-The picture is drawn by `make picture` (`analysis/layout_picture.py`, with KLayout's Python
-module) from the built GDS.
+A1. P1 and P2 leave A1's bottom edge on two levels of their own above the tracks, with a VSS level
+on each side, and come down to the bottom edge to the right of the PMOS row, clear of the diodes
+and of A1's inputs. VSS runs along the bottom and VDD along the top, and every port is labelled on
+metal3 at the bottom edge (A1O at the top). The picture is drawn by `make picture`
+(`analysis/layout_picture.py`, with KLayout's Python module) from the built GDS.
 
 ## Design values
 
