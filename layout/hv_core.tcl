@@ -97,13 +97,18 @@ foreach net $tracks {
 # A VSS level on each side keeps them off the top track and a1's miller plates, which took charge
 # from one phase only.
 lassign $place(hv_a1) blockx blocky
-foreach index [list [llength $tracks] [expr {[llength $tracks] + [llength $clocks] + 1}]] right {149.2 153.0} {
+set below [llength $tracks]
+set above [expr {$below + [llength $clocks] + 1}]
+
+# shields, tied to the VSS strap up the gap
+foreach index [list $below $above] right {149.2 153.0} {
     set y [expr {$channel + $pitch * $index}]
     rect metal4 66.8 [expr {$y - 0.3}] $right [expr {$y + 0.3}]
     via 87.2 $y metal1 metal4
 }
+
 foreach net $clocks eastx {150.0 152.0} {
-    set y [expr {$channel + $pitch * ([llength $tracks] + 1 + [lsearch $clocks $net])}]
+    set y [expr {$channel + $pitch * ($below + 1 + [lsearch $clocks $net])}]
     set x [expr {$blockx + [dict get {P2 26.6 P1 47.8} $net]}]
     via $x [expr {$blocky + 0.5}] metal2 metal3
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.4}] [expr {$x + 0.3}] [expr {$blocky + 0.9}]
