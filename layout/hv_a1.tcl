@@ -277,19 +277,16 @@ proc gateto {instance side y {x {}}} {
 
 # ring tie: a contact on the ring's bottom row, carried on metal1 to a line
 proc ringtie {instance offset y} {
+    global placed
     lassign [ring $instance] left bottom right top
-    global placed geometry
     set x [expr {[lindex $placed($instance) 1] + $offset}]
     set level [expr {$bottom + 0.085}]
     via mcon $x $level
     drop $x $level $y
-    if {$y > 1.2} {
-        via via1 $x $y
-    }
+    via via1 $x $y
     return $x
 }
 
-# bias row: bias and sink at the left end, the tail under the pair
 proc floorplace {name instance x floor} {
     global geometry
     set bottom 1e9
@@ -335,6 +332,7 @@ proc gatepad {instance side level {x {}}} {
     return $x
 }
 
+# bias row: bias and sink at the left end, the tail under the pair
 floorplace bias xbias -36.0 $nmosfloor
 floorplace sink xsink -27.0 $nmosfloor
 floorplace tail xtail 12.3 $nmosfloor
