@@ -12,19 +12,21 @@ xfilter_a IB fmid VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 100 kohm in two un
 xfilter_b fmid sink VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ second unit
 xfiltcap VSS sink VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.3 pF, a pole near 1 MHz with the sink gate and xfilter
 
-* local phases: a NOR latch, q set by P1 and qn by P2, holds through the clock's non-overlap gap
-* so that neither chopper is left open. When P2 rises q falls before qn rises: the input switches
-* break before they make, and the output chopper makes before it breaks. Output nodes left floating
-* in the gap slewed on the pair's signal current and dumped it into the mirror gate each half
-* period, an error that grew with f_chop until the loop latched near 13 MHz (design notes)
-xnorqp1 qs P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum NOR, 2:1 for the stacked pfets
-xnorqp2 q qn qs VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same
-xnorqn1 q P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xnorqn2 q qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xnorbp1 qns P1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xnorqp1
-xnorbp2 qn q qns VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same
-xnorbn1 qn P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xnorbn2 qn q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* local phases: q is pulled up while P1 is high and down while P2 is high, qn the other way, and
+* both float on their gate load through the clock's non-overlap gap, so that neither chopper is left
+* open. When P2 rises q falls an inverter delay before qn rises: the input switches break before
+* they make, and the output chopper makes before it breaks. Output nodes left floating in the gap
+* slewed on the pair's signal current and dumped it into the mirror gate each half period, an
+* error that grew with f_chop until the loop latched near 13 MHz. A NOR latch in this place held
+* the phases as well, but its loop made ngspice's operating point fail at ss_cold (design notes)
+xphase1p p1n P1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xphase1n p1n P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xphase2p p2n P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xphase2n p2n P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqup q p1n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqdown q P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqnup qn p2n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqndown qn P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input reservoirs: INP is the trim tap, about 120 kohm, and the pair's gates are swapped between
 * INP and INN each half period; 1.8 pF on each input keeps that charge sharing to a small step
