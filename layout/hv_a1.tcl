@@ -176,8 +176,8 @@ generate load sky130_fd_pr__pfet_01v8_lvt w 8 l 20 nf 1 guard 1 topc 0 viagt 90
 generate switch sky130_fd_pr__nfet_01v8_lvt w 1 l 0.5 nf 1 guard 1 botc 0
 generate passp sky130_fd_pr__pfet_01v8_lvt w 3 l 0.35 nf 1 guard 1 topc 0
 generate passn sky130_fd_pr__nfet_01v8_lvt w 1.5 l 0.35 nf 1 guard 1 topc 0
-generate norp sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 1 botc 0
-generate norn sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 1 botc 0
+generate phasep sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 1 botc 0
+generate phasen sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 1 botc 0
 generate drive sky130_fd_pr__pfet_01v8_lvt w 2.45 l 4 nf 2 guard 1 topc 0 viagt 90
 generate clamp sky130_fd_pr__pfet_01v8 w 1 l 0.5 nf 1 guard 1 topc 0 viagt 90
 generate actp sky130_fd_pr__pfet_01v8 w 0.42 l 1 nf 1 guard 1 topc 0 viagt 90
@@ -527,19 +527,20 @@ drop 25.0 1.0 $vssline
 via via1 25.0 $vssline
 line $vssline -20.65 48.2
 
-# phase latch: two NOR gates, the second mirrored about x = 37.2
-set latch {
-    xnorqn1 norn 28.0 {} 
-    xnorqn2 norn 30.2 {}
-    xnorqp1 norp 32.7 {}
-    xnorqp2 norp 34.9 {}
-    xnorbp2 norp 39.5 h
-    xnorbp1 norp 41.7 h
-    xnorbn2 norn 44.2 h
-    xnorbn1 norn 46.4 h
+# local phases: an inverter and a pull-up and pull-down pair for each phase, the qn half mirrored
+# about x = 37.2
+set phases {
+    xqdown phasen 28.0 {}
+    xphase2n phasen 30.2 {}
+    xphase2p phasep 32.7 {}
+    xqup phasep 34.9 {}
+    xqnup phasep 39.5 h
+    xphase1p phasep 41.7 h
+    xphase1n phasen 44.2 h
+    xqndown phasen 46.4 h
 }
-set latchfloor 4.2
-foreach {instance kind x orient} $latch {
+set phasefloor 4.2
+foreach {instance kind x orient} $phases {
     set bottom 1e9
     foreach layer {psubdiffcont nsubdiffcont} {
         if {[dict exists $geometry($kind) $layer]} {
@@ -548,7 +549,7 @@ foreach {instance kind x orient} $latch {
             }
         }
     }
-    place $kind $instance $x [expr {$latchfloor - $bottom}] $orient
+    place $kind $instance $x [expr {$phasefloor - $bottom}] $orient
 }
 rect nwell 31.6 4.0 36.0 6.8
 rect nwell 38.4 4.0 42.8 6.8
@@ -558,54 +559,56 @@ set localq 3.0
 set strapy 3.6
 set p2line 7.3
 set p1line 7.3
+set p1nline 8.0
+set p2nline 8.7
 
 # sources to the rails, each with a contact to its ring on the way
-foreach {instance index} {xnorqn1 0 xnorqn2 1 xnorbn2 0 xnorbn1 1} {
+foreach {instance index} {xqdown 0 xphase2n 0 xphase1n 1 xqndown 1} {
     lassign [stripe $instance $index] x y0
     drop $x 1.0 [expr {$y0 + 0.1}]
     via mcon $x [expr {[lindex [ring $instance] 1] + 0.085}]
 }
-foreach {instance index} {xnorqp1 0 xnorbp1 1} {
+foreach {instance index} {xphase2p 1 xqup 0 xqnup 1 xphase1p 0} {
     lassign [stripe $instance $index] x y0
     drop $x [expr {$localvdd - 0.16}] [expr {$y0 + 0.1}]
     via via1 $x $localvdd
     via mcon $x [expr {[lindex [ring $instance] 1] + 0.085}]
 }
-line $localvdd 26.0 [lindex [stripe xnorbp1 1] 0]
+line $localvdd 26.0 [lindex [stripe xphase1p 0] 0]
 
 # outputs: q on the left half, qn on the right, each up to its line at the centre
-foreach {instance index} {xnorqn1 1 xnorqn2 0 xnorqp2 1} {
+foreach {instance index} {xqdown 1 xqup 1 xqndown 0 xqnup 0} {
     stripeto $instance $index $localq
 }
-foreach {instance index} {xnorbn1 0 xnorbn2 1 xnorbp2 0} {
-    stripeto $instance $index $localq
-}
-line $localq [lindex [stripe xnorqn1 1] 0] 36.8
-line $localq 37.8 [lindex [stripe xnorbn1 0] 0]
+line $localq [lindex [stripe xqdown 1] 0] 36.8
+line $localq 37.8 [lindex [stripe xqndown 0] 0]
 foreach x {36.8 37.8} y [list $qline $qnline] {
     via via1 $x $localq
     drop $x $localq $y
     via via1 $x $y
 }
 
-# series nodes between the pfets
-foreach {upper lower} {xnorqp1 xnorqp2 xnorbp2 xnorbp1} {
-    lassign [stripe $upper 1] a y0
+# inverter outputs: joined under the rings, then up between them and across to the other
+# half's pull-up
+foreach {west east y} [list xphase2n xphase2p $p2nline xphase1p xphase1n $p1nline] {
+    lassign [stripe $west 1] a y0
     drop $a $strapy [expr {$y0 + 0.1}]
-    lassign [stripe $lower 0] b y0
+    lassign [stripe $east 0] b y0
     drop $b $strapy [expr {$y0 + 0.1}]
     hwire metal1 $strapy $a $b 0.23
+    set x [expr {($a + $b) / 2.0}]
+    drop $x $strapy $y
+    via via1 $x $y
+    set riser($y) $x
 }
+line $p2nline $riser($p2nline) [gateto xqnup top $p2nline]
+line $p1nline [gateto xqup top $p1nline] $riser($p1nline)
 
-# gates
-foreach {instance y} [list xnorqn1 $p2line xnorqp1 $p2line xnorqp2 $qnline \
-    xnorbp2 $qline xnorbp1 $p1line xnorbn1 $p1line] {
+# clock gates
+foreach {instance y} [list xqdown $p2line xphase2n $p2line xphase2p $p2line \
+    xphase1p $p1line xphase1n $p1line xqndown $p1line] {
     gateto $instance top $y
 }
-
-# these two leave their gates sideways, clear of the chopper's drops to the other clock line
-gateto xnorqn2 top $qnline 29.9
-gateto xnorbn2 top $qline 43.9
 line $p2line 26.6 32.7
 line $p1line 41.7 47.8
 foreach x {26.6 47.8} y [list $p2line $p1line] {
