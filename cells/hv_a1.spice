@@ -54,17 +54,14 @@ xloadb_a drain_b mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=
 xloadb_b drain_b mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xloada
 
 * output chopper: drain_b is the mirror's diode in phase 1, drain_a in phase 2
-* the drains sit at 0.74 V (ss_cold) to 1.32 V (ff_hot). Transmission gates: a pfet alone is below
-* threshold at ss_cold, and a drain that fell cut its own switch off, so the amplifier lost its gain
-* above 4 MHz; the nfet half conducts best exactly there
+* the drains sit at 0.74 V (ss_cold) to 1.32 V (ff_hot). pfet switches alone: at ss_cold they are
+* near threshold and A1 regulates up to about 6 MHz there, three times f_chop. An nfet half made
+* transmission gates that held to 13 MHz, but stopped ngspice's operating point converging at
+* some temperatures, and the fallback states passed the drift bench's checks (design notes)
 xfirsta drain_a qn first VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ all four alike, so their charge lands alike on both drains
 xfirstb drain_b q first VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
 xmirrora drain_a q mirror VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
 xmirrorb drain_b qn mirror VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
-xnfirsta drain_a q first VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet's width, for about its charge
-xnfirstb drain_b qn first VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same
-xnmirrora drain_a qn mirror VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same
-xnmirrorb drain_b q mirror VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same
 
 * output stage
 xdrive OUT first VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.9 l=4 ad=1.421 as=1.421 pd=10.38 ps=10.38 $ same vsg as the load at 5/3 of its current
