@@ -238,9 +238,9 @@ Chopper and clock
 A1 is chopped, so its own offset and its flicker noise are moved to the clock frequency and
 filtered by its Miller capacitor. The input chopper exchanges A1's inputs at the pair's gates and
 the output chopper exchanges which drain of the pair feeds the mirror load's gate, so the offset
-of pair and load changes sign every half period. A NOR latch inside A1 holds the phases through
-the clock's non-overlap gap: the input switches break before they make, and the output switches
-make before they break.
+of pair and load changes sign every half period. A1 makes its own phases q and qn from P1 and P2
+and holds them through the clock's non-overlap gap: the input switches break before they make, and
+the output switches make before they break.
 
 hv_clock is a three-stage ring starved by a copy of the core's PTAT current, followed by a toggle
 and a non-overlap gate. It runs only once the core conducts, and is slowest at ss_cold. EN low
@@ -267,10 +267,11 @@ the run's last 20 us. Its even lines are the largest, as the gates switch on bot
 
 VREF ripple at f_chop is at most 0.239 mV peak to peak over 10 mismatch samples at tt and 10 at
 ss_cold (ripple bench, 2 MHz bench clock, pin bare but for C_F, reltol 1e-5), against the 0.5 mV
-row. The chopped A1 leaves a residual offset that grows with f_chop: VREF reads about 0.4 mV higher
-for each MHz at tt and 1.4 mV higher for each MHz at ff_hot than with the phases held (whole
-block chopped from a bench clock, schematic, design notes). It comes from charge sharing in the
-circuit itself, as those runs have no mismatch, and the trim at 27 C takes up its value there.
+row. With the phases chopped from a bench clock, VREF reads 500.15 mV at 2 MHz and 499.50 mV at
+6 MHz at tt against 500.33 mV with the phases held, 499.27 and 498.80 mV at ss_cold against
+499.71 mV, and 499.47 and 500.03 mV at ff_hot against 499.28 mV (whole block, schematic, design
+notes). A1 still regulates at 6 MHz at ss_cold, about three times its own clock there, and at
+13 MHz at tt and ff_hot.
 
 Mismatch samples of the powerup bench are chopped from a bench clock at 2 MHz from 60 us, since
 the block's own clock costs about 270 s of CPU a sample. With 30 samples at ss_cold, VREF spans
@@ -499,8 +500,8 @@ Known limits and open items
 
 The list of open items is ``signoff/pending``; CI prints it at the end of every run.
 
-- The chopped A1 leaves a residual offset of about 0.4 mV on VREF for each MHz of f_chop at tt and
-  1.4 mV at ff_hot, trimmed with the rest at 27 C.
+- At ss_cold A1 regulates up to about three times its own clock rate (6 MHz), since its pfet output
+  switches sit near threshold there.
 - The drift limit holds at each part's flattest code. A one-reading trim at room temperature
   trims the level only, and at code 100 one of the 20 mismatch samples at tt read 85.7 ppm/C, over
   80 ppm/C (Trim procedure, run before the output modes were added).

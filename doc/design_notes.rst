@@ -424,23 +424,31 @@ block with one of them removed:
 
 * The clock's non-overlap gap opened every output switch. The output drain, a node of about
   0.1 pF, slewed on the pair's signal current for the 10 to 20 ns of each gap and then dumped that
-  charge into the mirror gate. A NOR latch in A1 now holds the phases through the gap, so the output
-  chopper makes before it breaks and the input chopper breaks before it makes.
-* The output switches were pfets alone. At ss_cold the drains sit at 0.74 V, a pfet with its gate
-  at ground is below threshold there, and a drain that fell turned its own switch further off: at
-  6 MHz the drains swung 300 mV and A1 lost its gain (733 mV at ss_cold). They are transmission
-  gates now.
+  charge into the mirror gate. A1 now makes its own phases q and qn from P1 and P2, which float on
+  their gate load through the gap, so the output chopper makes before it breaks and the input
+  chopper breaks before it makes.
+* The output switches are pfets, and at ss_cold the drains sit at 0.74 V, where a pfet with its
+  gate at ground is near threshold. A drain that fell turned its own switch further off: at 6 MHz
+  the drains swung 300 mV and A1 lost its gain (733 mV at ss_cold).
 * The pair's gates, 1.5 pF each at 180 um2 a side, were swapped each half period between D1 and the
   trim tap, about 120 kohm, whose own capacitance is a third of a gate's. The tap sagged by two thirds
   of the gate step at every swap and had not recovered by the next; the loop answered by raising the
   tap, and at high rates the sag outgrew it. The pair is now 90 um2 a side, the least the
   architecture's budget for A1's flicker noise allows, and each input has 1.8 pF of its own.
 
-With all three (same runs): tt 501.1, 501.6, 503.7, 513.8 and 537.2 mV at 2, 3, 6, 13 and 20 MHz
-against 500.3 mV with the phases held; ss_cold 498.6 mV at 2 MHz and 528 mV at 13 MHz; ff_hot
-502.0 mV at 2 MHz and 582.7 mV at 20 MHz. The block with its own clock settles at 500.3, 498.5 and
-500.4 mV at tt, ss_cold and ff_hot (powerup bench, schematic). A residue of about 0.4 mV on VREF
-for each MHz at tt and 1.4 mV per MHz at ff_hot is left. Ideal switches in place of either chopper
-changed it by less than half, so most of it is the gates' and drains' charge sharing rather than
-the switches' own charge. These runs have no mismatch, and the trim at 27 C takes up the
-residue's value there.
+Two intermediate fixes were dropped. A NOR latch held the phases through the gap, but its loop made
+ngspice's operating point fail on the extracted core at ss_cold, and it left a residue of about
+0.4 mV on VREF for each MHz at tt. Transmission gates in the output chopper held A1 to 13 MHz at
+ss_cold, but their nfet halves made the operating point fail at some temperatures: the drift bench's
+.dc fell back to ngspice's transient operating point and accepted a state 45 mV high from 40 to
+80 C at tt (328 ppm/C at code 100). With the pfets alone every point converged.
+
+With the phase drivers, pfet switches, the smaller pair and the input capacitors (same kind of runs),
+VREF reads 500.15, 499.50 and 496.83 mV at 2, 6 and 13 MHz at tt against 500.33 mV with the phases
+held; 499.27 and 498.80 mV at 2 and 6 MHz at ss_cold against 499.71 mV, and 731.7 mV at 13 MHz; and
+499.47, 500.03 and 501.76 mV at 2, 6 and 13 MHz at ff_hot against 499.28 mV. The own clock runs at
+2.2 to 3.0 MHz. At ss_cold A1 still regulates at 6 MHz. A core held at 731 mV there carries 2.5
+times its current, which by the clock's rise with current in the latched run at tt (4.9 times the
+rate for 3.6 times the current) drives the clock to about 7 MHz, not 13, so that state does not
+hold itself. This is an estimate from those runs; the powerup bench with the own clock settles
+normally at every corner.
