@@ -175,7 +175,6 @@ generate pair sky130_fd_pr__nfet_01v8_lvt w 10 l 4.5 nf 1 guard 1 topc 0
 generate load sky130_fd_pr__pfet_01v8_lvt w 8 l 20 nf 1 guard 1 topc 0 viagt 90
 generate switch sky130_fd_pr__nfet_01v8_lvt w 1 l 0.5 nf 1 guard 1 botc 0
 generate passp sky130_fd_pr__pfet_01v8_lvt w 3 l 0.35 nf 1 guard 1 topc 0
-generate passn sky130_fd_pr__nfet_01v8_lvt w 1.5 l 0.35 nf 1 guard 1 topc 0
 generate phasep sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 1 botc 0
 generate phasen sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 1 botc 0
 generate drive sky130_fd_pr__pfet_01v8_lvt w 2.45 l 4 nf 2 guard 1 topc 0 viagt 90
@@ -478,35 +477,30 @@ drop 19.0 $drainbus(a) $hop
 via via1 19.0 $hop
 vwire metal2 19.0 $hop $loadbus(a)
 
-# output chopper: transmission gates, the right half mirrored, so that phase one's switches are
-# the mirror image of phase two's
+# output chopper: pfet switches, the right half mirrored, so that phase one's switches are the
+# mirror image of phase two's
 set chopper {
-    xnmirrora passn 27.49 {} a mirror qn
-    xmirrora passp 30.62 {} a mirror q
-    xfirsta passp 33.12 {} a first qn
-    xnfirsta passn 36.25 {} a first q
-    xnfirstb passn 38.95 h b first qn
-    xfirstb passp 42.08 h b first q
-    xmirrorb passp 44.58 h b mirror qn
-    xnmirrorb passn 47.71 h b mirror q
+    xmirrora 30.62 {} a mirror q
+    xfirsta 33.12 {} a first qn
+    xfirstb 42.08 h b first q
+    xmirrorb 44.58 h b mirror qn
 }
-foreach {instance kind x orient side net gate} $chopper {
-    set y [expr {$kind eq "passp" ? 25.9 : 25.7}]
-    place $kind $instance $x $y $orient
+foreach {instance x orient side net gate} $chopper {
+    place passp $instance $x 25.9 $orient
     set outer [expr {$orient eq "h" ? 1 : 0}]
     stripetap $instance $outer $drainbus($side)
     stripeto $instance [expr {1 - $outer}] [set ${net}line]
     gateto $instance bottom [set ${gate}line]
-    set offset [expr {$kind eq "passn" || $orient ne "h" ? -0.6 : 0.6}]
-    ringtie $instance $offset [expr {$kind eq "passp" ? $vddline : $vssline}]
+    ringtie $instance [expr {$outer ? 0.6 : -0.6}] $vddline
 }
 rect nwell 29.2 23.48 34.5 28.32
 rect nwell 40.7 23.48 46.0 28.32
-# drain_a runs on past its last tap so that it crosses two gates of each phase, as drain_b does
-line $drainbus(a) [lindex [stripe xpaira_a 1] 0] [lindex [stripe xnfirsta 1] 0]
-line $drainbus(b) [lindex [stripe xpairb_a 1] 0] [lindex [stripe xnmirrorb 1] 0]
-line $mirrorline 26.5 48.2
-line $firstline 26.5 49.2
+# drain_a runs on past its last tap so that it crosses a q gate and a qn gate, as drain_b crosses
+# two of each
+line $drainbus(a) [lindex [stripe xpaira_a 1] 0] [lindex [stripe xfirsta 1] 0]
+line $drainbus(b) [lindex [stripe xpairb_a 1] 0] [lindex [stripe xmirrorb 1] 0]
+line $mirrorline [lindex [stripe xmirrora 1] 0] [lindex [stripe xmirrorb 0] 0]
+line $firstline [lindex [stripe xfirsta 1] 0] 49.2
 via via1 37.6 $mirrorline
 drop 37.6 $mirrorline $gatey
 via via1 49.2 $firstline
@@ -615,8 +609,8 @@ foreach x {26.6 47.8} y [list $p2line $p1line] {
     drop $x 1.6 $y
     via via1 $x $y
 }
-line $qline -17.7 47.71
-line $qnline -17.7 47.71
+line $qline -17.7 44.58
+line $qnline -17.7 44.58
 
 # compensation and sink filter resistors, under the capacitor
 set barx 87.26
