@@ -239,9 +239,9 @@ down to their ports. The PMOS row has D2, D1 and the PTAT string copy at its cen
 units around them, the other copies outward with the chopper clock's unit outermost, and a dummy
 at each end.
 
-A1 spans the core above the channel. Its input pair and load are each drawn ABBA, the load above
-the pair and the bias row underneath. The four input switches stand to the left of the pair and the
-eight devices of the output chopper to its right, and in both choppers the right half mirrors the
+A1 spans the core above the channel. Its input pair and load are each drawn ABBA, the load above the
+pair and the bias row underneath. The four input switches stand to the left of the pair and the four
+pfet switches of the output chopper to its right, and in both choppers the right half mirrors the
 left, so that the switches of one phase are the mirror image of the other phase's. The two 30 um
 input reservoirs lie over the pair and the load with their metal3 plates on VSS. Their top plates
 come down on metal4 into a gap between them, where INP and INN rise from the bottom edge beside the
