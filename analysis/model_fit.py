@@ -192,8 +192,8 @@ def read_comparison(model_path, circuit_path):
     model = measure.read_table(model_path, ["temperature", "vref", "ibias"], least_rows=len(TEMPERATURES))
     if not np.allclose(model["temperature"], TEMPERATURES):
         raise measure.MeasureError(f"{model_path} does not hold -40 to 85 C by 5 C")
-    circuit = measure.read_table(circuit_path, ["temp-sweep", "v(vref)", "id1", "tap", "ibias"], least_rows=len(TEMPERATURES))
-    if not np.allclose(circuit["temp-sweep"], TEMPERATURES):
+    circuit = measure.read_table(circuit_path, ["temperature", "vref", "id1", "tap", "ibias"], least_rows=len(TEMPERATURES))
+    if not np.allclose(circuit["temperature"], TEMPERATURES):
         raise measure.MeasureError(f"{circuit_path} does not hold -40 to 85 C by 5 C")
     return model, circuit
 
@@ -205,7 +205,7 @@ def compare(model_path, room_path, circuit_path):
     room = measure.read_table(room_path, ["temperature", "vref"], least_rows=1)
     if room["temperature"].size != 1 or room["temperature"][0] != REFERENCE:
         raise measure.MeasureError(f"{room_path} does not hold one row at {REFERENCE:g} C")
-    error = float(np.max(np.abs(model["vref"] - circuit["v(vref)"]))) * 1e3
+    error = float(np.max(np.abs(model["vref"] - circuit["vref"]))) * 1e3
     if np.any(circuit["ibias"] <= 0):
         raise measure.MeasureError(f"{circuit_path} holds an IBIAS that is not positive")
     current_error = float(np.max(np.abs(model["ibias"] - circuit["ibias"]) / circuit["ibias"])) * 100
@@ -216,7 +216,7 @@ def compare(model_path, room_path, circuit_path):
         "vref_error_mv": error,
         "ibias_error_pct": current_error,
         "vref_mv": float(room["vref"][0]) * 1e3,
-        "circuit_vref_mv": float(np.interp(REFERENCE, TEMPERATURES, circuit["v(vref)"])) * 1e3,
+        "circuit_vref_mv": float(np.interp(REFERENCE, TEMPERATURES, circuit["vref"])) * 1e3,
     }
 
 

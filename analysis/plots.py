@@ -129,7 +129,7 @@ def model_curves(place):
     """The model's VREF and the circuit's over temperature at code 100, from one run of the model bench."""
     model, circuit = model_fit.read_comparison(place / "model.dat", place / "circuit.dat")
     working(place, circuit["tap"], circuit["id1"])
-    return model["vref"], circuit["v(vref)"]
+    return model["vref"], circuit["vref"]
 
 
 def code_name(code):

@@ -14,17 +14,69 @@ vvsel vsel_logic 0 {vsel}
 .control
 set num_threads=1
 save v(vref) i(vreplica) i(vload) v(vdd) v(sd1) v(xdut.vr05)
+let count = 26
+let temperatures = vector(count)
+let levels = vector(count)
+let currents = vector(count)
+let taps = vector(count)
+let loads = vector(count)
+let k = 0
+let j = 0
+let t = 0
+let off = 0
+
 tran 0.2u 150u uic
 meas tran vref_powerup_v avg v(vref) from=140u to=150u
 
-* a fresh start: after a transient ngspice finds another operating point
+* a fresh start: after a transient ngspice finds another operating point. The sweep runs from hot
+* to cold with 1 Tohm from every node to ground; at ss_cold a step still failed every method now
+* and then and fell to the zero state, so such a point is solved again by a power-up
 reset
-dc temp -40 85 5
+option rshunt=1e12
+dc temp 85 -40 -5
 let id1 = (v(vdd) - v(sd1)) * (-i(vreplica))
-let tap = v(xdut.vr05)
-let ibias = i(vload)
+while k < count
+  let j = count - 1 - k
+  let const.temperatures[k] = -40 + 5 * k
+  let const.levels[k] = v(vref)[j]
+  let const.currents[k] = id1[j]
+  let const.taps[k] = v(xdut.vr05)[j]
+  let const.loads[k] = i(vload)[j]
+  let k = k + 1
+end
+
+let k = 0
+while k < count
+  let off = abs(const.taps[k] - 0.5) - 0.05
+  if const.currents[k] < 0.5e-6
+    let off = 1
+  end
+  if off > 0
+    reset
+    let t = const.temperatures[k]
+    option temp = $&t
+    tran 0.2u 150u uic
+    meas tran vref_end avg v(vref) from=140u to=150u
+    let id1 = (v(vdd) - v(sd1)) * (-i(vreplica))
+    meas tran id1_end avg id1 from=140u to=150u
+    meas tran tap_end avg v(xdut.vr05) from=140u to=150u
+    meas tran load_end avg i(vload) from=140u to=150u
+    let const.levels[k] = vref_end
+    let const.currents[k] = id1_end
+    let const.taps[k] = tap_end
+    let const.loads[k] = load_end
+  end
+  let k = k + 1
+end
+
+setplot new
+let temperature = const.temperatures
+let vref = const.levels
+let id1 = const.currents
+let tap = const.taps
+let ibias = const.loads
 set wr_singlescale
 set wr_vecnames
-wrdata @OUT@ v(vref) id1 tap ibias
+wrdata @OUT@ vref id1 tap ibias
 .endc
 .end

@@ -113,7 +113,7 @@ def comparison_files(path, model_vref, circuit_vref, current=1.4e-6, room=0.5, m
     write(path / "model.dat", ["temperature", "vref", "ibias"],
           [(t, v, i) for t, v, i in zip(TEMPERATURES, model_vref, model_ibias)])
     write(path / "room.dat", ["temperature", "vref", "ibias"], [(27.0, room, 1e-5)])
-    write(path / "circuit.dat", ["temp-sweep", "v(vref)", "id1", "tap", "ibias"],
+    write(path / "circuit.dat", ["temperature", "vref", "id1", "tap", "ibias"],
           [(t, v, current, v / ratio, 1e-5) for t, v in zip(TEMPERATURES, circuit_vref)])
     return model_fit.compare(path / "model.dat", path / "room.dat", path / "circuit.dat")
 
@@ -198,3 +198,4 @@ def test_compare_refuses_a_room_file_at_another_temperature(tmp_path):
     write(tmp_path / "room.dat", ["temperature", "vref", "ibias"], [(25.0, 0.5, 1e-5)])
     with pytest.raises(measure.MeasureError):
         model_fit.compare(tmp_path / "model.dat", tmp_path / "room.dat", tmp_path / "circuit.dat")
+

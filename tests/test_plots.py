@@ -87,7 +87,7 @@ def model_run(folder, offset=0.7e-3, current=1.5e-6):
     circuit = 0.5 + 1e-6 * (plots.TEMPERATURES - 27)
     write(folder / "model.dat", ["temperature", "vref", "ibias"],
           [(t, v + offset, 1e-5) for t, v in zip(plots.TEMPERATURES, circuit)])
-    write(folder / "circuit.dat", ["temp-sweep", "v(vref)", "id1", "tap", "ibias"],
+    write(folder / "circuit.dat", ["temperature", "vref", "id1", "tap", "ibias"],
           [(t, v, current, v, 1e-5) for t, v in zip(plots.TEMPERATURES, circuit)])
 
 

@@ -152,8 +152,8 @@ signoff notes of the drift bench that an operating point converged only by ngspi
 fallback. The bench solves each point as an operating point of its own, solves a point outside the
 working state again by a power-up, and confirms the flattest code by power-ups at -40, 25 and 85 C
 within 0.1 mV, so no point that it uses is the fallback's (design notes). Every open item is listed
-in `signoff/pending`: the chopped A1, the drawing of the other blocks and the trim search, which
-are planned and not built.
+in `signoff/pending`: the drawing of the other blocks and the trim search, which are planned and
+not built.
 
 These runs were made outside CI, on 2026-12-25, with the core extracted unless stated:
 
