@@ -486,14 +486,16 @@ Layout
 
 .. image:: hv_core_layout.png
 
-hv_core is 145.4 by 182.6 um (26,550 um2), drawn by ``make layout`` from the Magic scripts in
+hv_core is 161.0 by 192.4 um (30,976 um2), drawn by ``make layout`` from the Magic scripts in
 ``layout/``. The 3x3 pnp array has D1 at its centre, the four D2 units on its edges and dummies at
 its corners. The resistor units stand in three rows at one pitch and orientation with dummies at
 every row end, R1 in the centre of the middle row, R2 on both sides of it, then R3 + R4 and R5 at
 both ends. C_F is four MIM plates over the upper two resistor rows, their bottom plates on VSS. The
-PMOS copies share one row with D2, D1 and the PTAT string copy at its centre, and A1's input and
-load pairs are each drawn ABBA. Every port is on metal3 at the bottom edge, A1O at the top. The
-other blocks are not drawn yet.
+PMOS copies share one row with D2, D1 and the PTAT string copy at its centre and the clock's copy
+outermost. A1's input and load pairs are each drawn ABBA, and each of its choppers is drawn with one
+phase's switches the mirror image of the other's. P1 and P2 run on levels of their own, shielded
+by VSS, clear of the diodes and of A1's inputs. Every port is on metal3 at the bottom edge, A1O at
+the top. The other blocks, hv_clock among them, are not drawn yet.
 
 Known limits and open items
 ---------------------------
@@ -502,6 +504,11 @@ The list of open items is ``signoff/pending``; CI prints it at the end of every 
 
 - At ss_cold A1 regulates up to about three times its own clock rate (6 MHz), since its pfet output
   switches sit near threshold there.
+- hv_core covers 30,976 um2, 3% over the 0.03 mm2 that the architecture budgets for it; the
+  chopper's switches, input capacitors and shielded clock lines added about 4,400 um2.
+- The noise figures are from .noise with A1's phases held, an estimate for the chopped circuit:
+  ngspice has no periodic noise analysis. They count the pair's flicker noise at 100 kHz, which
+  the chopper moves to f_chop.
 - The drift limit holds at each part's flattest code. A one-reading trim at room temperature
   trims the level only, and at code 100 one of the 20 mismatch samples at tt read 85.7 ppm/C, over
   80 ppm/C (Trim procedure, run before the output modes were added).
