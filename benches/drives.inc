@@ -6,10 +6,6 @@ vcode code 0 {code}
 * gear integration: trapezoidal ringing fakes currents after each step
 .options method=gear
 
-* operating points and .dc steps get 400 Newton iterations: with the chopped A1 at ss_cold under
-* the kit's hsa setting, a .dc temperature step from -30 to -35 C failed within the default 50 and
-* fell to the zero state
-.options itl1=400 itl2=400
 
 * supply through its source resistance
 rsup vdd_s vdd 0.5
