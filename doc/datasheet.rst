@@ -79,6 +79,13 @@ VSEL change              with EN low             see Output modes
 Electrical characteristics
 --------------------------
 
+The tables of this section are from the sign-off run of 2026-12-25 on the circuit before A1 was
+chopped, and have not been redrawn. The chopped circuit's CI run of 2026-12-26 is given in the
+README's results: it meets every row but the drift rows, ibias_change and the noise stretch rows
+at ss_cold, whose operating points on the extracted core go wrong (design notes), and its VREF with
+the block's own clock sits 2.6 to 3.9 mV under these tables' levels. The section "Chopper and
+clock" gives the chopper's own figures.
+
 Trim code 100, VSEL low, VREF loaded by 5 pF and a gate, IBIAS into 0.75 V. Typical is the corner
 tt (1.8 V, 27 C); minimum and maximum are taken over tt, ss_cold (ss, 1.62 V, -40 C, passives high)
 and ff_hot (ff, 1.98 V, 85 C, passives low). Every figure is from the sign-off run ``signoff run
@@ -244,45 +251,44 @@ the output switches make before they break.
 
 hv_clock is a three-stage ring starved by a copy of the core's PTAT current, followed by a toggle
 and a non-overlap gate. It runs only once the core conducts, and is slowest at ss_cold. EN low
-stops it with P1 high. Its figures, from the powerup bench with the block's own clock (``signoff
-sim`` of 2026-12-25, schematic), VSEL low:
+stops it with P1 high. Its figures, from the powerup bench with the block's own clock in the CI
+run of 2026-12-26 (core extracted), VSEL low:
 
 =================================== ========== ========== ========== =============================
 Figure                              ss_cold    tt         ff_hot     Note
 =================================== ========== ========== ========== =============================
-f_chop                              2.242      2.804      2.997      MHz, at least 2 (row
+f_chop                              2.200      2.756      2.860      MHz, at least 2 (row
                                                                      chop_frequency)
-P1 high, share of the period        0.440      0.449      0.469
-Non-overlap gap, shortest           21.2       14.6       0.29       ns [10]
-VREF with the own clock             498.49     500.33     500.45     mV
-Supply current at f_chop            47         87         52         nA, amplitude
-Supply current at 2 f_chop          1850       2515       56         nA, amplitude [10]
-Supply current at 3 f_chop          133        167        122        nA, amplitude
-Supply current at 4 f_chop          2530       2207       162        nA, amplitude [10]
-Supply current at 5 f_chop          152        77         79         nA, amplitude
+P1 high, share of the period        0.441      0.451      0.461
+Non-overlap gap, shortest           22.4       14.8       10.9       ns
+VREF with the own clock             495.05     496.82     496.21     mV
+Supply current at f_chop            40         75         186        nA, amplitude
+Supply current at 2 f_chop          2631       3808       4948       nA, amplitude
+Supply current at 3 f_chop          83         142        137        nA, amplitude
+Supply current at 4 f_chop          3293       4146       6337       nA, amplitude
+Supply current at 5 f_chop          216        218        314        nA, amplitude
 =================================== ========== ========== ========== =============================
 
 The supply current's lines are the amplitudes of its projections onto f_chop and its harmonics over
-the run's last 20 us. Its even lines are the largest, as the gates switch on both phases.
+the run's last 20 us. Its even lines are the largest, as the gates switch on both phases. At
+ff_hot ngspice's default tolerances have been seen to double one toggle in about 60 periods, which
+shortens one period and breaks the projection's phase (design notes); it did not occur in this run.
 
-VREF ripple at f_chop is at most 0.239 mV peak to peak over 10 mismatch samples at tt and 10 at
-ss_cold (ripple bench, 2 MHz bench clock, pin bare but for C_F, reltol 1e-5), against the 0.5 mV
-row. With the phases chopped from a bench clock, VREF reads 500.15 mV at 2 MHz and 499.50 mV at
-6 MHz at tt against 500.33 mV with the phases held, 499.27 and 498.80 mV at ss_cold against
-499.71 mV, and 499.47 and 500.03 mV at ff_hot against 499.28 mV (whole block, schematic, design
-notes). A1 still regulates at 6 MHz at ss_cold, about three times its own clock there, and at
-13 MHz at tt and ff_hot.
+VREF ripple at f_chop is at most 0.090 mV peak to peak over 10 mismatch samples at tt and 10 at
+ss_cold (ripple bench in the same run, 2 MHz bench clock, pin bare but for C_F, reltol 1e-5),
+against the 0.5 mV row. On the schematic, with the phases chopped from a bench clock, VREF reads
+500.15 mV at 2 MHz and 499.50 mV at 6 MHz at tt against 500.33 mV with the phases held, 499.27 and
+498.80 mV at ss_cold against 499.71 mV, and 499.47 and 500.03 mV at ff_hot against 499.28 mV
+(design notes). A1 still regulates at 6 MHz at ss_cold, about three times its own clock there, and
+at 13 MHz at tt and ff_hot. With the core extracted, VREF with the own clock sits 2.6 to 3.9 mV
+under the level with the phases held; the cause has not been traced yet.
 
 Mismatch samples of the powerup bench are chopped from a bench clock at 2 MHz from 60 us, since
-the block's own clock costs about 270 s of CPU a sample. With 30 samples at ss_cold, VREF spans
-493.03 to 505.95 mV with a sigma of 3.39 mV (``signoff sim`` of the powerup bench, schematic),
-against 4.99 mV unchopped (VREF error split). The noise bench holds the phases, so its figure
-counts the pair's flicker noise at 100 kHz as if A1 were not chopped.
-
-[10] At ff_hot with VSEL low one toggle in about 60 periods doubled in this run, an artefact of
-ngspice's default tolerances (design notes). It shortens one period, which sets the shortest gap,
-and breaks the phase of the projection, so the even lines read low there. With VSEL high at
-ff_hot the same run gives a gap of 10.7 ns and 3541 and 5008 nA at 2 and 4 f_chop.
+the block's own clock costs about 270 s of CPU a sample. With 30 samples at ss_cold in the CI run,
+VREF spans 490.42 to 503.75 mV with a sigma of 3.01 mV, against 4.99 mV unchopped (VREF error
+split); 65 samples of ``make mismatch``, stopped early, gave a sigma of 2.84 mV. The noise bench
+holds the phases, so its figure counts the pair's flicker noise at 100 kHz as if A1 were not
+chopped.
 
 VREF error split
 ----------------

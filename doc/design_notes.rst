@@ -452,3 +452,39 @@ times its current, which by the clock's rise with current in the latched run at 
 rate for 3.6 times the current) drives the clock to about 7 MHz, not 13, so that state does not
 hold itself. This is an estimate from those runs; the powerup bench with the own clock settles
 normally at every corner.
+
+Operating points with the chopped A1
+------------------------------------
+
+The model bench's whole-circuit sweep (.dc of temperature at code 100) fell to the zero state at
+ss_cold on the extracted core: from -40 C up, the first point failed every method, and from 85 C
+down, a step from -30 to -35 C did the same at one run and the step into -40 C at another, each
+depending on the mode. 400 Newton iterations in place of ngspice's default fixed one case and not
+the next, and made every drift run about twice as slow, as every failing attempt ran to the limit.
+The sweep now runs from hot to cold with 1 Tohm from every node to ground, and a point outside the
+working state is solved again by a power-up at its temperature, as the drift bench does (model
+bench at ss_cold, 2026-12-26: two points of 26 in each mode). A NOR latch that held A1's phases
+made the stability bench's operating point fail on the extracted core in one phase or the other,
+depending only on the netlist's node order; the phase drivers that replaced it have no loop. A
+nodeset on the latch's nodes would have needed the schematic's and the extracted core's names
+together, and ngspice stops with a syntax error on a nodeset of a missing node whose value is an
+expression.
+
+Operating points at ss_cold on the extracted core
+-------------------------------------------------
+
+The CI run of 2026-12-26 (commit 86b38e7, core extracted) missed the drift row at ss_cold and left
+ibias_change unmeasured there, and the noise bench read the failing figure at ss_cold. Each is a DC
+solution of the chopped A1 at -40 C on the slow corner. In the drift bench the power-ups at -40, 25
+and 85 C (503.4, 506.1 and 507.0 mV at code 101) disagreed with the operating points by more than the
+0.1 mV the bench allows, so no code was confirmed. The ibias bench's .dc and the noise bench's
+operating point fell to the zero state. The stability bench, whose loops are broken at the
+amplifiers' outputs, converged at the same corner, and the schematic core converged everywhere.
+
+The likely cause is the output chopper. At ss_cold and -40 C its pfet switches sit near threshold
+with no DC current, so in an operating point the mirror gate and the first-stage output hang on a
+conductance not far above ngspice's gmin, and a solution a few millivolts off passes. The
+transmission gates that removed this at ss_cold made the operating point fail at tt from 40 to 80 C.
+The fix planned is in the circuit: a load of lower VSG (wider and shorter, which the chopper allows,
+as the load's mismatch is chopped too), so that the drains and the switches' sources sit higher at
+ss_cold, or nfet halves again once their own failure is understood. It has not been tried yet.

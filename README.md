@@ -81,72 +81,97 @@ capacitance is shared with the string, and the 0.5 V tap and IBIAS leave their b
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone on 2026-12-25
-(`signoff run signoff/halfvolt.toml`, verdict SIGNOFF PASS). In that run hv_core is simulated from
-the netlist that Magic extracts from its layout, with its wiring capacitance, and the other blocks
-are schematics with estimated wire loads (signoff's tables label every figure of this configuration
-"schematic"; the run's netlists show the extracted core). The whole of `.ci/run` took 722 s on 8 cores and 78 CPU minutes (4,649 s user and 43 s system,
-measured with `/usr/bin/time` around it), of which the halfvolt sign-off's simulations took 667 s;
-on 2 cores it would take about 40 minutes. The datasheet,
-`doc/datasheet.rst`, gives the same run's figures as minimum, typical and maximum, with the curves,
-the VREF error split and the trim procedure. Worst is the value furthest towards the limit over the
-corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C,
-passives low).
+The last CI run, `.ci/run` on a clean clone of commit 86b38e7 on 2026-12-26 (`signoff run
+signoff/halfvolt.toml`), ended in SIGNOFF FAIL. With A1 chopped, the DC solutions of the extracted
+core at ss_cold went wrong: the drift rows (drift, drift09) read the failing figure there because no
+code's power-ups agreed with its operating points, ibias_change was not measured because the ibias
+bench's .dc fell to the zero state at ss_cold, and the noise stretch rows read the failing figure at
+ss_cold for the same reason (design notes, "Operating points at ss_cold on the extracted core").
+These are open, and the fix is the next step. Every other row was met. In that run hv_core is
+simulated from the netlist that Magic extracts from its layout, with its wiring capacitance, and
+the other blocks are schematics with estimated wire loads (signoff's tables label every figure of
+this configuration "schematic"; the run's netlists show the extracted core). Worst is the value
+furthest towards the limit over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives
+high) and ff_hot (ff, 1.98 V, 85 C, passives low). The corners run the block with its own clock;
+the mismatch samples and the ripple bench chop A1 from a 2 MHz bench clock.
 
 | row | limit | worst | at | range over corners or samples |
 |---|---|---|---|---|
-| vref_typical | 495 to 505 mV | 499.59 mV | tt | |
-| vref_corners | 485 to 515 mV | 498.44 mV | ff_hot | 498.44 to 499.59 mV |
-| ibias_typical | 9.7 to 10.3 uA | 9.935 uA | tt | |
-| ibias_corners | 7.5 to 12.5 uA | 11.311 uA | ff_hot | 8.838 to 11.311 uA |
-| vref_spread, 30 mismatch samples, code 100 | 475 to 525 mV | 509.62 mV | ss_cold | 489.22 to 509.62 mV |
-| drift, best code | at most 80 ppm/C | 22.8 ppm/C | ss_cold | 21.6 to 22.8 ppm/C, code 100 at each corner |
-| line_regulation | at most 5 mV/V | 0.93 mV/V | ff_hot | 0.61 to 0.93 mV/V |
-| ibias_change | at most 10% | 0.77% | ss_cold | 0.64 to 0.77% |
-| pm_a1 | at least 50 deg | 73.1 deg | ff_hot | 73.1 to 74.9 deg |
-| pm_a2 | at least 50 deg | 58.4 deg | ff_hot | 58.4 to 65.1 deg |
-| pm_a3 | at least 50 deg | 82.1 deg | ss_cold | 82.1 to 88.5 deg |
-| startup | at most 50 us | 27.2 us | ss_cold | 18.9 to 27.2 us |
-| supply_current, less IBIAS | at most 45 uA | 30.6 uA | tt | |
-| model_agreement | at most 2 mV | 0.833 mV | ss_cold | 0.752 to 0.833 mV |
-| drift_yield, stretch, 20 samples | at least 0.95 | 1.0 | tt | |
-| noise at 100 kHz, stretch | at most 300 nV/rtHz | 244.8 nV/rtHz | ff_hot | 178.1 to 244.8 nV/rtHz |
-| enable_settle (own row) | at most 50 us | 32.5 us | ss_cold | 15.7 to 32.5 us, the worst in the 0.9 V window |
-| enable_vref (own row) | 485 to 515 mV | 498.44 mV | ff_hot | 498.44 to 499.59 mV |
-| enable_vref09 (own row) | 873 to 927 mV | 896.33 mV | ff_hot | 896.33 to 898.44 mV |
-| gm_a1 (own row) | at least 10 dB | 18.6 dB | tt | 18.6 to 19.5 dB |
-| gm_a2 (own row) | at least 10 dB | 15.9 dB | ff_hot | 15.9 to 18.4 dB |
-| gm_a3 (own row) | at least 10 dB | 12.0 dB | tt | 12.0 to 12.5 dB |
+| vref_typical | 495 to 505 mV | 496.82 mV | tt | |
+| vref_corners | 485 to 515 mV | 495.05 mV | ss_cold | 495.05 to 496.82 mV |
+| ibias_typical | 9.7 to 10.3 uA | 9.871 uA | tt | |
+| ibias_corners | 7.5 to 12.5 uA | 11.253 uA | ff_hot | 8.759 to 11.253 uA |
+| vref_spread, 30 mismatch samples, code 100 | 475 to 525 mV | 490.42 mV | ss_cold | 490.42 to 503.75 mV, sigma 3.01 mV |
+| drift, best code | at most 80 ppm/C | missed: failing figure | ss_cold | 22.99 ppm/C at ff_hot, 23.96 at tt |
+| line_regulation | at most 5 mV/V | 0.97 mV/V | ff_hot | 0.68 to 0.97 mV/V |
+| ibias_change | at most 10% | not measured at ss_cold | | 0.63 and 0.69% at ff_hot and tt |
+| pm_a1 | at least 50 deg | 62.1 deg | ff_hot | 62.1 to 62.9 deg |
+| pm_a2 | at least 50 deg | 58.4 deg | ff_hot | 58.4 to 65.2 deg |
+| pm_a3 | at least 50 deg | 82.2 deg | ss_cold | 82.2 to 88.6 deg |
+| startup | at most 50 us | 31.8 us | ss_cold | 19.0 to 31.8 us |
+| supply_current, less IBIAS | at most 45 uA | 31.8 uA | tt | |
+| model_agreement | at most 2 mV | 0.557 mV | ss_cold | 0.484 to 0.557 mV |
+| drift_yield, stretch, 20 samples | at least 0.95 | 1.0 | tt | 13.4 to 43.4 ppm/C |
+| noise at 100 kHz, stretch | at most 300 nV/rtHz | missed: failing figure | ss_cold | 248.6 nV/rtHz at tt, 287.1 at ff_hot |
+| chop_frequency (own row) | at least 2 MHz | 2.200 MHz | ss_cold | 2.200 to 2.860 MHz |
+| ripple (own row), 10 samples at tt and at ss_cold | at most 0.5 mV | 0.090 mV | tt | 0.025 to 0.090 mV |
+| powerdown (own row) | at most 0.2 uA | 0.106 uA | ff_hot | 0.029 to 0.106 uA |
+| pm_a1_phase2, gm_a1_phase2 (own rows) | at least 50 deg, 10 dB | 62.2 deg, 11.56 dB | ff_hot, ss_cold | |
+| enable_settle (own row) | at most 50 us | 38.8 us | ss_cold | 15.9 to 38.8 us |
+| enable_vref (own row) | 485 to 515 mV | 495.05 mV | ss_cold | 495.05 to 496.82 mV |
+| enable_vref09 (own row) | 873 to 927 mV | 890.25 mV | ss_cold | 890.25 to 893.45 mV |
+| gm_a1 (own row) | at least 10 dB | 11.47 dB | ss_cold | 11.47 to 12.59 dB |
+| gm_a2 (own row) | at least 10 dB | 16.5 dB | ff_hot | 16.5 to 19.5 dB |
+| gm_a3 (own row) | at least 10 dB | 11.96 dB | tt | 11.96 to 12.46 dB |
 | model_vref (own row) | 485 to 515 mV | 500.77 mV | ss_cold | 499.49 to 500.77 mV |
-| lowsupply_ripple (own row) | at most 1 mV | 0.00064 mV | ff_hot | 0.00008 to 0.00064 mV |
-| brownout_recovery (own row) | at most 50 us | 19.6 us | ss_cold | 8.9 to 19.6 us |
+| lowsupply_ripple (own row) | at most 1 mV | 0.0020 mV | ff_hot | 0.0001 to 0.0020 mV |
+| brownout_recovery (own row) | at most 50 us | 20.2 us | ss_cold | 9.3 to 20.2 us |
 
 The rows of the 0.9 V mode are the project's own, each the 0.5 V row scaled by 1.8 where it is in
 volts, and run the same benches with VSEL high (`at = {vsel = 1}`):
 
 | row | limit | worst | at | range over corners or samples |
 |---|---|---|---|---|
-| vref09_typical | 891 to 909 mV | 898.44 mV | tt | |
-| vref09_corners | 873 to 927 mV | 896.33 mV | ff_hot | 896.33 to 898.44 mV |
-| vref09_spread, 30 mismatch samples, code 100 | 855 to 945 mV | 880.13 mV | ss_cold | 880.13 to 916.93 mV |
-| drift09, best code | at most 80 ppm/C | 21.7 ppm/C | ss_cold | 20.5 to 21.7 ppm/C, code 100 at each corner |
-| line09 | at most 9 mV/V | 1.67 mV/V | ff_hot | 1.09 to 1.67 mV/V |
-| startup09 | at most 50 us | 37.7 us | ss_cold | 25.7 to 37.7 us |
-| noise09 at 100 kHz, stretch | at most 540 nV/rtHz | 290.7 nV/rtHz | ff_hot | 191.4 to 290.7 nV/rtHz |
-| model09_agreement | at most 3.6 mV | 1.50 mV | ss_cold | 1.35 to 1.50 mV |
+| vref09_typical | 891 to 909 mV | 893.45 mV | tt | |
+| vref09_corners | 873 to 927 mV | 890.35 mV | ss_cold | 890.35 to 893.45 mV |
+| vref09_spread, 30 mismatch samples, code 100 | 855 to 945 mV | 883.00 mV | ss_cold | 883.00 to 905.88 mV, sigma 5.21 mV |
+| drift09, best code | at most 80 ppm/C | missed: failing figure | ss_cold | 21.83 ppm/C at ff_hot, 22.78 at tt |
+| line09 | at most 9 mV/V | 1.74 mV/V | ff_hot | 1.20 to 1.74 mV/V |
+| startup09 | at most 50 us | 34.5 us | ss_cold | 25.6 to 34.5 us |
+| noise09 at 100 kHz, stretch | at most 540 nV/rtHz | missed: failing figure | ss_cold | 281.1 nV/rtHz at tt, 341.3 at ff_hot |
+| model09_agreement | at most 3.6 mV | 1.004 mV | ss_cold | 0.868 to 1.004 mV |
+
+With its own clock and the core extracted, VREF settles 2.6 to 3.9 mV below the level with the
+phases held (498.85 to 499.93 mV in the same run's stability bench), against about 0.2 mV on the
+schematic (powerup bench with `--schematic`, 2026-12-25), and the mismatch samples, chopped from
+the bench clock, average 495.32 mV at ss_cold. The layout's coupling between the phases is the
+suspect; it has not been traced yet.
 
 The drawn core has a configuration of its own, `signoff/hv_core.toml`, in which hv_core passes
-Magic and KLayout DRC and LVS (225 devices and 23 ports) and its one row, vref_extracted (485 to
-515 mV), reads 499.59 mV at tt, 498.71 mV at ss_cold and 498.44 mV at ff_hot in the same CI run.
+Magic and KLayout DRC and LVS (245 devices and 26 ports) and its one row, vref_extracted (485 to
+515 mV), reads 496.82 mV at tt, 495.05 mV at ss_cold and 496.21 mV at ff_hot with the block's own
+clock, in the same CI run, which ends in SIGNOFF PASS for hv_core.
 
-Three planted faults are caught. a2_inputs_swapped (A2's inputs exchanged in halfvolt_open, a
-block that stays schematic) is caught by vref_typical: VREF falls to 219.1 mV at tt.
+The whole of `.ci/run` took 55 minutes 44 s and 305 CPU minutes (18,224 s user and 97 s system,
+measured with `/usr/bin/time` around it), of which the halfvolt sign-off's simulations took 2,603 s.
+That is over the 200 CPU minutes and the 30 minutes on 8 cores that CI is meant to keep, and for
+its first 17 minutes a `make mismatch` run shared the machine. The drift bench, which solves both
+chopper phases at every point, and the clocked power-up, enable and power-down benches take most
+of it; cutting it is open, with the ss_cold operating points.
+
+Four planted faults are caught. a2_inputs_swapped (A2's inputs exchanged in halfvolt_open, a
+block that stays schematic) is caught by vref_typical: VREF falls to 216.5 mV at tt.
 d2_unit_missing (one D2 unit drawn and netlisted as a dummy, in the layout script and hv_diodes
 together, the GDS rebuilt) is caught by model_vref: the model's ln N follows the diode block's
 simulation, and its VREF at 27 C falls to 451.48 to 452.64 mV. model_agreement alone would not
 catch it, as the model and the transistors move together. d2_emitter_open (the via from one D2
 emitter to its ring left out of the layout script, the GDS rebuilt) is caught by the LVS of
-`signoff/hv_core.toml`, which finds three pnp groups against two and a floating emitter.
+`signoff/hv_core.toml`, which finds three pnp groups against two and a floating emitter. chopper_phase_swapped
+(q and qn exchanged on the gates of the output chopper's four switches, in hv_a1 and its layout
+script together, the GDS rebuilt) is caught by pm_a1: A1's gain changes sign, VREF falls to about
+256 mV with the phases held, and the stability bench gives the failing figure at every corner.
+With the block's own clock the same fault latches VREF at 805 mV and runs the clock at 13.5 MHz,
+which costs about 38 CPU minutes a power-up, so the fault is judged on the stability bench.
 
 signoff notes of the drift bench that an operating point converged only by ngspice's transient
 fallback. The bench solves each point as an operating point of its own, solves a point outside the
@@ -155,7 +180,12 @@ within 0.1 mV, so no point that it uses is the fallback's (design notes). Every 
 in `signoff/pending`: the drawing of the other blocks and the trim search, which are planned and
 not built.
 
-These runs were made outside CI, on 2026-12-25, with the core extracted unless stated:
+These runs were made outside CI, on 2026-12-25, with the core extracted unless stated, and except for
+the first, on the circuit before A1 was chopped; they have not been run again since:
+
+- `make mismatch` with A1 chopped (2026-12-26), stopped after 65 of its 300 samples at ss_cold with
+  VSEL low to leave the machine to the CI run: VREF 489.78 to 503.75 mV, mean 495.39 mV, sigma
+  2.84 mV, against 5.39 mV unchopped below. The samples chop A1 from a 2 MHz bench clock.
 
 - `make drift-yield` (the drift bench on 100 mismatch samples at ss_cold, each at its own best
   code, record `doc/drift_yield.txt`): every one of the 100 samples
