@@ -178,7 +178,7 @@ fallback. The bench solves each point as an operating point of its own, solves a
 working state again by a power-up, and confirms the flattest code by power-ups at -40, 25 and 85 C
 within 0.1 mV, so no point that it uses is the fallback's (design notes). Every open item is listed
 in `signoff/pending`: the drawing of the other blocks and the trim search, which are planned and
-not built.
+not built, the drift and ibias_change rows at ss_cold with A1 chopped, and CI's time.
 
 These runs were made outside CI, on 2026-12-25, with the core extracted unless stated, and except for
 the first, on the circuit before A1 was chopped; they have not been run again since:
