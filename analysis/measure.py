@@ -10,6 +10,10 @@ class MeasureError(Exception):
     pass
 
 
+# how hv_core was simulated, in the words of the records
+CORE_WORDS = {"extracted": "hv_core extracted", "schematic": "hv_core from its schematics (--schematic)"}
+
+
 def read_table(path, columns, least_rows=2):
     """Named columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:

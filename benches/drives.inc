@@ -6,7 +6,6 @@ vcode code 0 {code}
 * gear integration: trapezoidal ringing fakes currents after each step
 .options method=gear
 
-
 * supply through its source resistance
 rsup vdd_s vdd 0.5
 

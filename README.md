@@ -305,7 +305,7 @@ metal3 at the bottom edge (A1O at the top). The picture is drawn by `make pictur
 | R_B | 203 kohm of res_high_po and 32 kohm of res_generic_po |
 | A1 | nfet_01v8_lvt pair of 2 x 10/4.5 a side (90 um2) at 1.4 uA a side, pfet_01v8_lvt load of 2 x 8/20 a side, 4.1 pF Miller capacitor, 1.8 pF on each input, output sink gate filtered by 100 kohm and about 1.3 pF |
 | A1's choppers | input nfet_01v8_lvt 1/0.5; output pfet_01v8_lvt 3/0.35 |
-| chopper clock | 2.24, 2.80 and 3.00 MHz at ss_cold, tt and ff_hot, non-overlap gap 10 to 21 ns (powerup bench, schematic) |
+| chopper clock | 2.20, 2.76 and 2.86 MHz at ss_cold, tt and ff_hot, non-overlap gap 10.9 to 22.4 ns (powerup bench of the CI run of 2026-12-26, core extracted) |
 | A2, A3 | two-stage Miller; A2 with an nfet_01v8_lvt pair, A3 with a pfet_01v8_lvt pair |
 
 ## Use
