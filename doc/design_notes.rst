@@ -488,3 +488,12 @@ transmission gates that removed this at ss_cold made the operating point fail at
 The fix planned is in the circuit: a load of lower VSG (wider and shorter, which the chopper allows,
 as the load's mismatch is chopped too), so that the drains and the switches' sources sit higher at
 ss_cold, or nfet halves again once their own failure is understood. It has not been tried yet.
+
+The split read a log that the powerup bench no longer writes
+-------------------------------------------------------------
+
+``make split`` read each run's vref_mv from ``run.log``, the log of a plain deck. Once the powerup
+bench became a command bench, that file no longer existed and the split could not have read a
+single run. ``analysis/split.py`` now reads the bench's ngspice log, ``powerup.log``, and the split
+runs VSEL low alone (``--at vsel=0``), whose folders carry the mode in their names. It has not been
+run again since (README).
