@@ -207,9 +207,9 @@ Supply at which VREF works  1.15 V     1.28 V     1.48 V     lowest 10 mV step, 
 VREF ripple, supply held    0.0006 mV  0.0004 mV  0.0001 mV  worst step from 1.0 to 1.62 V [8]
 =========================== ========== ========== ========== ==================================
 
-Wait for the times below before trusting VREF. They run from the start of a 10 us supply ramp from
-zero, from the supply's return after 20 us at 1.0 or 0.6 V with 1 us edges, and from EN's return
-after 1 us low, VSEL low [9]:
+The times and peaks in the table below are of the circuit before A1 was chopped. They run from the
+start of a 10 us supply ramp from zero, from the supply's return after 20 us at 1.0 or 0.6 V with
+1 us edges, and from EN's return after 1 us low, VSEL low [9]:
 
 =============================== ======= ======= ======= ==========================================
 Event, figure                   ff_hot  tt      ss_cold Note
@@ -225,11 +225,12 @@ EN low for 1 us, trusted after  8.86    15.43   18.39   us
 EN low for 1 us, VREF peak      498.44  499.60  498.71  mV
 =============================== ======= ======= ======= ==========================================
 
-VREF can therefore be trusted 28 us after the start of a 10 us supply ramp, 20 us after the supply
-returns from a brown-out and 19 us after EN rises, at every corner, with VSEL low; with VSEL high
-the start-up takes up to 37.7 us and the settling after EN up to 32.5 us. Apart from 0.37 us after
-the dip to 0.6 V at ss_cold, VREF does not pass through 450 to 550 mV before the core carries its
-current. At ff_hot the block runs through a dip to 1.0 V, as the supply monitor (trip 1.08 V
+With A1 chopped, VREF can be trusted 32 us after the start of a 10 us supply ramp and 21 us after
+the supply's or EN's return, at every corner, with VSEL low (sign-off run of the chopped circuit,
+README results: start-up up to 31.8 us, recovery up to 20.2 us, both at ss_cold); with VSEL high,
+before A1 was chopped, the start-up took up to 37.7 us and the settling after EN up to 32.5 us.
+With A1 chopped, VREF overshoots above 550 mV during a power-up at ss_cold and after a dip to 1.0 V
+at tt, and a load on VREF must bear it. At ff_hot the block runs through a dip to 1.0 V, as the supply monitor (trip 1.08 V
 there) is too slow to act within 20 us, and VREF rises to 717 mV for some microseconds on the
 supply's return; a load on VREF must bear it.
 

@@ -270,3 +270,7 @@ extracted).
      - minor
      - The ripple bench runs at reltol 1e-5.
      - ripple bench
+   * - The datasheet's restart section described the circuit before A1 was chopped.
+     - minor
+     - Its table says so; trust times and the overshoot above 550 mV come from the chopped run.
+     - README results (CI run of 2026-12-26)
