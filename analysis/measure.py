@@ -52,6 +52,19 @@ def final_value(time, values, window):
     return float(np.mean(values[tail]))
 
 
+def mean_over(time, values, start, end):
+    """Time average of values from start to end by the trapezoid rule, so that a clocked run's dense
+    samples around its edges weigh no more than the sparse ones between them."""
+    time, values = np.asarray(time), np.asarray(values)
+    inside = (time >= start) & (time <= end)
+    if inside.sum() < 2:
+        raise MeasureError(f"too few samples from {start * 1e6:.2f} to {end * 1e6:.2f} us")
+    span, level = time[inside], values[inside]
+    if span[-1] <= span[0]:
+        raise MeasureError("the averaging window holds no time")
+    return float(np.sum((level[1:] + level[:-1]) * np.diff(span)) / 2 / (span[-1] - span[0]))
+
+
 def settle_time(time, values, start=0.0, tolerance=0.01, window=10e-6, current=None, least=0.5e-6):
     """Time from start until values stay within tolerance of their final value, and current, where
     given, at least least; inf if they never do."""

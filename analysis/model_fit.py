@@ -198,9 +198,40 @@ def read_comparison(model_path, circuit_path):
     return model, circuit
 
 
-def compare(model_path, room_path, circuit_path):
-    """Largest distance in mV between the model's VREF and the circuit's, over the same temperatures,
-    the largest distance of IBIAS in percent of the circuit's, and the model's VREF at 27 C."""
+CLOCKED_WINDOW = (15e-6, 30e-6)
+
+
+def read_clocked(paths, window=CLOCKED_WINDOW):
+    """VREF and IBIAS of the circuit with its own clock, one run a temperature ({celsius: path}), each
+    averaged over the window, and whether any run had its clock stopped or left its working state."""
+    start, end = window
+    temperatures, levels, currents, failing = [], [], [], False
+    for celsius in sorted(paths):
+        table = measure.read_table(paths[celsius], ["time", "v(vdd)", "v(vref)", "id1", "tap", "p1", "ibias"])
+        time = table["time"]
+        if time[-1] < end * 0.999:
+            raise measure.MeasureError(f"{paths[celsius]} ends at {time[-1] * 1e6:.2f} us, before {end * 1e6:.2f} us")
+        inside = (time >= start) & (time <= end)
+        supply = float(np.mean(table["v(vdd)"][inside]))
+        if measure.clock_frequency(time[inside], table["p1"][inside], supply) == 0:
+            print(f"note: the chopper's clock does not run at {celsius:g} C, so the errors are the failing ones")
+            failing = True
+        if measure.zero_state(table["tap"][inside], table["id1"][inside]):
+            print(f"note: at {celsius:g} C the circuit's 0.5 V tap left 450 to 550 mV or D1 carried under 0.5 uA, so the errors are the failing ones")
+            failing = True
+        temperatures.append(float(celsius))
+        levels.append(measure.mean_over(time, table["v(vref)"], start, end))
+        currents.append(measure.mean_over(time, table["ibias"], start, end))
+    if len(temperatures) < 2:
+        raise measure.MeasureError("the clocked comparison needs runs at two temperatures at least")
+    return np.array(temperatures), np.array(levels), np.array(currents), failing
+
+
+def compare(model_path, room_path, circuit_path, clocked=None):
+    """Largest distance in mV between the model's VREF and the circuit's, the largest distance of IBIAS
+    in percent of the circuit's, and the model's VREF at 27 C. With clocked runs ({celsius: path}) the
+    distances are taken at their temperatures, the circuit as it runs with its own clock, and the
+    sweep with the phases held gives held_vref_error_mv beside them; without, the sweep gives them."""
     model, circuit = read_comparison(model_path, circuit_path)
     room = measure.read_table(room_path, ["temperature", "vref"], least_rows=1)
     if room["temperature"].size != 1 or room["temperature"][0] != REFERENCE:
@@ -212,12 +243,34 @@ def compare(model_path, room_path, circuit_path):
     if measure.zero_state(circuit["tap"], circuit["id1"]):
         print("note: the circuit's 0.5 V tap left 450 to 550 mV or D1 carried under 0.5 uA, so the errors are the failing ones")
         error = current_error = measure.FAILING["max"]
-    return {
+    figures = {
         "vref_error_mv": error,
         "ibias_error_pct": current_error,
         "vref_mv": float(room["vref"][0]) * 1e3,
         "circuit_vref_mv": float(np.interp(REFERENCE, TEMPERATURES, circuit["vref"])) * 1e3,
     }
+    if clocked is None:
+        return figures
+    temperatures, levels, currents, failing = read_clocked(clocked)
+    if not np.all(np.isin(temperatures, TEMPERATURES)):
+        raise measure.MeasureError("a clocked run lies off the model's 5 C grid")
+    at = np.searchsorted(TEMPERATURES, temperatures)
+    if np.any(currents <= 0):
+        raise measure.MeasureError("a clocked run holds an IBIAS that is not positive")
+    clocked_error = float(np.max(np.abs(model["vref"][at] - levels))) * 1e3
+    clocked_current = float(np.max(np.abs(model["ibias"][at] - currents) / currents)) * 100
+    if failing:
+        clocked_error = clocked_current = measure.FAILING["max"]
+    figures["held_vref_error_mv"] = figures["vref_error_mv"]
+    figures["held_ibias_error_pct"] = figures["ibias_error_pct"]
+    figures["vref_error_mv"] = clocked_error
+    figures["ibias_error_pct"] = clocked_current
+    figures["circuit_vref_mv"] = float(np.interp(REFERENCE, temperatures, levels)) * 1e3
+    # the chip's drift at code 100 as it runs, box method over the clocked runs
+    figures["clocked_drift_ppm"] = measure.FAILING["max"] if failing else measure.box_ppm(temperatures, levels)
+    for celsius, level in zip(temperatures, levels):
+        figures[f"clocked_vref_{int(celsius)}c_mv".replace("-", "m")] = level * 1e3
+    return figures
 
 
 def main(arguments=None):
@@ -233,6 +286,8 @@ def main(arguments=None):
     comparing.add_argument("model", type=Path)
     comparing.add_argument("room", type=Path)
     comparing.add_argument("circuit", type=Path)
+    comparing.add_argument("--clocked", type=lambda text: [float(item) for item in text.split(",")],
+                           help="temperatures of the clocked runs clocked_T.dat beside the circuit's sweep")
     options = parser.parse_args(arguments)
     try:
         if options.command == "core":
@@ -242,7 +297,10 @@ def main(arguments=None):
             source = f"fitted by the model bench at {options.corner} from its block simulations"
             write_params(params, options.place / "fit.svh", source)
         else:
-            for name, value in compare(options.model, options.room, options.circuit).items():
+            clocked = None
+            if options.clocked:
+                clocked = {celsius: options.circuit.parent / f"clocked_{celsius:g}.dat" for celsius in options.clocked}
+            for name, value in compare(options.model, options.room, options.circuit, clocked).items():
                 print(f"{name} = {value:.6g}")
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -24,7 +24,6 @@ UNTRIMMED = 4
 SOURCE = "hv_core extracted from its layout, other blocks schematic"
 
 # windows of the decks and of their posts in signoff/halfvolt.toml
-LINE_RAMP = (150e-6, 350e-6)
 EN_LOW = ((0.0, 60.1e-6), (160e-6, 162.1e-6), (262e-6, 462.1e-6))
 POWERUP_TAIL = (140e-6, 150e-6)
 ENABLE_TAIL = (552e-6, 562e-6)
@@ -90,14 +89,15 @@ def waveform(place, name, tail):
 
 
 def line_curve(place):
-    """VDD and VREF along the slow supply ramp."""
-    table = measure.read_table(place / "line.dat", ["time", "v(vdd)", "v(vref)", "id1", "tap"])
-    ramp = (table["time"] >= LINE_RAMP[0]) & (table["time"] <= LINE_RAMP[1])
-    supply = table["v(vdd)"][ramp]
-    if ramp.sum() < 10 or supply.min() > 1.621 or supply.max() < 1.979:
-        raise measure.MeasureError(f"{place / 'line.dat'} does not ramp VDD over 1.62 to 1.98 V")
-    working(place, table["tap"][ramp], table["id1"][ramp])
-    return supply, table["v(vref)"][ramp]
+    """VDD and VREF at the line bench's supplies, with the block's own clock running."""
+    points = post.line_levels(place)
+    for name, _, _, frequency, works in points:
+        if frequency == 0 or not works:
+            raise measure.MeasureError(f"{place}: at {name} V the clock stopped or the block left its working state")
+    supply = np.array([point[1] for point in points])
+    if supply.min() > 1.621 or supply.max() < 1.979:
+        raise measure.MeasureError(f"{place}: the line bench's supplies do not span 1.62 to 1.98 V")
+    return supply, np.array([point[2] for point in points])
 
 
 def loop_curves(place):
@@ -269,13 +269,13 @@ def draw_noise(data, root, path):
 
 
 def draw_line(data, root, path):
-    sheet, (axis,) = figure(f"VREF against supply, change from 1.62 V, extracted core, {', '.join(CORNERS)}",
+    sheet, (axis,) = figure(f"VREF against supply with the own clock, change from 1.62 V, extracted core, {', '.join(CORNERS)}",
                             runs(root, "line", CORNERS))
     for corner in CORNERS:
         supply, vref = data[corner]
         start = vref[np.argmin(supply)]
         label = f"{corner}, {start * 1e3:.2f} mV at 1.62 V"
-        axis.plot(supply, (vref - start) * 1e6, color=COLOURS[corner], label=label)
+        axis.plot(supply, (vref - start) * 1e6, color=COLOURS[corner], marker="o", label=label)
     axis.set_xlabel("VDD (V)")
     axis.set_ylabel("VREF change (uV)")
     axis.legend(fontsize=8)

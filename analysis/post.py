@@ -127,11 +127,46 @@ def enable(place, rising, ends):
     show("vref_final_mv", finals[-1] * 1e3)
 
 
+LINE_SUPPLIES = ("1.62", "1.8", "1.98")
+LINE_SPAN = (15e-6, 30e-6)
+
+
+def line_levels(place, start=LINE_SPAN[0], end=LINE_SPAN[1]):
+    """Each supply of the line bench as its VDD, VREF averaged from start to end with the block's own
+    clock running, f_chop there, and whether the clock ran and the block worked there."""
+    points = []
+    for name in LINE_SUPPLIES:
+        table = measure.read_table(place / f"line_{name}.dat", ["time", "v(vdd)", "v(vref)", "id1", "tap", "p1"])
+        time = table["time"]
+        if time[-1] < end * 0.999:
+            raise measure.MeasureError(f"line_{name}.dat ends at {time[-1] * 1e6:.2f} us, before {end * 1e6:.2f} us")
+        inside = (time >= start) & (time <= end)
+        if inside.sum() < 10:
+            raise measure.MeasureError(f"too few samples from {start * 1e6:.2f} to {end * 1e6:.2f} us in line_{name}.dat")
+        supply = float(np.mean(table["v(vdd)"][inside]))
+        frequency = measure.clock_frequency(time[inside], table["p1"][inside], supply)
+        level = measure.mean_over(time, table["v(vref)"], start, end)
+        works = not measure.zero_state(table["tap"][inside], table["id1"][inside])
+        points.append((name, supply, level, frequency, works))
+    return points
+
+
 def line(place, start, end):
-    table = measure.read_table(place / "line.dat", ["time", "v(vdd)", "v(vref)", "id1", "tap"])
-    ramp = (table["time"] >= start) & (table["time"] <= end)
-    value = measure.mv_per_v(table["v(vdd)"][ramp], table["v(vref)"][ramp])
-    show("mv_per_v", guarded(table["tap"][ramp], table["id1"][ramp], value, "max"))
+    """VREF at each supply of the line bench and the largest minus the smallest over the span; the
+    failing figure where the clock stops or the block leaves its working state at any supply."""
+    failing = False
+    points = line_levels(place, start, end)
+    for name, _, level, frequency, works in points:
+        show(f"vref_{name.replace('.', 'v')}_mv", level * 1e3)
+        show(f"f_chop_{name.replace('.', 'v')}_mhz", frequency / 1e6)
+        if frequency == 0:
+            print(f"note: the chopper's clock does not run at {name} V, so the figure is the failing one")
+            failing = True
+        if not works:
+            print(f"note: at {name} V the 0.5 V tap left 450 to 550 mV or D1 carried under 0.5 uA, so the figure is the failing one")
+            failing = True
+    value = measure.mv_per_v([point[1] for point in points], [point[2] for point in points])
+    show("mv_per_v", measure.FAILING["max"] if failing else value)
 
 
 def supply_steps(place, window):
@@ -401,7 +436,7 @@ def main(arguments=None):
                                           "stability", "noise", "psrr"])
     parser.add_argument("--rising", type=numbers, help="enable: rising edges of EN, s")
     parser.add_argument("--ends", type=numbers, help="enable: ends of the high windows, s")
-    parser.add_argument("--ramp", type=numbers, help="line: start and end of the supply ramp, s")
+    parser.add_argument("--span", dest="window_span", type=numbers, help="line: start and end of the averaging window at each supply, s")
     parser.add_argument("--window", type=float, default=40e-6,
                         help="lowsupply: end of each step that is measured; ripple: end of the run; powerdown: the window, s")
     parser.add_argument("--steps", type=int, help="lowsupply: number of supply steps the deck holds")
@@ -418,9 +453,9 @@ def main(arguments=None):
                 parser.error("enable needs --rising and --ends of equal length")
             enable(place, options.rising, options.ends)
         elif options.bench == "line":
-            if not options.ramp or len(options.ramp) != 2:
-                parser.error("line needs --ramp START,END")
-            line(place, *options.ramp)
+            if not options.window_span or len(options.window_span) != 2:
+                parser.error("line needs --span START,END")
+            line(place, *options.window_span)
         elif options.bench == "lowsupply":
             if not options.steps:
                 parser.error("lowsupply needs --steps")

@@ -43,8 +43,16 @@ if {[catch {exec vvp -n model.vvp +vdd=$vdd +vsel=$select +out=model.dat +room=m
     fail "vvp: $message"
 }
 
-# the whole circuit, core extracted
+# the whole circuit, core extracted, by .dc with the phases held
 deck model_circuit [concat $common @NETLIST@ $env(SIGNOFF_NETLIST) @OUT@ circuit.dat]
 simulate model_circuit circuit.dat
 
-puts [analysis compare model.dat model_room.dat circuit.dat]
+# and as it runs, chopped by its own clock, at five temperatures on the model's 5 C grid
+set clocked {-40 0 25 55 85}
+foreach celsius $clocked {
+    deck model_clocked [concat $common @NETLIST@ $env(SIGNOFF_NETLIST) @TEMP@ $celsius @OUT@ clocked_$celsius.dat]
+    file rename -force model_clocked.sp model_clocked_$celsius.sp
+    simulate model_clocked_$celsius clocked_$celsius.dat
+}
+
+puts [analysis compare model.dat model_room.dat circuit.dat --clocked=[join $clocked ,]]

@@ -64,7 +64,13 @@ xmirrora drain_a q mirror VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=
 xmirrorb drain_b qn mirror VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
 
 * output stage
-xdrive OUT first VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.9 l=4 ad=1.421 as=1.421 pd=10.38 ps=10.38 $ same vsg as the load at 5/3 of its current
+* two fingers of 2.3 um, as drawn. Each chop exchanges the pair's drains between the mirror gate
+* and first, so a static difference between the two leaves a residual offset: VREF moves about
+* -0.2 mV for each mV of it at 2.8 MHz, in proportion to f_chop. 2.45 um fingers left first 12 mV
+* over the mirror at tt (VREF 4 to 5 mV low with the clamped clock, flat in temperature), 2.2 um
+* -3 mV (VREF centred, but 100 ppm/C of slope at code 100); 2.3 um sits between (design notes)
+xdrive_a OUT first VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.3 l=4 ad=0.667 as=0.667 pd=5.38 ps=5.38 $ vsg near the load's at 5/3 of its current
+xdrive_b OUT first VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.3 l=4 ad=0.667 as=0.667 pd=5.38 ps=5.38 $ second finger
 
 * idle clamp
 * with no bias current the output device would be left on and fight the start-up, so its gate is held at vdd until ib flows

@@ -1,7 +1,7 @@
 .subckt hv_clock CKI ENN P1 P2 VDD VSS
 
 * run and bias
-* the ring is starved by the core's PTAT copy on CKI, so it runs only once the core conducts and is
+* the ring runs on the core's PTAT copy on CKI, so it runs only once the core conducts and is
 * slowest at ss_cold; a self-timed relaxation trip cost ngspice about 50 times a static power-up
 xrunp run ENN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the hold devices
 xrunn run ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -11,36 +11,43 @@ xpmirror pbias CKI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 xpdiode pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpoff pbias run VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sources off while EN is low
 
-* current-starved ring at twice f_chop
-* each stage swings about 15 fF at a quarter of the copy; f falls with the supply, so the PTAT
-* rise of the copy is partly taken back and ff_hot runs under 1.5 times ss_cold
-xsource0 up0 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink0 down0 CKI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstagep0 ring1 ring0 up0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstagen0 ring1 ring0 mid0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstagee0 mid0 run down0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand with run, which stops the ring
-xstagef0 ring1 run VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds ring1 high while EN is low
-xcap0 VSS ring1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1.05 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 10 fF of gate
-xsource1 up1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink1 down1 CKI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstagep1 ring2 ring1 up1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstagen1 ring2 ring1 down1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1 VSS ring2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1.05 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 10 fF of gate
-xsource2 up2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink2 down2 CKI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstagep2 ring0 ring2 up2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstagen2 ring0 ring2 down2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2 VSS ring0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1.05 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 10 fF of gate
-xholdlow ring2 ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ring2 low and ring0 high while EN is low, no node left floating
+* clamped ring at twice f_chop
+* each stage is an nfet switch on a sink of half the copy against a source of a quarter: the node
+* rises at I = copy/4 to its clamp of two nfet_lvt diodes, about 1 V, and falls at I once the next
+* stage's input passes an nfet threshold. Both ends of the swing are set by devices, not by VDD, so
+* f_chop stays within 1% from 1.62 to 1.98 V: the chopped A1's residual offset follows f_chop, and
+* a starved ring swinging nearly rail to rail ran 2.1 to 3.8 MHz over the supply at tt (design notes)
+xsource0 ring1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the copy
+xin0 ring1 ring0 mid0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrun0 mid0 run down0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand with run, which stops the ring
+xsink0 down0 CKI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the copy, so the node falls at I
+xclampa0 ring1 ring1 clamp0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two lvt diodes, about 1 V at I
+xclampb0 clamp0 clamp0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap0 VSS ring1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 18 fF of gate; sets 2.2 MHz at ss_cold
+xsource1 ring2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin1 ring2 ring1 down1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsink1 down1 CKI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclampa1 ring2 ring2 clamp1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclampb1 clamp1 clamp1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap1 VSS ring2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource2 ring0 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin2 ring0 ring2 down2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsink2 down2 CKI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclampa2 ring0 ring0 clamp2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclampb2 clamp2 clamp2 clampoff VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclampoff clampoff run VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens ring0's clamp while EN is low, so that its hold draws nothing
+xcap2 VSS ring0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* while EN is low ring0 is held high and ring1 and ring2 low, no node floating: on EN's rise the
+* ring starts from that state, not from three equal nodes, which sit at the ring's balance point
 xholdhigh ring0 run VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdlow1 ring1 ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdlow ring2 ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sharpened clock
-* a starved stage with no load steepens ring0 before the first full-swing inverter, whose crowbar
-* current would otherwise cost microamperes
-xbufsource bufup pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbufsink bufdown CKI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbufp sharp ring0 bufup VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a stage like the ring's, with no load, gives sharp a full swing for the first inverter
+xbufsource sharp pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbufn sharp ring0 bufdown VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbufsink bufdown CKI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xholdsharp sharp ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ck high while EN is low
 xckp ck sharp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xckn ck sharp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -250,9 +250,11 @@ of pair and load changes sign every half period. A1 makes its own phases q and q
 and holds them through the clock's non-overlap gap: the input switches break before they make, and
 the output switches make before they break.
 
-hv_clock is a three-stage ring starved by a copy of the core's PTAT current, followed by a toggle
-and a non-overlap gate. It runs only once the core conducts, and is slowest at ss_cold. EN low
-stops it with P1 high. Its figures, from the powerup bench with the block's own clock in the CI
+hv_clock is a three-stage ring run by a copy of the core's PTAT current, followed by a toggle and a
+non-overlap gate. Each ring node rises at a quarter of the copy to a clamp of two nfet_lvt diodes
+and falls once the next stage's nfet passes its threshold, so neither end of its swing follows VDD:
+its rate moves less than 1% from 1.62 to 1.98 V at each corner (line bench, below). It runs only
+once the core conducts, and is slowest at ss_cold. EN low stops it with P1 high. Its figures, from the powerup bench with the block's own clock in the CI
 run of 2026-12-26 (core extracted), VSEL low:
 
 =================================== ========== ========== ========== =============================

@@ -497,3 +497,43 @@ bench became a command bench, that file no longer existed and the split could no
 single run. ``analysis/split.py`` now reads the bench's ngspice log, ``powerup.log``, and the split
 runs VSEL low alone (``--at vsel=0``), whose folders carry the mode in their names. It has not been
 run again since (README).
+
+The chopped A1's residual offset with its own clock
+----------------------------------------------------
+
+With its own clock the drawn core read VREF 3 to 4 mV under its level with the phases held, and
+the line figure was 7.1 mV/V at tt, 6.0 at ss_cold and 8.1 at ff_hot against 5 mV/V (power-ups of
+the whole block at 1.62 and 1.98 V). The line bench and the model bench held the phases, so
+neither saw it. Both now run the block's own clock.
+
+The residual follows the static difference between A1's first-stage output and its mirror gate,
+the two nodes between which the output chopper exchanges the pair's drains: VREF moves by about
+-0.2 mV for each mV of that difference at 2.8 MHz, and in proportion to f_chop. With the drive
+drawn as two fingers of 2.45 um the difference was 12.4 mV at tt on the extracted core (0.3 mV in
+the schematic's single 4.9 um device, which the kit's models bin differently), and hv_clock, a
+starved ring whose nodes swung nearly from rail to rail, ran 3.8 MHz at 1.62 V and 2.1 MHz at
+1.98 V at tt. Runs on the extracted core at tt with a bench clock at 2.8 MHz placed it (lab decks,
+2026-12-26): a 10 mV battery in the drive's gate moves VREF by 2.15 mV with the kit's switches and
+by 1.9 mV with ideal switches that carry no charge, so the switches' own charge adds about -0.6 mV
+and the rest is the exchange itself. Equal wiring capacitance on the two drains changed nothing
+(-3.4 mV against -3.2 mV), 1 pF more on the first-stage output little (-2.6 mV), and half-size
+output switches halved it but left VREF 9 to 16 mV low at 6 MHz at ss_cold (third-size latched).
+
+Two changes went in. hv_clock's ring is clamped: each node rises at a quarter of the copy to two
+nfet_lvt diodes and falls once the next stage's nfet passes its threshold, so its rate moves under
+1% from 1.62 to 1.98 V at each corner (hv_clock alone, 2026-12-26), where the starved ring moved
+by a factor of 1.7. It runs faster than the starved ring at tt and ff_hot (about 3.7 and 6 MHz
+against 2.8 and 2.9 MHz at their supplies), as its rate no longer falls with VDD. And the drive's
+fingers are 2.3 um. The difference still moves with temperature and process, and the residual with
+it: with the clamped ring, from -40 to 85 C at 1.8 V (lab decks on the extracted core), 2.45 um
+fingers leave it at -4.1 to -3.8 mV at tt (flat, but VREF 495.1 mV, at the edge of vref_typical)
+and -4.2 to -1.6 mV at ss_cold, 2.2 um at -1.5 to +4.2 mV at tt (VREF centred, but 99 to 120 ppm/C
+at code 100 with the clock running), and 2.3 um at -2.6 to +0.7 mV at tt, -1.9 to +2.0 mV at
+ss_cold and -3.8 to -1.3 mV at ff_hot. The model bench's comparison with the clock running still
+misses model_agreement by these amounts, since the model has no term for the residual.
+
+The cause stays open: the difference between the two nodes moves by 10 to 15 mV over temperature,
+as the drive (L = 4 um) and the load (L = 20 um) differ in length and in drain voltage. A drive and
+load of one device and length, so that their VSGs track, and a slow loop that holds the two nodes
+equal are the next attempts. A model term for the residual, f_chop times a constant plus a
+constant times the difference, fits the tt runs within 0.2 mV but is not in the model yet.

@@ -274,3 +274,7 @@ extracted).
      - minor
      - Its table says so; trust times and the overshoot above 550 mV come from the chopped run.
      - README results (CI run of 2026-12-26)
+   * - With its own clock, VREF moved 6 to 8 mV/V with the supply.
+     - serious
+     - Drive fingers of 2.2 um; a clamped ring whose rate ignores VDD; line and model benches run the clock.
+     - line and model benches

@@ -177,7 +177,7 @@ generate switch sky130_fd_pr__nfet_01v8_lvt w 1 l 0.5 nf 1 guard 1 botc 0
 generate passp sky130_fd_pr__pfet_01v8_lvt w 3 l 0.35 nf 1 guard 1 topc 0
 generate phasep sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 1 botc 0
 generate phasen sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 1 botc 0
-generate drive sky130_fd_pr__pfet_01v8_lvt w 2.45 l 4 nf 2 guard 1 topc 0 viagt 90
+generate drive sky130_fd_pr__pfet_01v8_lvt w 2.3 l 4 nf 2 guard 1 topc 0 viagt 90
 generate clamp sky130_fd_pr__pfet_01v8 w 1 l 0.5 nf 1 guard 1 topc 0 viagt 90
 generate actp sky130_fd_pr__pfet_01v8 w 0.42 l 1 nf 1 guard 1 topc 0 viagt 90
 generate idlep sky130_fd_pr__pfet_01v8 w 0.5 l 20 nf 1 guard 1 topc 0 viagt 90

@@ -401,3 +401,18 @@ def test_lines_need_two_periods():
     time = np.linspace(0, 0.8e-6, 100)
     with pytest.raises(measure.MeasureError):
         measure.lines(time, np.sin(2 * np.pi * 2e6 * time), 2e6, 1)
+
+
+def test_mean_over_weighs_time_not_samples():
+    # dense samples on the high half would pull a plain mean up; the time average stays at the middle
+    time = np.concatenate([np.linspace(0, 1e-6, 11), np.linspace(1.0001e-6, 2e-6, 1001)])
+    values = np.where(time <= 1e-6, 0.0, 1.0)
+    assert measure.mean_over(time, values, 0, 2e-6) == pytest.approx(0.5, abs=0.01)
+    ramp = np.linspace(0, 2e-6, 101)
+    assert measure.mean_over(ramp, 3 * ramp / 2e-6, 1e-6, 2e-6) == pytest.approx(2.25, rel=1e-6)
+
+
+def test_mean_over_needs_samples_in_its_window():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over(time, time, 2e-6, 3e-6)

@@ -199,3 +199,68 @@ def test_compare_refuses_a_room_file_at_another_temperature(tmp_path):
     with pytest.raises(measure.MeasureError):
         model_fit.compare(tmp_path / "model.dat", tmp_path / "room.dat", tmp_path / "circuit.dat")
 
+
+
+# the circuit as it runs, chopped by its own clock, at a few temperatures
+
+CLOCKED = (-40.0, 0.0, 25.0, 55.0, 85.0)
+
+
+def clocked_files(path, levels, frequency=2.8e6, tap=0.5, current=1.4e-6, ibias=1e-5, end=40e-6):
+    time = np.concatenate([np.linspace(0, 14e-6, 141), np.arange(14e-6, end + 1e-12, 2e-9)])
+    phase = np.where(((time * frequency) % 1) < 0.45, 1.8, 0.0) if frequency else np.full(time.size, 1.8)
+    paths = {}
+    for celsius, level in zip(CLOCKED, levels):
+        paths[celsius] = path / f"clocked_{celsius:g}.dat"
+        vref = level + 0.3e-3 * np.sin(2 * np.pi * frequency * time)
+        write(paths[celsius], ["time", "v(vdd)", "v(vref)", "id1", "tap", "p1", "ibias"],
+              [(t, 1.8, v, current, tap, p, ibias) for t, v, p in zip(time, vref, phase)])
+    return paths
+
+
+@pytest.mark.parametrize("shift", [(0.0, 0.0, -0.0021, 0.0, 0.0008), (0.0008, 0.0, 0.0021, 0.0, -0.0003)])
+def test_compare_with_clocked_runs_takes_their_largest_distance(tmp_path, shift):
+    model = np.full(len(TEMPERATURES), 0.5)
+    comparison_files(tmp_path, model, model - 0.004)
+    paths = clocked_files(tmp_path, [0.5 + value for value in shift])
+    figures = model_fit.compare(tmp_path / "model.dat", tmp_path / "room.dat", tmp_path / "circuit.dat", paths)
+    assert figures["vref_error_mv"] == pytest.approx(2.1, abs=0.01)
+    assert figures["held_vref_error_mv"] == pytest.approx(4.0)
+    assert figures["clocked_vref_m40c_mv"] == pytest.approx(500.0 + shift[0] * 1e3, abs=0.01)
+    spread = max(shift) - min(shift)
+    assert figures["clocked_drift_ppm"] == pytest.approx(spread / (0.5 + shift[2]) / 125 * 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("frequency, tap, current", [(0, 0.5, 1.4e-6), (2.8e6, 0.3, 1.4e-6), (2.8e6, 0.5, 0.1e-6)])
+def test_compare_with_a_stopped_clock_or_a_dead_run_fails(tmp_path, frequency, tap, current):
+    model = np.full(len(TEMPERATURES), 0.5)
+    comparison_files(tmp_path, model, model)
+    paths = clocked_files(tmp_path, [0.5] * 5, frequency, tap, current)
+    figures = model_fit.compare(tmp_path / "model.dat", tmp_path / "room.dat", tmp_path / "circuit.dat", paths)
+    assert figures["vref_error_mv"] == measure.FAILING["max"]
+
+
+def test_compare_refuses_short_missing_or_off_grid_clocked_runs(tmp_path):
+    model = np.full(len(TEMPERATURES), 0.5)
+    comparison_files(tmp_path, model, model)
+    files = (tmp_path / "model.dat", tmp_path / "room.dat", tmp_path / "circuit.dat")
+    paths = clocked_files(tmp_path, [0.5] * 5, end=25e-6)
+    with pytest.raises(measure.MeasureError):
+        model_fit.compare(*files, paths)
+    paths = clocked_files(tmp_path, [0.5] * 5)
+    paths[0.0].unlink()
+    with pytest.raises(measure.MeasureError):
+        model_fit.compare(*files, paths)
+    paths = clocked_files(tmp_path, [0.5] * 5)
+    paths = {celsius + 1: path for celsius, path in paths.items()}
+    with pytest.raises(measure.MeasureError):
+        model_fit.compare(*files, paths)
+
+
+def test_command_line_reads_the_clocked_runs_beside_the_sweep(tmp_path, capsys):
+    model = np.full(len(TEMPERATURES), 0.5)
+    comparison_files(tmp_path, model, model)
+    clocked_files(tmp_path, [0.5, 0.5, 0.5015, 0.5, 0.5])
+    assert model_fit.main(["compare", str(tmp_path / "model.dat"), str(tmp_path / "room.dat"), str(tmp_path / "circuit.dat"),
+                           "--clocked=-40,0,25,55,85"]) == 0
+    assert "vref_error_mv = 1.5" in capsys.readouterr().out

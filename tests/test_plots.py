@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from analysis import measure, plots
+from analysis import measure, plots, post
 
 CASES = Path(__file__).parent / "cases"
 
@@ -50,11 +50,12 @@ def waveform_run(folder, name, end, final=0.5):
 
 
 def line_run(folder, top=1.98):
-    time = np.linspace(0, 360e-6, 1801)
-    supply = np.interp(time, [0, 10e-6, 100e-6, 110e-6, 150e-6, 350e-6, 360e-6], [0, 1.8, 1.8, 1.62, 1.62, top, top])
-    vref = 0.5 + 0.2e-3 * (supply - 1.62)
-    write(folder / "line.dat", ["time", "v(vdd)", "v(vref)", "id1", "tap"],
-          [row + (1.5e-6, row[2]) for row in zip(time, supply, vref)])
+    time = np.concatenate([np.linspace(0, 24e-6, 241), np.arange(24e-6, 40e-6 + 1e-12, 5e-9)])
+    for name, supply in zip(post.LINE_SUPPLIES, (1.62, 1.8, top)):
+        vref = 0.5 + 0.2e-3 * (supply - 1.62)
+        p1 = np.where(((time * 2.8e6) % 1) < 0.45, supply, 0.0)
+        write(folder / f"line_{name}.dat", ["time", "v(vdd)", "v(vref)", "id1", "tap", "p1"],
+              [(t, supply, vref, 1.5e-6, vref, p) for t, p in zip(time, p1)])
 
 
 def stability_run(folder, gain=2000):
@@ -179,7 +180,7 @@ def test_waveform_in_the_zero_state_fails(tmp_path):
         plots.waveform(folder, "powerup.dat", plots.POWERUP_TAIL)
 
 
-def test_line_takes_the_slow_ramp(tmp_path):
+def test_line_takes_the_three_supplies(tmp_path):
     folder = place(tmp_path, "line")
     line_run(folder)
     supply, vref = plots.line_curve(folder)
@@ -224,7 +225,8 @@ def test_psrr_without_its_operating_point_fails(tmp_path):
 
 def test_garbled_line_file_fails(tmp_path):
     folder = place(tmp_path, "line")
-    shutil.copy(CASES / "line_cut.txt", folder / "line.dat")
+    line_run(folder)
+    shutil.copy(CASES / "line_cut.txt", folder / "line_1.8.dat")
     with pytest.raises(measure.MeasureError):
         plots.line_curve(folder)
 

@@ -535,3 +535,48 @@ def test_brownout_missing_data_or_bad_events_fail(tmp_path, monkeypatch):
         post.main(["brownout", "--events", "startup:0:0:150e-6", "dip:172e-6:150e-6:300e-6"])
     with pytest.raises(SystemExit):
         post.main(["brownout", "--events", "startup:0:0:150e-6"])
+
+
+# line bench: VREF at three supplies with the clock running
+
+def line_files(path, levels, frequency=2.8e6, tap=0.5, current=1.5e-6, end=40e-6):
+    time = clock_time(end, coarse=3001, fine=2e-9, window=16e-6)
+    for supply, level in zip(post.LINE_SUPPLIES, levels):
+        vdd = float(supply)
+        p1, _ = clock(time, frequency, supply=vdd) if frequency else (np.full(time.size, vdd), None)
+        # a chopper's ripple about the level, which the time average must not bias
+        vref = level + 0.2e-3 * np.sin(2 * np.pi * 2.8e6 * time)
+        write(path / f"line_{supply}.dat", ["time", "v(vdd)", "v(vref)", "id1", "tap", "p1"],
+              np.column_stack([time, np.full(time.size, vdd), vref, np.full(time.size, current), np.full(time.size, tap), p1]))
+
+
+@pytest.mark.parametrize("levels", [(0.499, 0.5, 0.5018), (0.5018, 0.5, 0.499)])
+def test_line_from_three_supplies_in_either_order(tmp_path, monkeypatch, capsys, levels):
+    line_files(tmp_path, levels)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["line", "--span", "15e-6,30e-6"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["mv_per_v"] == pytest.approx(2.8 / 0.36, rel=0.01)
+    assert found["vref_1v62_mv"] == pytest.approx(levels[0] * 1e3, abs=0.02)
+    assert found["f_chop_1v98_mhz"] == pytest.approx(2.8, rel=0.01)
+
+
+@pytest.mark.parametrize("frequency, tap, current", [(0, 0.5, 1.5e-6), (2.8e6, 0.3, 1.5e-6), (2.8e6, 0.5, 0.1e-6)])
+def test_line_without_clock_or_in_the_zero_state_fails(tmp_path, monkeypatch, capsys, frequency, tap, current):
+    line_files(tmp_path, (0.5, 0.5, 0.5), frequency, tap, current)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["line", "--span", "15e-6,30e-6"]) == 0
+    assert figures(capsys.readouterr().out)["mv_per_v"] == 1e6
+
+
+def test_line_missing_short_or_garbled_data_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["line", "--span", "15e-6,30e-6"]) == 1
+    line_files(tmp_path, (0.5, 0.5, 0.5), end=25e-6)
+    assert post.main(["line", "--span", "15e-6,30e-6"]) == 1
+    line_files(tmp_path, (0.5, 0.5, 0.5))
+    (tmp_path / "line_1.8.dat").write_text("time v(vdd) v(vref)\n1 2\n")
+    assert post.main(["line", "--span", "15e-6,30e-6"]) == 1
+    line_files(tmp_path, (0.5, 0.5, 0.5))
+    with pytest.raises(SystemExit):
+        post.main(["line"])

@@ -354,7 +354,7 @@ of halfvolt_open.
 | enable | own clock; EN raised at 60.1 us, dropped for 2 us and for 200 us; VSEL high from the first low window to the second | settle_us, vref_mv, vref_09_mv, idd_off_ua |
 | powerdown | own clock; EN dropped for 200 us three times, at different points of the clock's cycle | idd_off_ua (the largest over 190 to 200 us after each drop), phase_k, off_k_ua |
 | ripple | A1 chopped from a 2 MHz bench clock from 25 us, 55 us, reltol 1e-5, pin bare but for C_F | ripple_mv (peak to peak about the trend over the last 10 us), f_chop_mhz |
-| line | VDD ramped from 1.62 to 1.98 V over 200 us after power-up | mv_per_v |
+| line | own clock; at VDD 1.62, 1.8 and 1.98 V the block starts from its operating point with the clock held, the clock is released at 0.5 us and VREF averaged over 15 to 30 us | mv_per_v, vref_1v62_mv, vref_1v8_mv, vref_1v98_mv, f_chop at each |
 | lowsupply | VDD held 80 us at each of 65 steps from 1.0 to 1.62 V and back, 10 mV apart from 1.25 to 1.5 V | ripple_mv, ripple_vdd_v, swing_mv, start_vdd_v, hold_vdd_v |
 | brownout | after power-up, VDD at 1.0 V and then at 0.6 V for 20 us with 1 us edges, then EN low for 1 us | recovery_us, trusted_us, peak_mv, and each event's recovery, peak, band entry and false ready |
 | ibias | .dc over -40 to 85 C by 5 C and the load node 0.3 to 1.2 V | change_pct |
@@ -362,4 +362,4 @@ of halfvolt_open.
 | stability | loop gain of each amplifier on halfvolt_open, from a series voltage and a shunt current injection at its output combined (Middlebrook's method) | pm_a1_deg, pm_a2_deg, pm_a3_deg, gm_a1_db, gm_a2_db, gm_a3_db |
 | noise | .noise on VREF at the pin | vref_nv |
 | psrr | .ac with the ripple on the supply, 10 Hz to 10 MHz, for the datasheet and without a row | psrr_10hz_db, psrr_1mhz_db |
-| model | command bench `benches/model.tcl`: block simulations and fit at the corner, the model in Icarus and the whole circuit by .dc over -40 to 85 C by 5 C at code 100 | vref_error_mv, ibias_error_pct, vref_mv, circuit_vref_mv |
+| model | command bench `benches/model.tcl`: block simulations and fit at the corner, the model in Icarus, the whole circuit by .dc over -40 to 85 C by 5 C at code 100 with the phases held, and with its own clock at -40, 0, 25, 55 and 85 C (operating point with the clock held, released at 0.5 us, VREF averaged over 15 to 30 us) | vref_error_mv and ibias_error_pct (clocked runs), held_vref_error_mv, held_ibias_error_pct, clocked_vref_m40c_mv to clocked_vref_85c_mv, vref_mv, circuit_vref_mv |
