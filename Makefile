@@ -8,7 +8,7 @@ BLOCKS := hv_array hv_mirror hv_a1
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all setup cells layout picture test sim powerup signoff model-params crossings mismatch split trim drift-yield plain plots pending clean
+.PHONY: all setup cells layout picture test sim powerup signoff model-params crossings mismatch split trim drift-yield drift-clocked plain plots pending clean
 
 all: cells layout test
 
@@ -113,6 +113,18 @@ drift-yield: setup cells layout
 	grep -E '^drift ss_cold' build/drift-yield.log
 	$(PYTHON) -m analysis.drift_yield build/drift-yield/spec/drift --corner ss_cold --samples $(DRIFT_SAMPLES) \
 	    --core $(CORE) --record doc/drift_yield.txt --command "make drift-yield DRIFT_SAMPLES=$(DRIFT_SAMPLES) CORE=$(CORE)"
+
+# every trim code's drift with the block's own clock, from the model bench's clocked runs at one
+# corner, outside CI (the drift bench holds A1's phases); about 100 CPU minutes
+DRIFT_CLOCKED_CORNER ?= tt
+DRIFT_CLOCKED_JOBS ?= 8
+
+drift-clocked: setup cells layout
+	mkdir -p build
+	signoff sim $(CONFIG) model --corner $(DRIFT_CLOCKED_CORNER) --samples 0 --at code=0,1,2,3,4,5,6,7 -j $(DRIFT_CLOCKED_JOBS) \
+	    --out build/drift-clocked >build/drift-clocked.log 2>&1 || true
+	$(PYTHON) -m analysis.drift_clocked build/drift-clocked/spec/model --corner $(DRIFT_CLOCKED_CORNER) \
+	    --record doc/drift_clocked_$(DRIFT_CLOCKED_CORNER).txt --command "make drift-clocked DRIFT_CLOCKED_CORNER=$(DRIFT_CLOCKED_CORNER)"
 
 # the kit's own library and parameter checks, as a user's simulator reads the IP, outside signoff;
 # each corner as name:process:temperature:supply

@@ -532,8 +532,11 @@ at code 100 with the clock running), and 2.3 um at -2.6 to +0.7 mV at tt, -1.9 t
 ss_cold and -3.8 to -1.3 mV at ff_hot. The model bench's comparison with the clock running still
 misses model_agreement by these amounts, since the model has no term for the residual.
 
-The cause stays open: the difference between the two nodes moves by 10 to 15 mV over temperature,
-as the drive (L = 4 um) and the load (L = 20 um) differ in length and in drain voltage. A drive and
-load of one device and length, so that their VSGs track, and a slow loop that holds the two nodes
-equal are the next attempts. A model term for the residual, f_chop times a constant plus a
+The cause stays open: the difference between the two nodes moves by 10 to 15 mV over temperature.
+A drive and load of one device and length alone do not hold it: with both of 2.3/4 um fingers (sink
+raised to twice the bias current, schematic operating points) it still ran from -0.5 mV at -40 C to
+-7.1 mV at 85 C at tt, against +5.2 to -7.1 mV with the 20 um load and a 4.9 um drive, so much of
+its slope comes from the current ratios, the tail's drain sitting at 0.14 to 0.29 V as A1's inputs
+follow VBE. A sink that copies the tail's own current, or a slow loop that holds the two nodes
+equal, are the next attempts. A model term for the residual, f_chop times a constant plus a
 constant times the difference, fits the tt runs within 0.2 mV but is not in the model yet.

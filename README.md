@@ -327,7 +327,9 @@ Both install the Python packages of `requirements.txt` first. Other targets: `ma
 hv_core, `make sim BENCH=drift CORNER=ss_cold` runs one bench at one corner, `make signoff` runs the
 whole sign-off of the block, `make mismatch`, `make plain`, `make crossings`, `make split` and `make
 trim` run the checks above that stay outside CI, `make drift-yield` runs the drift bench on 100
-mismatch samples at ss_cold and prints their distribution, `make model-params` writes the model's
+mismatch samples at ss_cold and prints their distribution, `make drift-clocked` takes every trim
+code's drift at one corner with the block's own clock (record `doc/drift_clocked_tt.txt`), `make
+model-params` writes the model's
 parameter sets, `make plots` redraws the datasheet's plots, `make picture` redraws the layout
 picture, and `make pending` prints the open items. CI runs `.ci/run`, which builds the generated
 netlist and the layout, runs `make test` and then `signoff run` on every configuration in
