@@ -80,11 +80,15 @@ Electrical characteristics
 --------------------------
 
 The tables of this section are from the sign-off run of 2026-12-25 on the circuit before A1 was
-chopped, and have not been redrawn. The chopped circuit's CI run of 2026-12-26 is given in the
-README's results: it meets every row but the drift rows, ibias_change and the noise stretch rows
-at ss_cold, whose operating points on the extracted core go wrong (design notes), and its VREF with
-the block's own clock sits 2.6 to 3.9 mV under these tables' levels. The section "Chopper and
-clock" gives the chopper's own figures.
+chopped, and have not been redrawn. The chopped circuit's CI run of 2026-12-26 (commit acaae61) is
+given in the README's results. It meets every row but the drift rows, ibias_change and the noise
+stretch rows at ss_cold, whose operating points on the extracted core go wrong (design notes), and
+model_agreement in both modes. With the block's own clock the chopped A1 leaves a residual offset
+that moves with temperature: the model, which has no term for it, misses the circuit as it runs by
+2.72 to 3.97 mV (0.40 to 0.44 mV with the phases held), and the drift at code 100 as the chip runs
+is 71.6 ppm/C at tt, 91.3 at ss_cold and 45.0 at ff_hot, where the drift rows below hold the
+phases. Line regulation with the own clock is 1.01 to 2.63 mV/V (4.78 mV/V at most with VSEL
+high). The section "Chopper and clock" gives the chopper's own figures.
 
 Trim code 100, VSEL low, VREF loaded by 5 pF and a gate, IBIAS into 0.75 V. Typical is the corner
 tt (1.8 V, 27 C); minimum and maximum are taken over tt, ss_cold (ss, 1.62 V, -40 C, passives high)
@@ -254,41 +258,48 @@ hv_clock is a three-stage ring run by a copy of the core's PTAT current, followe
 non-overlap gate. Each ring node rises at a quarter of the copy to a clamp of two nfet_lvt diodes
 and falls once the next stage's nfet passes its threshold, so neither end of its swing follows VDD:
 its rate moves less than 1% from 1.62 to 1.98 V at each corner (line bench, below). It runs only
-once the core conducts, and is slowest at ss_cold. EN low stops it with P1 high. Its figures, from the powerup bench with the block's own clock in the CI
-run of 2026-12-26 (core extracted), VSEL low:
+once the core conducts, and is slowest at ss_cold. EN low stops it with P1 high. Its figures, from
+the powerup bench with the block's own clock in the CI run of 2026-12-26 (commit acaae61, core
+extracted), VSEL low:
 
 =================================== ========== ========== ========== =============================
 Figure                              ss_cold    tt         ff_hot     Note
 =================================== ========== ========== ========== =============================
-f_chop                              2.200      2.756      2.860      MHz, at least 2 (row
+f_chop                              2.164      3.739      6.097      MHz, at least 2 (row
                                                                      chop_frequency)
-P1 high, share of the period        0.441      0.451      0.461
-Non-overlap gap, shortest           22.4       14.8       10.9       ns
-VREF with the own clock             495.05     496.82     496.21     mV
-Supply current at f_chop            40         75         186        nA, amplitude
-Supply current at 2 f_chop          2631       3808       4948       nA, amplitude
-Supply current at 3 f_chop          83         142        137        nA, amplitude
-Supply current at 4 f_chop          3293       4146       6337       nA, amplitude
-Supply current at 5 f_chop          216        218        314        nA, amplitude
+f_chop over 1.62 to 1.98 V          2.16-2.21  3.70-3.76  5.96-6.12  MHz, line bench
+P1 high, share of the period        0.439      0.432      0.418
+Non-overlap gap, shortest           22.1       14.9       10.9       ns
+VREF with the own clock             496.77     498.29     497.11     mV
+Supply current at f_chop            79         137        216        nA, amplitude
+Supply current at 2 f_chop          2751       5527       92         nA, amplitude
+Supply current at 3 f_chop          190        283        72         nA, amplitude
+Supply current at 4 f_chop          2878       5741       287        nA, amplitude
+Supply current at 5 f_chop          256        780        114        nA, amplitude
 =================================== ========== ========== ========== =============================
 
 The supply current's lines are the amplitudes of its projections onto f_chop and its harmonics over
 the run's last 20 us. Its even lines are the largest, as the gates switch on both phases. At
-ff_hot ngspice's default tolerances have been seen to double one toggle in about 60 periods, which
-shortens one period and breaks the projection's phase (design notes); it did not occur in this run.
+ff_hot they read 20 to 60 times lower than at tt in this run, which suggests that the projection
+lost its phase there: ngspice's default tolerances have been seen to double one toggle in about 60
+periods at ff_hot, which shortens one period (design notes). This has not been checked for this
+run, so the ff_hot lines are not a bound.
 
-VREF ripple at f_chop is at most 0.090 mV peak to peak over 10 mismatch samples at tt and 10 at
+VREF ripple at f_chop is at most 0.148 mV peak to peak over 10 mismatch samples at tt and 10 at
 ss_cold (ripple bench in the same run, 2 MHz bench clock, pin bare but for C_F, reltol 1e-5),
-against the 0.5 mV row. On the schematic, with the phases chopped from a bench clock, VREF reads
-500.15 mV at 2 MHz and 499.50 mV at 6 MHz at tt against 500.33 mV with the phases held, 499.27 and
-498.80 mV at ss_cold against 499.71 mV, and 499.47 and 500.03 mV at ff_hot against 499.28 mV
-(design notes). A1 still regulates at 6 MHz at ss_cold, about three times its own clock there, and
-at 13 MHz at tt and ff_hot. With the core extracted, VREF with the own clock sits 2.6 to 3.9 mV
-under the level with the phases held; the cause has not been traced yet.
+against the 0.5 mV row. A1 still regulates at 6 MHz at ss_cold and at 13 MHz at tt and ff_hot
+(schematic, design notes). With its own clock, the chopped A1 leaves a residual offset that follows
+f_chop and the static difference between its first-stage output and its mirror gate, the two nodes
+between which the output chopper exchanges the pair's drains (design notes). The clock's rate no
+longer follows VDD, so the residual does not move with the supply and line regulation with the own
+clock is 1.01 to 2.63 mV/V; but the difference moves with temperature, and so does the residual:
+at tt and code 100 VREF with the own clock reads 496.14, 497.64, 498.22, 498.99 and 500.60 mV at
+-40, 0, 25, 55 and 85 C (model bench), 71.6 ppm/C, where the model, which follows the phases held,
+stays within 0.40 mV of the circuit with the phases held.
 
 Mismatch samples of the powerup bench are chopped from a bench clock at 2 MHz from 60 us, since
 the block's own clock costs about 270 s of CPU a sample. With 30 samples at ss_cold in the CI run,
-VREF spans 490.42 to 503.75 mV with a sigma of 3.01 mV, against 4.99 mV unchopped (VREF error
+VREF spans 489.51 to 503.39 mV with a sigma of 3.05 mV, against 4.99 mV unchopped (VREF error
 split); 65 samples of ``make mismatch``, stopped early, gave a sigma of 2.84 mV. The noise bench
 holds the phases, so its figure counts the pair's flicker noise at 100 kHz as if A1 were not
 chopped.
@@ -374,7 +385,9 @@ VREF noise density in both modes with the 5 pF load, and with VSEL low on the ba
 
 .. image:: line.png
 
-VREF against supply from 1.62 to 1.98 V, VSEL low.
+VREF against supply from 1.62 to 1.98 V, VSEL low, on the circuit before A1 was chopped (phases
+held, a slow ramp); the line bench now runs the block's own clock at three supplies and gives only
+the figures quoted above.
 
 .. image:: psrr.png
 
@@ -529,9 +542,17 @@ The list of open items is ``signoff/pending``; CI prints it at the end of every 
 - VSEL must not change while EN is high.
 - A2's phase margin comes within 0.4 degrees of its row at ff, -40 C, 1.98 V with the passives low,
   a crossing outside the sign-off's corners (README).
-- The model leaves out the amplifiers' offsets and finite gain and reads 0.6 to 0.7 mV above the
-  circuit; its start-up is a fixed delay, and it has no noise, no supply ripple response and no
-  mismatch.
+- The model leaves out the amplifiers' offsets and finite gain, and the chopped A1's residual
+  offset: it stays within 0.44 mV of the circuit with the phases held, but misses the circuit as
+  it runs with its own clock by 2.72 to 3.97 mV (model_agreement, open); its start-up is a fixed
+  delay, and it has no noise, no supply ripple response and no mismatch.
+- With its own clock the chopped A1's residual offset moves with temperature, so the chip's drift
+  as it runs is higher than the drift rows', which hold the phases: 45.0 to 91.3 ppm/C at code 100
+  over the three corners (CI run of acaae61, model bench), against 23.8 and 24.0 ppm/C at the best
+  code with the phases held at tt and ff_hot. ``make drift-clocked`` takes every code's drift with
+  the own clock at one corner.
+- hv_clock runs at 2.16 MHz at ss_cold and 6.1 MHz at ff_hot; A1 still regulates at three times
+  its ss_cold rate and at 13 MHz at ff_hot (schematic).
 - Only hv_core is drawn. The decoder, the select gates, A2, A3, the bias branch, the start-up and
   the enable circuits are simulated as schematics with estimated wire loads.
 - The trim search, with the block's first synthesised logic, is not built; the code is set on

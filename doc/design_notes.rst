@@ -529,8 +529,11 @@ it: with the clamped ring, from -40 to 85 C at 1.8 V (lab decks on the extracted
 fingers leave it at -4.1 to -3.8 mV at tt (flat, but VREF 495.1 mV, at the edge of vref_typical)
 and -4.2 to -1.6 mV at ss_cold, 2.2 um at -1.5 to +4.2 mV at tt (VREF centred, but 99 to 120 ppm/C
 at code 100 with the clock running), and 2.3 um at -2.6 to +0.7 mV at tt, -1.9 to +2.0 mV at
-ss_cold and -3.8 to -1.3 mV at ff_hot. The model bench's comparison with the clock running still
-misses model_agreement by these amounts, since the model has no term for the residual.
+ss_cold and -3.8 to -1.3 mV at ff_hot. In the CI run of commit acaae61 the line figure with the
+clock running is 1.01 to 2.63 mV/V (9.69 mV/V at tt on the circuit before, same bench), and the
+model bench's comparison with the clock running misses model_agreement by 2.72 to 3.97 mV, since
+the model has no term for the residual; the code-100 drift as the chip runs is 71.6 ppm/C at tt
+(38.7 before), 91.3 at ss_cold and 45.0 at ff_hot.
 
 The cause stays open: the difference between the two nodes moves by 10 to 15 mV over temperature.
 A drive and load of one device and length alone do not hold it: with both of 2.3/4 um fingers (sink

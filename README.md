@@ -81,86 +81,95 @@ capacitance is shared with the string, and the 0.5 V tap and IBIAS leave their b
 
 ## Results
 
-The last CI run, `.ci/run` on a clean clone of commit 86b38e7 on 2026-12-26 (`signoff run
-signoff/halfvolt.toml`), ended in SIGNOFF FAIL. With A1 chopped, the DC solutions of the extracted
-core at ss_cold went wrong: the drift rows (drift, drift09) read the failing figure there because no
-code's power-ups agreed with its operating points, ibias_change was not measured because the ibias
-bench's .dc fell to the zero state at ss_cold, and the noise stretch rows read the failing figure at
-ss_cold for the same reason (design notes, "Operating points at ss_cold on the extracted core").
-These are open, and the fix is the next step. Every other row was met. In that run hv_core is
-simulated from the netlist that Magic extracts from its layout, with its wiring capacitance, and
-the other blocks are schematics with estimated wire loads (signoff's tables label every figure of
-this configuration "schematic"; the run's netlists show the extracted core). Worst is the value
-furthest towards the limit over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives
-high) and ff_hot (ff, 1.98 V, 85 C, passives low). The corners run the block with its own clock;
-the mismatch samples and the ripple bench chop A1 from a 2 MHz bench clock.
+The last CI run, `.ci/run` on a clean clone of commit acaae61 on 2026-12-26 (`signoff run
+signoff/halfvolt.toml`), ended in SIGNOFF OPEN: every row that failed is listed in
+`signoff/pending`, and `.ci/run` exited 0. In that run hv_core is simulated from the netlist that
+Magic extracts from its layout, with its wiring capacitance, and the other blocks are schematics
+with estimated wire loads (signoff's tables label every figure of this configuration "schematic";
+the run's netlists show the extracted core). Worst is the value furthest towards the limit over the
+corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C,
+passives low). The corners run the block with its own clock; the mismatch samples and the ripple
+bench chop A1 from a 2 MHz bench clock. The rows still open are the drift rows, ibias_change and
+the noise stretch rows at ss_cold, whose DC operating points on the extracted core go wrong with A1
+chopped (design notes, "Operating points at ss_cold on the extracted core"), and model_agreement in
+both modes, which the model misses with the clock running (design notes, "The chopped A1's
+residual offset with its own clock"). Later commits add documents and the outside-CI target `make
+drift-clocked` with its tests, which `make test` passes.
 
 | row | limit | worst | at | range over corners or samples |
 |---|---|---|---|---|
-| vref_typical | 495 to 505 mV | 496.82 mV | tt | |
-| vref_corners | 485 to 515 mV | 495.05 mV | ss_cold | 495.05 to 496.82 mV |
-| ibias_typical | 9.7 to 10.3 uA | 9.871 uA | tt | |
-| ibias_corners | 7.5 to 12.5 uA | 11.253 uA | ff_hot | 8.759 to 11.253 uA |
-| vref_spread, 30 mismatch samples, code 100 | 475 to 525 mV | 490.42 mV | ss_cold | 490.42 to 503.75 mV, sigma 3.01 mV |
-| drift, best code | at most 80 ppm/C | missed: failing figure | ss_cold | 22.99 ppm/C at ff_hot, 23.96 at tt |
-| line_regulation | at most 5 mV/V | 0.97 mV/V | ff_hot | 0.68 to 0.97 mV/V |
-| ibias_change | at most 10% | not measured at ss_cold | | 0.63 and 0.69% at ff_hot and tt |
-| pm_a1 | at least 50 deg | 62.1 deg | ff_hot | 62.1 to 62.9 deg |
-| pm_a2 | at least 50 deg | 58.4 deg | ff_hot | 58.4 to 65.2 deg |
-| pm_a3 | at least 50 deg | 82.2 deg | ss_cold | 82.2 to 88.6 deg |
-| startup | at most 50 us | 31.8 us | ss_cold | 19.0 to 31.8 us |
-| supply_current, less IBIAS | at most 45 uA | 31.8 uA | tt | |
-| model_agreement | at most 2 mV | 0.557 mV | ss_cold | 0.484 to 0.557 mV |
-| drift_yield, stretch, 20 samples | at least 0.95 | 1.0 | tt | 13.4 to 43.4 ppm/C |
-| noise at 100 kHz, stretch | at most 300 nV/rtHz | missed: failing figure | ss_cold | 248.6 nV/rtHz at tt, 287.1 at ff_hot |
-| chop_frequency (own row) | at least 2 MHz | 2.200 MHz | ss_cold | 2.200 to 2.860 MHz |
-| ripple (own row), 10 samples at tt and at ss_cold | at most 0.5 mV | 0.090 mV | tt | 0.025 to 0.090 mV |
-| powerdown (own row) | at most 0.2 uA | 0.106 uA | ff_hot | 0.029 to 0.106 uA |
-| pm_a1_phase2, gm_a1_phase2 (own rows) | at least 50 deg, 10 dB | 62.2 deg, 11.56 dB | ff_hot, ss_cold | |
-| enable_settle (own row) | at most 50 us | 38.8 us | ss_cold | 15.9 to 38.8 us |
-| enable_vref (own row) | 485 to 515 mV | 495.05 mV | ss_cold | 495.05 to 496.82 mV |
-| enable_vref09 (own row) | 873 to 927 mV | 890.25 mV | ss_cold | 890.25 to 893.45 mV |
-| gm_a1 (own row) | at least 10 dB | 11.47 dB | ss_cold | 11.47 to 12.59 dB |
-| gm_a2 (own row) | at least 10 dB | 16.5 dB | ff_hot | 16.5 to 19.5 dB |
-| gm_a3 (own row) | at least 10 dB | 11.96 dB | tt | 11.96 to 12.46 dB |
+| vref_typical | 495 to 505 mV | 498.29 mV | tt | |
+| vref_corners | 485 to 515 mV | 496.77 mV | ss_cold | 496.77 to 498.29 mV |
+| ibias_typical | 9.7 to 10.3 uA | 9.905 uA | tt | |
+| ibias_corners | 7.5 to 12.5 uA | 11.276 uA | ff_hot | 8.796 to 11.276 uA |
+| vref_spread, 30 mismatch samples, code 100 | 475 to 525 mV | 489.51 mV | ss_cold | 489.51 to 503.39 mV, sigma 3.05 mV |
+| drift, best code, phases held | at most 80 ppm/C | missed: failing figure | ss_cold | 23.78 ppm/C at tt, 24.03 at ff_hot |
+| line_regulation, own clock | at most 5 mV/V | 2.63 mV/V | ss_cold | 1.01 to 2.63 mV/V |
+| ibias_change | at most 10% | not measured at ss_cold | | 2.56% at tt, 0.62% at ff_hot |
+| pm_a1 | at least 50 deg | 60.7 deg | ff_hot | 60.7 to 61.5 deg |
+| pm_a2 | at least 50 deg | 58.5 deg | ff_hot | 58.5 to 65.2 deg |
+| pm_a3 | at least 50 deg | 82.3 deg | ss_cold | 82.3 to 88.6 deg |
+| startup | at most 50 us | 32.3 us | ss_cold | 18.5 to 32.3 us |
+| supply_current, less IBIAS | at most 45 uA | 33.2 uA | tt | |
+| model_agreement, own clock | at most 2 mV | missed: 3.97 mV | ff_hot | 2.72 to 3.97 mV; 0.40 to 0.44 mV with the phases held |
+| drift_yield, stretch, 20 samples, phases held | at least 0.95 | 1.0 | tt | 15.3 to 37.2 ppm/C |
+| noise at 100 kHz, stretch | at most 300 nV/rtHz | missed: failing figure | ss_cold | 250.2 nV/rtHz at tt, 288.3 at ff_hot |
+| chop_frequency (own row) | at least 2 MHz | 2.164 MHz | ss_cold | 2.164 to 6.097 MHz |
+| ripple (own row), 10 samples at tt and at ss_cold | at most 0.5 mV | 0.148 mV | tt | 0.023 to 0.148 mV |
+| powerdown (own row) | at most 0.2 uA | 0.106 uA | ff_hot | 0.034 to 0.106 uA |
+| pm_a1_phase2, gm_a1_phase2 (own rows) | at least 50 deg, 10 dB | 60.9 deg, 10.85 dB | ff_hot, ss_cold | |
+| enable_settle (own row) | at most 50 us | 35.7 us | ss_cold | 15.8 to 35.7 us |
+| enable_vref (own row) | 485 to 515 mV | 496.78 mV | ss_cold | 496.78 to 498.33 mV |
+| enable_vref09 (own row) | 873 to 927 mV | 893.42 mV | ss_cold | 893.42 to 896.05 mV |
+| gm_a1 (own row) | at least 10 dB | 10.77 dB | ss_cold | 10.77 to 11.74 dB |
+| gm_a2 (own row) | at least 10 dB | 16.5 dB | ff_hot | 16.5 to 19.6 dB |
+| gm_a3 (own row) | at least 10 dB | 11.94 dB | tt | 11.94 to 12.43 dB |
 | model_vref (own row) | 485 to 515 mV | 500.77 mV | ss_cold | 499.49 to 500.77 mV |
-| lowsupply_ripple (own row) | at most 1 mV | 0.0020 mV | ff_hot | 0.0001 to 0.0020 mV |
-| brownout_recovery (own row) | at most 50 us | 20.2 us | ss_cold | 9.3 to 20.2 us |
+| lowsupply_ripple (own row) | at most 1 mV | 0.0020 mV | ff_hot | 0.0002 to 0.0020 mV |
+| brownout_recovery (own row) | at most 50 us | 20.1 us | ss_cold | 9.2 to 20.1 us |
 
 The rows of the 0.9 V mode are the project's own, each the 0.5 V row scaled by 1.8 where it is in
 volts, and run the same benches with VSEL high (`at = {vsel = 1}`):
 
 | row | limit | worst | at | range over corners or samples |
 |---|---|---|---|---|
-| vref09_typical | 891 to 909 mV | 893.45 mV | tt | |
-| vref09_corners | 873 to 927 mV | 890.35 mV | ss_cold | 890.35 to 893.45 mV |
-| vref09_spread, 30 mismatch samples, code 100 | 855 to 945 mV | 883.00 mV | ss_cold | 883.00 to 905.88 mV, sigma 5.21 mV |
-| drift09, best code | at most 80 ppm/C | missed: failing figure | ss_cold | 21.83 ppm/C at ff_hot, 22.78 at tt |
-| line09 | at most 9 mV/V | 1.74 mV/V | ff_hot | 1.20 to 1.74 mV/V |
-| startup09 | at most 50 us | 34.5 us | ss_cold | 25.6 to 34.5 us |
-| noise09 at 100 kHz, stretch | at most 540 nV/rtHz | missed: failing figure | ss_cold | 281.1 nV/rtHz at tt, 341.3 at ff_hot |
-| model09_agreement | at most 3.6 mV | 1.004 mV | ss_cold | 0.868 to 1.004 mV |
+| vref09_typical | 891 to 909 mV | 896.10 mV | tt | |
+| vref09_corners | 873 to 927 mV | 893.44 mV | ss_cold | 893.44 to 896.10 mV |
+| vref09_spread, 30 mismatch samples, code 100 | 855 to 945 mV | 880.46 mV | ss_cold | 880.46 to 906.11 mV, sigma 5.50 mV |
+| drift09, best code, phases held | at most 80 ppm/C | missed: failing figure | ss_cold | 22.80 ppm/C at ff_hot, 23.69 at tt |
+| line09, own clock | at most 9 mV/V | 4.78 mV/V | ss_cold | 1.90 to 4.78 mV/V |
+| startup09 | at most 50 us | 36.1 us | ss_cold | 25.3 to 36.1 us |
+| noise09 at 100 kHz, stretch | at most 540 nV/rtHz | missed: failing figure | ss_cold | 282.9 nV/rtHz at tt, 342.7 at ff_hot |
+| model09_agreement, own clock | at most 3.6 mV | missed: 7.24 mV | ff_hot | 4.85 to 7.24 mV; 0.72 to 1.33 mV with the phases held |
 
-With its own clock and the core extracted, VREF settles 2.6 to 3.9 mV below the level with the
-phases held (498.85 to 499.93 mV in the same run's stability bench), against about 0.2 mV on the
-schematic (powerup bench with `--schematic`, 2026-12-25), and the mismatch samples, chopped from
-the bench clock, average 495.32 mV at ss_cold. The layout's coupling between the phases is the
-suspect; it has not been traced yet.
+With its own clock, the line bench reads VREF 498.00, 498.28 and 498.37 mV at 1.62, 1.8 and 1.98 V
+at tt, 496.82, 497.50 and 497.77 mV at ss_cold and 497.70, 497.93 and 497.16 mV at ff_hot, and the
+clock runs 3.70 to 3.76, 2.16 to 2.21 and 5.96 to 6.12 MHz over that supply range there. The same
+bench on the circuit before this change (the drive's fingers of 2.45 um and the starved ring, tt,
+2026-12-26) read 494.42 to 497.91 mV, 9.69 mV/V, as its clock ran 3.89 to 2.12 MHz. The model
+bench's clocked runs give the chip's drift at code 100 as it runs: 71.6 ppm/C at tt, 91.3 at
+ss_cold and 45.0 at ff_hot, box method over -40, 0, 25, 55 and 85 C (38.7 ppm/C at tt before the
+change); the drift rows above hold the phases, as the drift bench does (design notes). The residual
+offset of the chopped A1 that sets these figures is open; ibias_change at tt rose from 0.69% to
+2.56% in this run and has not been traced yet.
 
 The drawn core has a configuration of its own, `signoff/hv_core.toml`, in which hv_core passes
 Magic and KLayout DRC and LVS (245 devices and 26 ports) and its one row, vref_extracted (485 to
-515 mV), reads 496.82 mV at tt, 495.05 mV at ss_cold and 496.21 mV at ff_hot with the block's own
+515 mV), reads 498.29 mV at tt, 496.77 mV at ss_cold and 497.11 mV at ff_hot with the block's own
 clock, in the same CI run, which ends in SIGNOFF PASS for hv_core.
 
-The whole of `.ci/run` took 55 minutes 44 s and 305 CPU minutes (18,224 s user and 97 s system,
-measured with `/usr/bin/time` around it), of which the halfvolt sign-off's simulations took 2,603 s.
-That is over the 200 CPU minutes and the 30 minutes on 8 cores that CI is meant to keep, and for
-its first 17 minutes a `make mismatch` run shared the machine. The drift bench, which solves both
-chopper phases at every point, and the clocked power-up, enable and power-down benches take most
-of it; cutting it is open, with the ss_cold operating points.
+The whole of `.ci/run` took 82 minutes 37 s and 410 CPU minutes (24,462 s user and 127 s system,
+measured with `/usr/bin/time` around it; for its first 12 minutes two runs of the line and model
+benches at tt on the earlier circuit shared the machine), of which the halfvolt rows' simulations took 3,304 s and its planted
+faults 1,105 s. That is over the 200 CPU minutes and the 30 minutes on 8 cores that CI is meant to
+keep, and on 2 cores it would pass the 120-minute cut. The clocked benches take most of it: the
+model bench's five clocked runs a corner and mode (also run for the fault d2_unit_missing, whose
+row is the model's), the line bench's three, and the enable and power-down benches at ff_hot,
+where the clock runs 6 MHz; with the drift bench, which solves both chopper phases at every point.
+Cutting it is open (`signoff/pending`, ci_time).
 
 Four planted faults are caught. a2_inputs_swapped (A2's inputs exchanged in halfvolt_open, a
-block that stays schematic) is caught by vref_typical: VREF falls to 216.5 mV at tt.
+block that stays schematic) is caught by vref_typical: VREF falls to 217.9 mV at tt.
 d2_unit_missing (one D2 unit drawn and netlisted as a dummy, in the layout script and hv_diodes
 together, the GDS rebuilt) is caught by model_vref: the model's ln N follows the diode block's
 simulation, and its VREF at 27 C falls to 451.48 to 452.64 mV. model_agreement alone would not
