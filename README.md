@@ -150,8 +150,9 @@ bench on the circuit before this change (the drive's fingers of 2.45 um and the 
 bench's clocked runs give the chip's drift at code 100 as it runs: 71.6 ppm/C at tt, 91.3 at
 ss_cold and 45.0 at ff_hot, box method over -40, 0, 25, 55 and 85 C (38.7 ppm/C at tt before the
 change); the drift rows above hold the phases, as the drift bench does (design notes). The residual
-offset of the chopped A1 that sets these figures is open; ibias_change at tt rose from 0.69% to
-2.56% in this run and has not been traced yet.
+offset of the chopped A1 that sets these figures is open. ibias_change at tt rose from 0.69% to
+2.56% in this run because the ibias bench's .dc settled VREF at 488.2 mV at -40 C, an operating
+point away from the circuit's, of the kind that fails at ss_cold (design notes).
 
 The drawn core has a configuration of its own, `signoff/hv_core.toml`, in which hv_core passes
 Magic and KLayout DRC and LVS (245 devices and 26 ports) and its one row, vref_extracted (485 to
