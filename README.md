@@ -191,7 +191,14 @@ in `signoff/pending`: the drawing of the other blocks and the trim search, which
 not built, the drift and ibias_change rows at ss_cold with A1 chopped, and CI's time.
 
 These runs were made outside CI, on 2026-12-25, with the core extracted unless stated, and except for
-the first, on the circuit before A1 was chopped; they have not been run again since:
+the first two, on the circuit before A1 was chopped; they have not been run again since:
+
+- `make drift-clocked DRIFT_CLOCKED_CORNER=ss_cold` (2026-12-26, on commit 46f6b73's circuit, that
+  of the CI run; record `doc/drift_clocked_ss_cold.txt`): every trim code's drift with the block's
+  own clock at ss_cold, from the model bench's clocked runs at -40, 0, 25, 55 and 85 C. The best
+  code is 010 at 13.4 ppm/C, VREF 489.0 mV at 25 C, against 91.3 ppm/C and 499.7 mV at code 100:
+  with the clock running the trim that flattens the drift moves the level by 11 mV, where the
+  phases held put it at 011 at tt and 100 at ff_hot (drift bench, CI run).
 
 - `make mismatch` with A1 chopped (2026-12-26), stopped after 65 of its 300 samples at ss_cold with
   VSEL low to leave the machine to the CI run: VREF 489.78 to 503.75 mV, mean 495.39 mV, sigma
@@ -338,7 +345,7 @@ hv_core, `make sim BENCH=drift CORNER=ss_cold` runs one bench at one corner, `ma
 whole sign-off of the block, `make mismatch`, `make plain`, `make crossings`, `make split` and `make
 trim` run the checks above that stay outside CI, `make drift-yield` runs the drift bench on 100
 mismatch samples at ss_cold and prints their distribution, `make drift-clocked` takes every trim
-code's drift at one corner with the block's own clock (record `doc/drift_clocked_tt.txt`), `make
+code's drift at one corner with the block's own clock (record `doc/drift_clocked_<corner>.txt`), `make
 model-params` writes the model's
 parameter sets, `make plots` redraws the datasheet's plots, `make picture` redraws the layout
 picture, and `make pending` prints the open items. CI runs `.ci/run`, which builds the generated
