@@ -93,8 +93,10 @@ bench chop A1 from a 2 MHz bench clock. The rows still open are the drift rows, 
 the noise stretch rows at ss_cold, whose DC operating points on the extracted core go wrong with A1
 chopped (design notes, "Operating points at ss_cold on the extracted core"), and model_agreement in
 both modes, which the model misses with the clock running (design notes, "The chopped A1's
-residual offset with its own clock"). Later commits add documents and the outside-CI target `make
-drift-clocked` with its tests, which `make test` passes.
+residual offset with its own clock"). Later commits change documents and pending rows' reasons and
+add the outside-CI target `make drift-clocked` with its tests; the sign-off's inputs (cells, layout,
+benches, their analysis and the configuration) are as in acaae61, and on a clean clone of the last
+commit the generated-netlist check, `make layout` and `make test` (256 tests) pass.
 
 | row | limit | worst | at | range over corners or samples |
 |---|---|---|---|---|
