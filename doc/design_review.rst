@@ -227,8 +227,8 @@ Review of the chopped A1 plan
 -----------------------------
 
 The plan for the chopped A1 and its clock was read by one more reviewer who had no part in it.
-The figures in the last column are from the CI run of 2026-12-26 that the README names (core
-extracted).
+The figures in the last column are from the CI run of 2026-12-26 on commit acaae61 that the README
+names (core extracted).
 
 .. list-table::
    :header-rows: 1
@@ -244,8 +244,8 @@ extracted).
      - serious
      - The Miller capacitor of 4.1 pF integrates the offset current of pair and load together,
        the clock runs at 2 MHz or more at ss_cold, and the row is judged with C_F alone on the pin.
-     - ripple bench at tt and ss_cold, 10 mismatch samples at each: at most 0.090 mV; row
-       chop_frequency: 2.20 MHz at ss_cold (powerup bench)
+     - ripple bench at tt and ss_cold, 10 mismatch samples at each: at most 0.148 mV; row
+       chop_frequency: 2.16 MHz at ss_cold (powerup bench)
    * - A pair brought to 20 uS in strong inversion needs 0.11 to 0.22 V more VGS, and with A1's
        inputs at 0.59 V at ff_hot its tail keeps 0.05 V or nothing.
      - serious
@@ -254,18 +254,18 @@ extracted).
    * - A clock in every transient needs 15 to 30 times the time points, and CI would take 25 to
        48 minutes on 8 cores.
      - serious
-     - The block's own clock runs in the powerup bench at the corners, the enable bench and the
-       powerdown bench. The ripple bench and the powerup bench's mismatch samples chop A1 from
-       a bench clock at 2 MHz from 25 us and 60 us, and every other bench holds the phases
-       static (phase 1, or both phases averaged in the drift bench). One clocked power-up was
+     - The block's own clock runs in the powerup bench at the corners, the enable, powerdown and
+       line benches and the model bench's clocked runs. The ripple bench and the powerup bench's
+       mismatch samples chop A1 from a bench clock at 2 MHz from 25 us and 60 us, and every other
+       bench holds the phases static (phase 1, or both phases averaged in the drift bench). One clocked power-up was
        timed first (about 270 s of CPU at tt).
      - CPU time of ``.ci/run``, recorded in the README
    * - EN low froze the relaxation oscillator's capacitor mid-ramp, so its comparator could sit
        with both devices on, 1 to 5 uA for the whole power-down.
      - serious
-     - The clock is a current-starved ring with no comparator, and ENN holds P1 high and P2 low.
+     - The clock is a ring on the copy with no comparator, and ENN holds P1 high and P2 low.
        The powerdown bench drops EN three times at different points of the clock's cycle.
-     - row powerdown: 0.029, 0.049 and 0.106 uA at tt, ss_cold and ff_hot (powerdown bench)
+     - row powerdown: 0.034, 0.049 and 0.106 uA at tt, ss_cold and ff_hot (powerdown bench)
    * - ngspice's default reltol allows about 0.5 mV on VREF, the size of the ripple row.
      - minor
      - The ripple bench runs at reltol 1e-5.

@@ -57,7 +57,7 @@ which is written by `cells/hv_resistors.tcl`.
 | hv_a2, hv_a3 | two-stage Miller amplifiers, nfet_01v8_lvt and pfet_01v8_lvt pairs |
 | hv_ibias | R_B, the PTAT share sink, the PMOS driven by A3 and the 1:4 cascode mirror |
 | hv_startup, hv_enable | inverter start-up on a PG copy; EN gate, supply monitor and power-down switches |
-| hv_clock | A1's chopper clock: a three-stage ring starved by the core's PTAT copy (CKI), a single-phase toggle and a non-overlap gate giving P1 and P2; ENN holds P1 high and P2 low |
+| hv_clock | A1's chopper clock: a three-stage ring on the core's PTAT copy (CKI), each node clamped by two nfet_lvt diodes so that its rate ignores VDD, a single-phase toggle and a non-overlap gate giving P1 and P2; ENN holds P1 high and P2 low |
 
 `cells/halfvolt.spice` holds halfvolt_open (every amplifier output brought out apart from its load,
 with estimated wire loads between the blocks, and the chopper phases P1 and P2 as ports) and
@@ -151,7 +151,8 @@ bench on the circuit before this change (the drive's fingers of 2.45 um and the 
 2026-12-26) read 494.42 to 497.91 mV, 9.69 mV/V, as its clock ran 3.89 to 2.12 MHz. The model
 bench's clocked runs give the chip's drift at code 100 as it runs: 71.6 ppm/C at tt, 91.3 at
 ss_cold and 45.0 at ff_hot, box method over -40, 0, 25, 55 and 85 C (38.7 ppm/C at tt before the
-change); the drift rows above hold the phases, as the drift bench does (design notes). The residual
+change); the drift rows above hold the phases, as the drift bench does (design notes), and with
+the clock running the flattest code at ss_cold reads 13.4 ppm/C (`make drift-clocked`, below). The residual
 offset of the chopped A1 that sets these figures is open. ibias_change at tt rose from 0.69% to
 2.56% in this run because the ibias bench's .dc settled VREF at 488.2 mV at -40 C, an operating
 point away from the circuit's, of the kind that fails at ss_cold (design notes).
@@ -190,7 +191,8 @@ fallback. The bench solves each point as an operating point of its own, solves a
 working state again by a power-up, and confirms the flattest code by power-ups at -40, 25 and 85 C
 within 0.1 mV, so no point that it uses is the fallback's (design notes). Every open item is listed
 in `signoff/pending`: the drawing of the other blocks and the trim search, which are planned and
-not built, the drift and ibias_change rows at ss_cold with A1 chopped, and CI's time.
+not built, the drift, ibias_change and noise rows at ss_cold with A1 chopped, model_agreement in
+both modes with the clock running, and CI's time.
 
 These runs were made outside CI, on 2026-12-25, with the core extracted unless stated, and except for
 the first two, on the circuit before A1 was chopped; they have not been run again since:
@@ -322,9 +324,9 @@ metal3 at the bottom edge (A1O at the top). The picture is drawn by `make pictur
 | supply monitor | trip 1.48 V at ss, -40 C, 1.27 V at tt and 1.08 V at ff_hot (hv_enable alone, schematic) |
 | mirror unit | 100 kohm of res_high_po (w = 0.35 um) under a 20/2 pfet_01v8 |
 | R_B | 203 kohm of res_high_po and 32 kohm of res_generic_po |
-| A1 | nfet_01v8_lvt pair of 2 x 10/4.5 a side (90 um2) at 1.4 uA a side, pfet_01v8_lvt load of 2 x 8/20 a side, 4.1 pF Miller capacitor, 1.8 pF on each input, output sink gate filtered by 100 kohm and about 1.3 pF |
+| A1 | nfet_01v8_lvt pair of 2 x 10/4.5 a side (90 um2) at 1.4 uA a side, pfet_01v8_lvt load of 2 x 8/20 a side, pfet_01v8_lvt drive of 2 x 2.3/4, 4.1 pF Miller capacitor, 1.8 pF on each input, output sink gate filtered by 100 kohm and about 1.3 pF |
 | A1's choppers | input nfet_01v8_lvt 1/0.5; output pfet_01v8_lvt 3/0.35 |
-| chopper clock | 2.20, 2.76 and 2.86 MHz at ss_cold, tt and ff_hot, non-overlap gap 10.9 to 22.4 ns (powerup bench of the CI run of 2026-12-26, core extracted) |
+| chopper clock | 2.16, 3.74 and 6.10 MHz at ss_cold, tt and ff_hot, within 1.5% over 1.62 to 1.98 V at each, non-overlap gap 10.9 to 22.1 ns (powerup and line benches of the CI run of acaae61, core extracted) |
 | A2, A3 | two-stage Miller; A2 with an nfet_01v8_lvt pair, A3 with a pfet_01v8_lvt pair |
 
 ## Use
