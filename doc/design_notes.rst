@@ -540,11 +540,12 @@ A drive and load of one device and length alone do not hold it: with both of 2.3
 raised to twice the bias current, schematic operating points) it still ran from -0.5 mV at -40 C to
 -7.1 mV at 85 C at tt, against +5.2 to -7.1 mV with the 20 um load and a 4.9 um drive, so much of
 its slope comes from the current ratios, the tail's drain sitting at 0.14 to 0.29 V as A1's inputs
-follow VBE. A sink that copies the pair's own current does hold it: with drive and load of
-2.3/4 um fingers and the sink mirrored 1:4 from a fifth finger whose gate is on the mirror
-(schematic operating points, 2026-12-26), the difference read -23.2, -24.5 and -24.6 mV at -40,
-27 and 85 C at tt and -17.6 to -28.4 mV over the corners, steady but far from zero, and a 1:2
-mirror moved it to +54 to +91 mV, so the drive sits well above weak inversion and the ratio needs
-sizing between the two; several of those operating points also fell to wrong states (VREF 445 to
-490 mV). That, or a slow loop that holds the two nodes equal, is the next attempt. A model term for the residual, f_chop times a constant plus a
-constant times the difference, fits the tt runs within 0.2 mV but is not in the model yet.
+follow VBE. A sink that copies the pair's own current may hold it, but the runs so far do not
+settle it: with drive and load of 2.3/4 um fingers and the sink mirrored 1:4 from a fifth finger
+whose gate is on the mirror (schematic operating points, 2026-12-26) the difference read -23.2,
+-24.5 and -24.6 mV at -40, 27 and 85 C at tt, while at 1:3.5 and 1:3 it moved from -8.5 to -3.6 mV
+and from +9.9 to +20.1 mV over the same range, and several of those operating points fell to
+wrong states (VREF 445 to 490 mV), so the next runs need power-ups. That, or a slow loop that
+holds the two nodes equal, is the next attempt. A model term for the residual, f_chop times a
+constant plus a constant times the difference, fits the tt runs within 0.2 mV but is not in the
+model yet.
