@@ -65,6 +65,22 @@ def mean_over(time, values, start, end):
     return float(np.sum((level[1:] + level[:-1]) * np.diff(span)) / 2 / (span[-1] - span[0]))
 
 
+def clocked_window(table, start, end, name):
+    """A clocked run's VREF averaged from start to end, its clock's frequency there (0 where it does
+    not run) and whether the block stayed in its working state; table holds time, v(vdd), v(vref),
+    id1, tap and p1 as read_table gives them, and name says which run it is in errors."""
+    time = table["time"]
+    if time[-1] < end * 0.999:
+        raise MeasureError(f"{name} ends at {time[-1] * 1e6:.2f} us, before {end * 1e6:.2f} us")
+    inside = (time >= start) & (time <= end)
+    if inside.sum() < 10:
+        raise MeasureError(f"too few samples from {start * 1e6:.2f} to {end * 1e6:.2f} us in {name}")
+    supply = float(np.mean(table["v(vdd)"][inside]))
+    frequency = clock_frequency(time[inside], table["p1"][inside], supply)
+    works = not zero_state(table["tap"][inside], table["id1"][inside])
+    return mean_over(time, table["v(vref)"], start, end), frequency, works, supply
+
+
 def settle_time(time, values, start=0.0, tolerance=0.01, window=10e-6, current=None, least=0.5e-6):
     """Time from start until values stay within tolerance of their final value, and current, where
     given, at least least; inf if they never do."""

@@ -208,20 +208,16 @@ def read_clocked(paths, window=CLOCKED_WINDOW):
     temperatures, levels, currents, failing = [], [], [], False
     for celsius in sorted(paths):
         table = measure.read_table(paths[celsius], ["time", "v(vdd)", "v(vref)", "id1", "tap", "p1", "ibias"])
-        time = table["time"]
-        if time[-1] < end * 0.999:
-            raise measure.MeasureError(f"{paths[celsius]} ends at {time[-1] * 1e6:.2f} us, before {end * 1e6:.2f} us")
-        inside = (time >= start) & (time <= end)
-        supply = float(np.mean(table["v(vdd)"][inside]))
-        if measure.clock_frequency(time[inside], table["p1"][inside], supply) == 0:
+        level, frequency, works, _ = measure.clocked_window(table, start, end, str(paths[celsius]))
+        if frequency == 0:
             print(f"note: the chopper's clock does not run at {celsius:g} C, so the errors are the failing ones")
             failing = True
-        if measure.zero_state(table["tap"][inside], table["id1"][inside]):
+        if not works:
             print(f"note: at {celsius:g} C the circuit's 0.5 V tap left 450 to 550 mV or D1 carried under 0.5 uA, so the errors are the failing ones")
             failing = True
         temperatures.append(float(celsius))
-        levels.append(measure.mean_over(time, table["v(vref)"], start, end))
-        currents.append(measure.mean_over(time, table["ibias"], start, end))
+        levels.append(level)
+        currents.append(measure.mean_over(table["time"], table["ibias"], start, end))
     if len(temperatures) < 2:
         raise measure.MeasureError("the clocked comparison needs runs at two temperatures at least")
     return np.array(temperatures), np.array(levels), np.array(currents), failing

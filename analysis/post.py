@@ -137,16 +137,7 @@ def line_levels(place, start=LINE_SPAN[0], end=LINE_SPAN[1]):
     points = []
     for name in LINE_SUPPLIES:
         table = measure.read_table(place / f"line_{name}.dat", ["time", "v(vdd)", "v(vref)", "id1", "tap", "p1"])
-        time = table["time"]
-        if time[-1] < end * 0.999:
-            raise measure.MeasureError(f"line_{name}.dat ends at {time[-1] * 1e6:.2f} us, before {end * 1e6:.2f} us")
-        inside = (time >= start) & (time <= end)
-        if inside.sum() < 10:
-            raise measure.MeasureError(f"too few samples from {start * 1e6:.2f} to {end * 1e6:.2f} us in line_{name}.dat")
-        supply = float(np.mean(table["v(vdd)"][inside]))
-        frequency = measure.clock_frequency(time[inside], table["p1"][inside], supply)
-        level = measure.mean_over(time, table["v(vref)"], start, end)
-        works = not measure.zero_state(table["tap"][inside], table["id1"][inside])
+        level, frequency, works, supply = measure.clocked_window(table, start, end, f"line_{name}.dat")
         points.append((name, supply, level, frequency, works))
     return points
 

@@ -416,3 +416,22 @@ def test_mean_over_needs_samples_in_its_window():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(measure.MeasureError):
         measure.mean_over(time, time, 2e-6, 3e-6)
+
+
+def clocked_table(end=30e-6, level=0.5, frequency=3e6, tap=0.5):
+    time = np.arange(0, end + 1e-12, 2e-9)
+    p1 = np.where(((time * frequency) % 1) < 0.45, 1.8, 0.0) if frequency else np.full(time.size, 1.8)
+    return {"time": time, "v(vdd)": np.full(time.size, 1.8), "v(vref)": np.where(time < 10e-6, 0.3, level),
+            "id1": np.full(time.size, 1.4e-6), "tap": np.full(time.size, tap), "p1": p1}
+
+
+def test_clocked_window_reads_level_clock_and_state():
+    level, frequency, works, supply = measure.clocked_window(clocked_table(), 15e-6, 30e-6, "run")
+    assert level == pytest.approx(0.5) and frequency == pytest.approx(3e6, rel=1e-3) and works and supply == pytest.approx(1.8)
+    assert measure.clocked_window(clocked_table(frequency=0), 15e-6, 30e-6, "run")[1] == 0
+    assert not measure.clocked_window(clocked_table(tap=0.3), 15e-6, 30e-6, "run")[2]
+
+
+def test_clocked_window_needs_its_span():
+    with pytest.raises(measure.MeasureError):
+        measure.clocked_window(clocked_table(end=20e-6), 15e-6, 30e-6, "run")
