@@ -521,7 +521,7 @@ output switches halved it but left VREF 9 to 16 mV low at 6 MHz at ss_cold (thir
 
 Two changes went in. hv_clock's ring is clamped: each node rises at a quarter of the copy to two
 nfet_lvt diodes and falls once the next stage's nfet passes its threshold, so its rate moves under
-1% from 1.62 to 1.98 V at each corner (hv_clock alone, 2026-12-26), where the starved ring moved
+1% from 1.62 to 1.98 V at each corner (hv_clock alone, schematic, 2026-12-26), where the starved ring moved
 by a factor of 1.7. It runs faster than the starved ring at tt and ff_hot (about 3.7 and 6 MHz
 against 2.8 and 2.9 MHz at their supplies), as its rate no longer falls with VDD. And the drive's
 fingers are 2.3 um. The difference still moves with temperature and process, and the residual with
@@ -549,3 +549,23 @@ wrong states (VREF 445 to 490 mV), so the next runs need power-ups. That, or a s
 holds the two nodes equal, is the next attempt. A model term for the residual, f_chop times a
 constant plus a constant times the difference, fits the tt runs within 0.2 mV but is not in the
 model yet.
+
+The clamped ring sat at its balance point
+-----------------------------------------
+
+The first clamped ring held all three nodes low while EN was low. On EN's rise the three nodes
+charged alike and settled where each stage's input equals its output, 0.67 V at tt, and the clock
+never started in a transient from the operating point (whole block, 2026-12-26); a ring alone with
+an ideal current on CKI happened to start. The ring now holds ring0 high, with its clamp opened by
+a switch so that the hold draws nothing, and ring1 and ring2 low, so it starts from an unequal
+state. The clocked benches that start from the operating point hold the clock for 0.5 us and then
+release it, which is the same start.
+
+An ngspice variable ran into the file name
+------------------------------------------
+
+The line bench first wrote ``wrdata line_$supply.dat`` in a ``foreach``: ngspice read the variable
+as ``supply.dat``, which does not exist, and every supply's run went to one file named ``line_``.
+The post refused the missing files, so no figure came of it. The deck now writes
+``line_{$supply}.dat``.
+

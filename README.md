@@ -198,7 +198,7 @@ These runs were made outside CI, on 2026-12-25, with the core extracted unless s
 the first two, on the circuit before A1 was chopped; they have not been run again since:
 
 - `make drift-clocked DRIFT_CLOCKED_CORNER=ss_cold` (2026-12-26, on commit 46f6b73's circuit, that
-  of the CI run; record `doc/drift_clocked_ss_cold.txt`): every trim code's drift with the block's
+  of the CI run, core extracted; record `doc/drift_clocked_ss_cold.txt`): every trim code's drift with the block's
   own clock at ss_cold, from the model bench's clocked runs at -40, 0, 25, 55 and 85 C. The best
   code is 010 at 13.4 ppm/C, VREF 489.0 mV at 25 C, against 91.3 ppm/C and 499.7 mV at code 100:
   with the clock running the trim that flattens the drift moves the level by 11 mV, where the
