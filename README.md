@@ -148,7 +148,7 @@ With its own clock, the line bench reads VREF 498.00, 498.28 and 498.37 mV at 1.
 at tt, 496.82, 497.50 and 497.77 mV at ss_cold and 497.70, 497.93 and 497.16 mV at ff_hot, and the
 clock runs 3.70 to 3.76, 2.16 to 2.21 and 5.96 to 6.12 MHz over that supply range there. The same
 bench on the circuit before this change (the drive's fingers of 2.45 um and the starved ring, tt,
-2026-12-26) read 494.42 to 497.91 mV, 9.69 mV/V, as its clock ran 3.89 to 2.12 MHz. The model
+core extracted, 2026-12-26) read 494.42 to 497.91 mV, 9.69 mV/V, as its clock ran 3.89 to 2.12 MHz. The model
 bench's clocked runs give the chip's drift at code 100 as it runs: 71.6 ppm/C at tt, 91.3 at
 ss_cold and 45.0 at ff_hot, box method over -40, 0, 25, 55 and 85 C (38.7 ppm/C at tt before the
 change); the drift rows above hold the phases, as the drift bench does (design notes), and with
