@@ -47,14 +47,15 @@ powerup: setup cells layout
 signoff: setup cells layout
 	signoff run $(CONFIG)
 
-# the model's parameter sets of the three corners, from the model bench with the core extracted
+# the model's parameter sets of the three corners and its datasheet figure, from the model bench with the core extracted
 MODEL_CORNERS := tt ss_cold ff_hot
 
 model-params: setup cells layout
-	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --samples 0 -j 3 --out build/model-params
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --samples 0 -j 3 --out build/plots/model
 	for corner in $(MODEL_CORNERS); do \
-	    sed '1s|$$|; written by make model-params|' build/model-params/spec/model/$$corner/fit.svh >model/halfvolt_$$corner.svh || exit 1; \
+	    sed '1s|$$|; written by make model-params|' build/plots/model/spec/model/$$corner/fit.svh >model/halfvolt_$$corner.svh || exit 1; \
 	done
+	$(PYTHON) -m analysis.plots --runs build/plots --only-model
 
 # the outside-CI runs simulate the extracted core unless CORE=schematic
 CORE ?= extracted

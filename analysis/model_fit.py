@@ -19,6 +19,11 @@ BIAS_COLUMNS = ["v-sweep", "v(rb)", "i(vibias)"]
 BIAS_LEVELS = (0.49, 0.51)
 MIRROR_SPAN = (0.9, 1.1)
 SHARE_UNITS = 4
+# A1's residual offset with its own clock: the model's parameters, a probe of 1 mV at A1's inputs
+# that gives the model's response to it, and the clocked runs it is fitted to (0 and 55 C are not)
+RESIDUAL_NAMES = ("A1_OS_0", "A1_OS_1", "A1_OS_2")
+RESIDUAL_PROBE = 1e-3
+RESIDUAL_FIT = (-40.0, 25.0, 85.0)
 
 
 def thermal_voltage(celsius):
@@ -170,6 +175,8 @@ def fit(place, vdd):
     params["VDD_FIT"] = vdd
     params.update(zip(("RB_0", "RB_TC1", "RB_TC2"), fit_tc(temperature, resistance)))
     params.update(zip(("SHARE_0", "SHARE_1"), fit_line(temperature, share)))
+    # the blocks hold A1's phases; its residual with the clock running comes from the clocked runs
+    params.update(dict.fromkeys(RESIDUAL_NAMES, 0.0))
     for name, value in params.items():
         if not math.isfinite(value):
             raise measure.MeasureError(f"the fit of {name} is not a number")
@@ -187,11 +194,55 @@ def write_params(params, path, source):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def read_params(path):
+    """The first line and the parameters of a file that write_params wrote."""
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].startswith("// parameters of the halfvolt model"):
+        raise measure.MeasureError(f"{path} is not a parameter set of the halfvolt model")
+    params = {}
+    for line in lines[1:]:
+        words = line.rstrip(",").split()
+        if len(words) != 5 or words[:2] != ["parameter", "real"] or words[3] != "=":
+            raise measure.MeasureError(f"{path}: unreadable line {line!r}")
+        try:
+            params[words[2]] = float(words[4])
+        except ValueError:
+            raise measure.MeasureError(f"{path}: {words[2]} is not a number") from None
+    return lines[0], params
+
+
+def read_model(path):
+    model = measure.read_table(path, ["temperature", "vref", "ibias"], least_rows=len(TEMPERATURES))
+    if not np.allclose(model["temperature"], TEMPERATURES):
+        raise measure.MeasureError(f"{path} does not hold -40 to 85 C by 5 C")
+    return model
+
+
+def fit_residual(plain_path, probe_path, clocked):
+    """A1's residual offset with its own clock, referred to its inputs, as a quadratic in dT about
+    27 C through the clocked runs ({celsius: path}, three of them): at each, the offset that moves
+    the model's VREF without it (plain) onto the run's, by the model's response to the probe offset.
+    None where a run had its clock stopped or left its working state."""
+    plain, probe = read_model(plain_path), read_model(probe_path)
+    sensitivity = (probe["vref"] - plain["vref"]) / RESIDUAL_PROBE
+    if np.any(sensitivity <= 0):
+        raise measure.MeasureError("the model's VREF does not rise with A1's residual offset")
+    if len(clocked) != 3:
+        raise measure.MeasureError(f"the residual is fitted through three clocked runs, not {len(clocked)}")
+    temperatures, levels, _, failing = read_clocked(clocked)
+    if failing:
+        return None
+    if not np.all(np.isin(temperatures, TEMPERATURES)):
+        raise measure.MeasureError("a clocked run lies off the model's 5 C grid")
+    at = np.searchsorted(TEMPERATURES, temperatures)
+    offsets = (levels - plain["vref"][at]) / sensitivity[at]
+    second, first, constant = np.polyfit(temperatures - REFERENCE, offsets, 2)
+    return dict(zip(RESIDUAL_NAMES, (float(constant), float(first), float(second))))
+
+
 def read_comparison(model_path, circuit_path):
     """The model's table and the circuit's over -40 to 85 C by 5 C."""
-    model = measure.read_table(model_path, ["temperature", "vref", "ibias"], least_rows=len(TEMPERATURES))
-    if not np.allclose(model["temperature"], TEMPERATURES):
-        raise measure.MeasureError(f"{model_path} does not hold -40 to 85 C by 5 C")
+    model = read_model(model_path)
     circuit = measure.read_table(circuit_path, ["temperature", "vref", "id1", "tap", "ibias"], least_rows=len(TEMPERATURES))
     if not np.allclose(circuit["temperature"], TEMPERATURES):
         raise measure.MeasureError(f"{circuit_path} does not hold -40 to 85 C by 5 C")
@@ -223,12 +274,13 @@ def read_clocked(paths, window=CLOCKED_WINDOW):
     return np.array(temperatures), np.array(levels), np.array(currents), failing
 
 
-def compare(model_path, room_path, circuit_path, clocked=None):
+def compare(model_path, room_path, circuit_path, clocked=None, held=None):
     """Largest distance in mV between the model's VREF and the circuit's, the largest distance of IBIAS
     in percent of the circuit's, and the model's VREF at 27 C. With clocked runs ({celsius: path}) the
     distances are taken at their temperatures, the circuit as it runs with its own clock, and the
-    sweep with the phases held gives held_vref_error_mv beside them; without, the sweep gives them."""
-    model, circuit = read_comparison(model_path, circuit_path)
+    sweep with the phases held gives held_vref_error_mv beside them, against the model without A1's
+    residual (held, a model table) where one is given; without, the sweep gives them."""
+    model, circuit = read_comparison(held if held is not None and clocked is not None else model_path, circuit_path)
     room = measure.read_table(room_path, ["temperature", "vref"], least_rows=1)
     if room["temperature"].size != 1 or room["temperature"][0] != REFERENCE:
         raise measure.MeasureError(f"{room_path} does not hold one row at {REFERENCE:g} C")
@@ -251,6 +303,7 @@ def compare(model_path, room_path, circuit_path, clocked=None):
     if not np.all(np.isin(temperatures, TEMPERATURES)):
         raise measure.MeasureError("a clocked run lies off the model's 5 C grid")
     at = np.searchsorted(TEMPERATURES, temperatures)
+    model = read_model(model_path)
     if np.any(currents <= 0):
         raise measure.MeasureError("a clocked run holds an IBIAS that is not positive")
     clocked_error = float(np.max(np.abs(model["vref"][at] - levels))) * 1e3
@@ -284,6 +337,10 @@ def main(arguments=None):
     comparing.add_argument("circuit", type=Path)
     comparing.add_argument("--clocked", type=lambda text: [float(item) for item in text.split(",")],
                            help="temperatures of the clocked runs clocked_T.dat beside the circuit's sweep")
+    comparing.add_argument("--held", type=Path,
+                           help="the model's table without A1's residual, for the comparison with the phases held")
+    residual = commands.add_parser("residual")
+    residual.add_argument("place", type=Path)
     options = parser.parse_args(arguments)
     try:
         if options.command == "core":
@@ -292,11 +349,27 @@ def main(arguments=None):
             params = fit(options.place, options.vdd)
             source = f"fitted by the model bench at {options.corner} from its block simulations"
             write_params(params, options.place / "fit.svh", source)
+            write_params({**params, RESIDUAL_NAMES[0]: RESIDUAL_PROBE}, options.place / "fit_probe.svh",
+                         source + ", with a probe offset at A1's inputs")
+        elif options.command == "residual":
+            first, params = read_params(options.place / "fit.svh")
+            clocked = {celsius: options.place / f"clocked_{celsius:g}.dat" for celsius in RESIDUAL_FIT}
+            residual = fit_residual(options.place / "plain.dat", options.place / "probe.dat", clocked)
+            if residual is None:
+                print("note: a clocked run failed, so A1's residual is left at zero")
+                residual = dict.fromkeys(RESIDUAL_NAMES, 0.0)
+            params.update(residual)
+            fitted = ", ".join(f"{celsius:g}" for celsius in RESIDUAL_FIT)
+            write_params(params, options.place / "fit.svh",
+                         first.removeprefix("// parameters of the halfvolt model, ")
+                         + f"; A1's residual offset from its clocked runs at {fitted} C")
+            print(f"note: A1's residual offset with its own clock {residual[RESIDUAL_NAMES[0]] * 1e3:.4f} mV at 27 C,"
+                  f" fitted to the clocked runs at {fitted} C")
         else:
             clocked = None
             if options.clocked:
                 clocked = {celsius: options.circuit.parent / f"clocked_{celsius:g}.dat" for celsius in options.clocked}
-            for name, value in compare(options.model, options.room, options.circuit, clocked).items():
+            for name, value in compare(options.model, options.room, options.circuit, clocked, options.held).items():
                 print(f"{name} = {value:.6g}")
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -19,6 +19,8 @@ MODE_STYLES = {"": "-", HIGH_MODE: "--"}
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 LOOP_COLOURS = {"a1": "tab:blue", "a2": "tab:orange", "a3": "tab:green"}
 TEMPERATURES = np.arange(-40, 86, 5.0)
+# temperatures of the model bench's clocked runs
+CLOCKED = (-40.0, 0.0, 25.0, 55.0, 85.0)
 LOADS = np.array([0.3, 0.6, 0.9, 1.2])
 UNTRIMMED = 4
 SOURCE = "hv_core extracted from its layout, other blocks schematic"
@@ -126,10 +128,16 @@ def psrr_curves(place):
 
 
 def model_curves(place):
-    """The model's VREF and the circuit's over temperature at code 100, from one run of the model bench."""
+    """The model's VREF and the circuit's with the phases held over temperature at code 100, and the
+    circuit's as it runs with its own clock at the clocked runs' temperatures, from one run of the
+    model bench."""
     model, circuit = model_fit.read_comparison(place / "model.dat", place / "circuit.dat")
     working(place, circuit["tap"], circuit["id1"])
-    return model["vref"], circuit["vref"]
+    temperatures, levels, _, failing = model_fit.read_clocked(
+        {celsius: place / f"clocked_{celsius:g}.dat" for celsius in CLOCKED})
+    if failing:
+        raise measure.MeasureError(f"{place}: a clocked run had its clock stopped or left its working state")
+    return model["vref"], circuit["vref"], temperatures, levels
 
 
 def code_name(code):
@@ -305,16 +313,18 @@ def draw_model(data, root, path):
     sheet, axes = figure(f"Real-number model in Icarus against the transistors, code 100, {', '.join(CORNERS)}",
                          runs(root, "model", [corner + mode for mode in MODE_STYLES for corner in CORNERS]), rows=2, height=5.6)
     for corner in CORNERS:
-        model, circuit = data[corner]
-        axes[0].plot(TEMPERATURES, circuit * 1e3, color=COLOURS[corner], label=f"circuit, {corner}")
+        model, held, temperatures, levels = data[corner]
+        axes[0].plot(temperatures, levels * 1e3, color=COLOURS[corner], marker="o", linestyle="none",
+                     label=f"circuit, own clock, {corner}")
+        axes[0].plot(TEMPERATURES, held * 1e3, color=COLOURS[corner], linestyle=":", label=f"circuit, phases held, {corner}")
         axes[0].plot(TEMPERATURES, model * 1e3, color=COLOURS[corner], linestyle="--", label=f"model, {corner}")
         for mode, style in MODE_STYLES.items():
-            model, circuit = data[corner + mode]
-            axes[1].plot(TEMPERATURES, (model - circuit) * 1e3, color=COLOURS[corner], marker=".", linestyle=style,
-                         label=f"{corner}, VSEL {'high' if mode else 'low'}")
+            model, _, temperatures, levels = data[corner + mode]
+            axes[1].plot(temperatures, (np.interp(temperatures, TEMPERATURES, model) - levels) * 1e3, color=COLOURS[corner],
+                         marker="o", linestyle=style, label=f"{corner}, VSEL {'high' if mode else 'low'}")
     axes[0].set_ylabel("VREF (mV), VSEL low")
-    axes[0].legend(fontsize=7, ncol=3)
-    axes[1].set_ylabel("model - circuit (mV)")
+    axes[0].legend(fontsize=6, ncol=3)
+    axes[1].set_ylabel("model - circuit, own clock (mV)")
     axes[1].set_xlabel("temperature (C)")
     axes[1].legend(fontsize=7, ncol=3)
     for axis in axes:
@@ -359,14 +369,24 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="datasheet plots of halfvolt from the runs of make plots")
     parser.add_argument("--runs", default="build/plots", help="folder holding one signoff sim folder a bench")
     parser.add_argument("--to", default="doc", help="folder for the PNG files")
+    parser.add_argument("--only-model", action="store_true",
+                        help="draw the model's figure alone, from the model bench's runs that make model-params leaves")
     options = parser.parse_args(arguments)
     # every file is read before any plot is drawn, so a bad run leaves the old plots in place
     try:
-        data = read_all(options.runs)
+        if options.only_model:
+            both = [corner + mode for mode in MODE_STYLES for corner in CORNERS]
+            models = {corner: model_curves(run_folder(options.runs, "model", corner)) for corner in both}
+        else:
+            data = read_all(options.runs)
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    draw_all(data, options.runs, options.to)
+    if options.only_model:
+        Path(options.to).mkdir(parents=True, exist_ok=True)
+        draw_model(models, options.runs, Path(options.to) / "model_agreement.png")
+    else:
+        draw_all(data, options.runs, options.to)
     return 0
 
 

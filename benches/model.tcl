@@ -33,14 +33,17 @@ deck model_bias [concat $common @CORE@ core.inc @OUT@ bias.dat]
 simulate model_bias bias.dat
 puts [analysis fit $place --vdd $vdd --corner $env(SIGNOFF_CORNER)]
 
-# the model over temperature
-if {[catch {exec iverilog -g2012 -o model.vvp -DHALFVOLT_PARAMS="fit.svh" -I $place -I [file join $root model] \
-        [file join $root model halfvolt.sv] [file join $root benches model_tb.sv] 2>@ stderr} message]} {
-    fail "iverilog: $message"
-}
-file delete -force model.dat model_room.dat
-if {[catch {exec vvp -n model.vvp +vdd=$vdd +vsel=$select +out=model.dat +room=model_room.dat 2>@ stderr} message]} {
-    fail "vvp: $message"
+# the model over temperature, from a parameter set, into a table and its 27 C row
+proc model_run {params table room} {
+    global place root vdd select
+    if {[catch {exec iverilog -g2012 -o model.vvp -DHALFVOLT_PARAMS="$params" -I $place -I [file join $root model] \
+            [file join $root model halfvolt.sv] [file join $root benches model_tb.sv] 2>@ stderr} message]} {
+        fail "iverilog: $message"
+    }
+    file delete -force $table $room
+    if {[catch {exec vvp -n model.vvp +vdd=$vdd +vsel=$select +out=$table +room=$room 2>@ stderr} message]} {
+        fail "vvp: $message"
+    }
 }
 
 # the whole circuit, core extracted, by .dc with the phases held
@@ -55,4 +58,11 @@ foreach celsius $clocked {
     simulate model_clocked_$celsius clocked_$celsius.dat
 }
 
-puts [analysis compare model.dat model_room.dat circuit.dat --clocked=[join $clocked ,]]
+# A1's residual with its own clock: the model without it and with a probe offset, then the fit to
+# three of the clocked runs, which rewrites fit.svh
+model_run fit.svh plain.dat plain_room.dat
+model_run fit_probe.svh probe.dat probe_room.dat
+puts [analysis residual $place]
+model_run fit.svh model.dat model_room.dat
+
+puts [analysis compare model.dat model_room.dat circuit.dat --clocked=[join $clocked ,] --held=plain.dat]

@@ -83,9 +83,9 @@ The tables of this section are from the sign-off run of 2026-12-25 on the circui
 chopped, and have not been redrawn. The chopped circuit's CI run of 2026-12-26 (commit acaae61) is
 given in the README's results. It meets every row but the drift rows, ibias_change and the noise
 stretch rows at ss_cold, whose operating points on the extracted core go wrong (design notes), and
-model_agreement in both modes. With the block's own clock the chopped A1 leaves a residual offset
-that moves with temperature: the model, which has no term for it, misses the circuit as it runs by
-2.72 to 3.97 mV (0.40 to 0.44 mV with the phases held), and the drift at code 100 as the chip runs
+model_agreement in both modes, which the model, refitted since with the chopped A1's residual
+offset, now meets in the model bench's runs (Real-number model). With the block's own clock that
+residual moves with temperature, and the drift at code 100 as the chip runs
 is 71.6 ppm/C at tt, 91.3 at ss_cold and 45.0 at ff_hot, where the drift rows below hold the
 phases. Line regulation with the own clock is 1.01 to 2.63 mV/V (4.78 mV/V at most with VSEL
 high). The section "Chopper and clock" gives the chopper's own figures.
@@ -294,8 +294,8 @@ between which the output chopper exchanges the pair's drains (design notes). The
 longer follows VDD, so the residual does not move with the supply and line regulation with the own
 clock is 1.01 to 2.63 mV/V; but the difference moves with temperature, and so does the residual:
 at tt and code 100 VREF with the own clock reads 496.14, 497.64, 498.22, 498.99 and 500.60 mV at
--40, 0, 25, 55 and 85 C (model bench), 71.6 ppm/C, where the model, which follows the phases held,
-stays within 0.40 mV of the circuit with the phases held.
+-40, 0, 25, 55 and 85 C (model bench), 71.6 ppm/C. The model carries the residual as an offset at
+A1's inputs (Real-number model).
 
 Mismatch samples of the powerup bench are chopped from a bench clock at 2 MHz from 60 us, since
 the block's own clock costs about 270 s of CPU a sample. With 30 samples at ss_cold in the CI run,
@@ -360,8 +360,11 @@ VREF at each trim code over temperature at tt, VSEL low.
 
 .. image:: model_agreement.png
 
-The real-number model against the transistors at code 100, from the model bench, with the
-distance in both modes.
+The real-number model against the transistors at code 100, from the model bench's runs of ``make
+model-params`` (2026-12-26, core extracted): the circuit with its own clock (points) and with the
+phases held (dotted), and the model with A1's residual (dashed), with the distance from the clocked
+runs in both modes. The residual is fitted at -40, 25 and 85 C, so the distances at 0 and 55 C are
+the ones outside the fit.
 
 .. image:: ibias_temperature.png
 
@@ -447,13 +450,16 @@ It computes the design's equations:
 
 .. code-block:: text
 
-    IP    = VT (ln N + ln k1) / R1(code, T)
+    IP    = (VT (ln N + ln k1) + Vos(T)) / R1(code, T)
     VBE   = VBE(T) of D1 at its own current
     VR05  = (R3 + R4)(T) * (kc VBE / R2(T) + kp IP)
     VREF  = VR05, or VR05 (R3 + R4 + R5)(T) / (R3 + R4)(T) with VSEL high
     IBIAS = 4 (VR05 / R_B(T) + share IP)
 
-with kp and kc moving with VDD by the copies' line sensitivity. Every parameter comes from block
+with kp and kc moving with VDD by the copies' line sensitivity, and Vos(T) the chopped A1's residual
+offset with its own clock, referred to its inputs, a quadratic in T about 27 C. Vos comes from the
+whole circuit's runs with its own clock at -40, 25 and 85 C and code 100, through the model's own
+response to a 1 mV probe offset; every other parameter comes from block
 simulations that the model bench makes at each corner: D1 and the D2 array at the core current
 over temperature (VBE(T) as a + bT + cT ln(T/Tr), and ln N from their difference), R1 at each
 tap, R2, R3 + R4 and R5 over temperature, the PMOS copies' ratios with their gates swept through
@@ -481,18 +487,20 @@ start-up rows of both modes (37.7 us at ss_cold with VSEL high in the sign-off r
 rounded up, and is not fitted.
 
 The model bench (``benches/model.tcl``, bench ``model`` of ``signoff/halfvolt.toml``) runs the
-blocks, fits the parameters (``analysis/model_fit.py``), runs the model in Icarus over -40 to 85 C
-by 5 C at code 100, runs the whole circuit with the core extracted over the same temperatures, in
-the mode that the row's ``at = {vsel = 1}`` sets or with VSEL low, and prints the largest distance
-of VREF (model.vref_error_mv), the largest distance of IBIAS in percent of the circuit's
-(model.ibias_error_pct) and the model's VREF at 27 C (model.vref_mv). In the sign-off run the
-largest distance is 0.788, 0.833 and 0.752 mV at tt, ss_cold and ff_hot with VSEL low, against the
-2 mV of model_agreement, and 1.418, 1.500 and 1.353 mV with VSEL high, against the 3.6 mV of
-model09_agreement; IBIAS lies within 0.208 to 0.231%. The model's level sits 0.6 to 0.7 mV above
-the circuit's at 27 C with VSEL low. It leaves out the amplifiers' offsets and finite gain and
-reads its resistors from the schematic cells, and the extracted core reads 0.36 to 0.46 mV lower
-than its schematic (powerup bench with and without ``--schematic``). Its temperature curvature
-follows the circuit's.
+blocks and fits their parameters (``analysis/model_fit.py``), runs the whole circuit with the core
+extracted at code 100, in the mode that the row's ``at = {vsel = 1}`` sets or with VSEL low, over
+-40 to 85 C by 5 C with the phases held and at -40, 0, 25, 55 and 85 C with its own clock, fits Vos,
+runs the model in Icarus, and prints the largest distance of VREF from the clocked runs
+(model.vref_error_mv), the largest distance of IBIAS in percent of the circuit's
+(model.ibias_error_pct) and the model's VREF at 27 C (model.vref_mv). The runs at 0 and 55 C are
+not in Vos's fit, so they are where the distance is found. In the model bench's runs of ``make
+model-params`` (2026-12-26, core extracted) the largest distance is 0.327, 0.359 and 0.198 mV at
+tt, ss_cold and ff_hot with VSEL low, against the 2 mV of model_agreement, and 0.410, 0.581 and
+0.445 mV with VSEL high, against the 3.6 mV of model09_agreement; IBIAS lies within 0.05 to 0.09%.
+Vos is -0.31, -0.15 and -0.61 mV at 27 C at tt, ss_cold and ff_hot. Without Vos the model lies
+within 0.40 to 0.44 mV of the circuit with the phases held (1.33 mV at most with VSEL high). It
+leaves out the amplifiers' other offsets and finite gain and reads its resistors from the
+schematic cells. Its temperature curvature follows the circuit's.
 
 The model's own testbench (``tests/model/halfvolt_tb.sv``) runs under ``make test`` for each of the
 three parameter sets. It checks the start-up delay, that the codes move VREF in order by about one
@@ -500,8 +508,8 @@ step each (5.5 mV at 27 C in the model with the tt parameters), that EN low give
 unknown or floating EN an unknown output, that a supply step moves VREF by the line sensitivity and
 restarts nothing, that VSEL set while EN is low gives 1.78 to 1.82 times the 0.5 V level, that
 VSEL changed with EN high or unknown gives an unknown output until EN falls, that an unknown trim
-bit and an out-of-range supply give an unknown output, and that VREF stays within the drift limit
-over temperature.
+bit and an out-of-range supply give an unknown output, and that VREF at the flattest code stays
+within the drift limit over temperature.
 
 Layout
 ------
@@ -542,10 +550,9 @@ The list of open items is ``signoff/pending``; CI prints it at the end of every 
 - VSEL must not change while EN is high.
 - A2's phase margin comes within 0.4 degrees of its row at ff, -40 C, 1.98 V with the passives low,
   a crossing outside the sign-off's corners (README).
-- The model leaves out the amplifiers' offsets and finite gain, and the chopped A1's residual
-  offset: it stays within 0.44 mV of the circuit with the phases held, but misses the circuit as
-  it runs with its own clock by 2.72 to 3.97 mV (model_agreement, open); its start-up is a fixed
-  delay, and it has no noise, no supply ripple response and no mismatch.
+- The model's Vos is fitted at code 100 and each corner's own supply; it holds no
+  dependence of the residual on VDD. It leaves out the amplifiers' other offsets and finite gain;
+  its start-up is a fixed delay, and it has no noise, no supply ripple response and no mismatch.
 - With its own clock the chopped A1's residual offset moves with temperature, so the chip's drift
   as it runs is higher than the drift rows', which hold the phases: 45.0 to 91.3 ppm/C at code 100
   over the three corners (CI run of acaae61, model bench, core extracted), against 23.8 and 24.0

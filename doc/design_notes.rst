@@ -546,9 +546,23 @@ whose gate is on the mirror (schematic operating points, 2026-12-26) the differe
 -24.5 and -24.6 mV at -40, 27 and 85 C at tt, while at 1:3.5 and 1:3 it moved from -8.5 to -3.6 mV
 and from +9.9 to +20.1 mV over the same range, and several of those operating points fell to
 wrong states (VREF 445 to 490 mV), so the next runs need power-ups. That, or a slow loop that
-holds the two nodes equal, is the next attempt. A model term for the residual, f_chop times a
-constant plus a constant times the difference, fits the tt runs within 0.2 mV but is not in the
-model yet.
+holds the two nodes equal, is the next attempt.
+
+The model now carries the residual, refitted to the circuit as it runs: an offset at A1's inputs,
+quadratic in temperature, added to delta VBE in the PTAT current, so that it reaches VREF through
+R1, the trim code and IBIAS as an offset of A1 does. The model bench fits it at each corner and mode
+to the clocked runs at -40, 25 and 85 C, by the model's own response to a 1 mV probe offset, and
+compares at all five temperatures, so the points at 0 and 55 C are outside the fit. On the same
+circuit and runs (``make model-params``, 2026-12-26, core extracted) the model then lies within
+0.20 to 0.36 mV of the circuit as it runs over the three corners (0.41 to 0.58 mV with VSEL high),
+where it missed by 2.72 to 3.97 mV (4.85 to 7.24 mV), and IBIAS within 0.05 to 0.09%. The fitted
+offset at 27 C is -0.31, -0.15 and -0.61 mV at tt, ss_cold and ff_hot, and the runs with VSEL high
+give the same within 15 uV, as an input offset should. Fitted at code 100 alone, the model puts
+every other code within 0.5 mV of the clocked runs of ``make drift-clocked`` at ss_cold. A straight line in temperature through -40 and 85 C, the first form tried on the CI
+run's data, missed the runs at 0 and 55 C by up to 1.2 mV (2.3 mV with VSEL high). The model's own
+testbench checked the drift limit at code 100; with the residual, code 100 drifts 91.4 ppm/C at
+ss_cold in the model as in the circuit, so it now checks the flattest code, where the
+specification states the limit.
 
 The clamped ring sat at its balance point
 -----------------------------------------

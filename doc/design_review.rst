@@ -274,7 +274,7 @@ names (core extracted).
      - minor
      - Its table says so; trust times and the overshoot above 550 mV come from the chopped run.
      - README results (CI run of 2026-12-26)
-   * - With its own clock, VREF moved 6 to 8 mV/V with the supply.
+   * - With its own clock, VREF moved 6 to 8 mV/V with supply and sat 3 to 4 mV under the model.
      - serious
-     - Drive fingers of 2.2 um; a clamped ring whose rate ignores VDD; line and model benches run the clock.
+     - 2.3 um drive fingers; ring rate flat in VDD; model carries A1's residual.
      - line and model benches

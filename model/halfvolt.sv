@@ -68,11 +68,20 @@ module halfvolt #(
     thermal_voltage = BOLTZMANN * (celsius + ZERO_CELSIUS) / CHARGE;
   endfunction
 
-  // PTAT current, VT ln(N k1) / R1(code)
+  // A1's residual offset with its own clock, referred to its inputs: the output chopper exchanges
+  // the first-stage output and the mirror gate at f_chop, and both move with temperature
+  function automatic real a1_residual(input real celsius);
+    real delta;
+    delta = celsius - REFERENCE;
+    a1_residual = A1_OS_0 + A1_OS_1 * delta + A1_OS_2 * delta * delta;
+  endfunction
+
+  // PTAT current, (VT ln(N k1) + A1's residual) / R1(code)
   function automatic real ptat_current(input real celsius, input integer code);
     real delta;
     delta = celsius - REFERENCE;
-    ptat_current = thermal_voltage(celsius) * (LNN_0 + LNN_1 * delta + $ln(K1_0 + K1_1 * delta))
+    ptat_current = (thermal_voltage(celsius) * (LNN_0 + LNN_1 * delta + $ln(K1_0 + K1_1 * delta))
+                    + a1_residual(celsius))
                    / (r1_at(code) * drift(delta, R1_TC1, R1_TC2));
   endfunction
 

@@ -1,4 +1,4 @@
-// parameters of the halfvolt model, fitted by the model bench at ff_hot from its block simulations; written by make model-params
+// parameters of the halfvolt model, fitted by the model bench at ff_hot from its block simulations; A1's residual offset from its clocked runs at -40, 25, 85 C; written by make model-params
 parameter real VBE_A = 1.102046023,
 parameter real VBE_B = -0.001378163819,
 parameter real VBE_C = -0.0004318973364,
@@ -36,4 +36,7 @@ parameter real RB_0 = 204152.8948,
 parameter real RB_TC1 = 0.0005461022555,
 parameter real RB_TC2 = 1.143027728e-06,
 parameter real SHARE_0 = 0.2390257124,
-parameter real SHARE_1 = 4.101352424e-05
+parameter real SHARE_1 = 4.101352424e-05,
+parameter real A1_OS_0 = -0.0006056919222,
+parameter real A1_OS_1 = 3.225814893e-06,
+parameter real A1_OS_2 = 4.569003547e-08

@@ -1,4 +1,4 @@
-// parameters of the halfvolt model, fitted by the model bench at ss_cold from its block simulations; written by make model-params
+// parameters of the halfvolt model, fitted by the model bench at ss_cold from its block simulations; A1's residual offset from its clocked runs at -40, 25, 85 C; written by make model-params
 parameter real VBE_A = 1.103711547,
 parameter real VBE_B = -0.001377340725,
 parameter real VBE_C = -0.0004305511841,
@@ -36,4 +36,7 @@ parameter real RB_0 = 261448.5312,
 parameter real RB_TC1 = 0.0005549885158,
 parameter real RB_TC2 = 1.142632103e-06,
 parameter real SHARE_0 = 0.2380802777,
-parameter real SHARE_1 = 4.565859354e-05
+parameter real SHARE_1 = 4.565859354e-05,
+parameter real A1_OS_0 = -0.0001515944715,
+parameter real A1_OS_1 = 6.885517802e-06,
+parameter real A1_OS_2 = 4.081979665e-08

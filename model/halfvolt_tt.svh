@@ -1,4 +1,4 @@
-// parameters of the halfvolt model, fitted by the model bench at tt from its block simulations; written by make model-params
+// parameters of the halfvolt model, fitted by the model bench at tt from its block simulations; A1's residual offset from its clocked runs at -40, 25, 85 C; written by make model-params
 parameter real VBE_A = 1.10285982,
 parameter real VBE_B = -0.001377811299,
 parameter real VBE_C = -0.0004313508034,
@@ -36,4 +36,7 @@ parameter real RB_0 = 233607.2306,
 parameter real RB_TC1 = 0.0005495272588,
 parameter real RB_TC2 = 1.142766387e-06,
 parameter real SHARE_0 = 0.2385315453,
-parameter real SHARE_1 = 4.346703632e-05
+parameter real SHARE_1 = 4.346703632e-05,
+parameter real A1_OS_0 = -0.0003069819758,
+parameter real A1_OS_1 = 5.308684602e-06,
+parameter real A1_OS_2 = 4.734019618e-08

@@ -264,3 +264,80 @@ def test_command_line_reads_the_clocked_runs_beside_the_sweep(tmp_path, capsys):
     assert model_fit.main(["compare", str(tmp_path / "model.dat"), str(tmp_path / "room.dat"), str(tmp_path / "circuit.dat"),
                            "--clocked=-40,0,25,55,85"]) == 0
     assert "vref_error_mv = 1.5" in capsys.readouterr().out
+
+
+# A1's residual offset with its own clock, fitted to three clocked runs
+
+def model_tables(path, sensitivity=6.3):
+    """A model table without the residual and one with the probe offset, whose VREF moves by
+    sensitivity times the offset."""
+    plain = 0.5 + 2e-5 * (TEMPERATURES - 27.0)
+    for name, offset in (("plain.dat", 0.0), ("probe.dat", model_fit.RESIDUAL_PROBE)):
+        write(path / name, ["temperature", "vref", "ibias"],
+              [(t, v + sensitivity * offset, 1e-5) for t, v in zip(TEMPERATURES, plain)])
+    return plain
+
+
+@pytest.mark.parametrize("coefficients", [(-0.3e-3, 4e-6, 8e-8), (0.2e-3, -5e-6, -3e-8)])
+def test_residual_is_recovered_from_three_clocked_runs(tmp_path, coefficients):
+    plain = model_tables(tmp_path)
+    offsets = [sum(value * (celsius - 27.0)**order for order, value in enumerate(coefficients)) for celsius in CLOCKED]
+    levels = [float(np.interp(celsius, TEMPERATURES, plain)) + 6.3 * offset for celsius, offset in zip(CLOCKED, offsets)]
+    paths = clocked_files(tmp_path, levels)
+    residual = model_fit.fit_residual(tmp_path / "plain.dat", tmp_path / "probe.dat",
+                                      {celsius: paths[celsius] for celsius in model_fit.RESIDUAL_FIT})
+    for name, value in zip(model_fit.RESIDUAL_NAMES, coefficients):
+        assert residual[name] == pytest.approx(value, rel=0.02, abs=1e-9)
+
+
+def test_residual_of_a_failed_run_is_none_and_bad_inputs_fail(tmp_path):
+    model_tables(tmp_path)
+    paths = clocked_files(tmp_path, [0.5] * 5, frequency=0)
+    fitted = {celsius: paths[celsius] for celsius in model_fit.RESIDUAL_FIT}
+    assert model_fit.fit_residual(tmp_path / "plain.dat", tmp_path / "probe.dat", fitted) is None
+    paths = clocked_files(tmp_path, [0.5] * 5)
+    with pytest.raises(measure.MeasureError):
+        model_fit.fit_residual(tmp_path / "plain.dat", tmp_path / "probe.dat", {-40.0: paths[-40.0], 85.0: paths[85.0]})
+    model_tables(tmp_path, sensitivity=-6.3)
+    with pytest.raises(measure.MeasureError):
+        model_fit.fit_residual(tmp_path / "plain.dat", tmp_path / "probe.dat", fitted)
+    (tmp_path / "probe.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        model_fit.fit_residual(tmp_path / "plain.dat", tmp_path / "probe.dat", fitted)
+
+
+def test_parameters_are_read_back_and_a_garbled_set_fails(tmp_path):
+    model_fit.write_params({"VBE_A": 1.1, "A1_OS_0": -3e-4}, tmp_path / "fit.svh", "test")
+    first, params = model_fit.read_params(tmp_path / "fit.svh")
+    assert first == "// parameters of the halfvolt model, test"
+    assert params == {"VBE_A": 1.1, "A1_OS_0": -3e-4}
+    (tmp_path / "fit.svh").write_text(first + "\nparameter real VBE_A = x\n")
+    with pytest.raises(measure.MeasureError):
+        model_fit.read_params(tmp_path / "fit.svh")
+    (tmp_path / "fit.svh").write_text("parameter real VBE_A = 1.1\n")
+    with pytest.raises(measure.MeasureError):
+        model_fit.read_params(tmp_path / "fit.svh")
+
+
+def test_held_comparison_takes_the_model_without_the_residual(tmp_path):
+    model = np.full(len(TEMPERATURES), 0.5)
+    comparison_files(tmp_path, model - 0.003, model - 0.0005)
+    write(tmp_path / "plain.dat", ["temperature", "vref", "ibias"], [(t, 0.5, 1e-5) for t in TEMPERATURES])
+    paths = clocked_files(tmp_path, [0.4975, 0.4972, 0.497, 0.4968, 0.4965])
+    figures = model_fit.compare(tmp_path / "model.dat", tmp_path / "room.dat", tmp_path / "circuit.dat", paths,
+                                tmp_path / "plain.dat")
+    assert figures["held_vref_error_mv"] == pytest.approx(0.5)
+    assert figures["vref_error_mv"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_command_line_fits_the_residual_into_the_parameter_set(tmp_path, capsys):
+    plain = model_tables(tmp_path)
+    levels = [float(np.interp(celsius, TEMPERATURES, plain)) - 6.3 * 0.4e-3 for celsius in CLOCKED]
+    clocked_files(tmp_path, levels)
+    model_fit.write_params({"VBE_A": 1.1, **dict.fromkeys(model_fit.RESIDUAL_NAMES, 0.0)}, tmp_path / "fit.svh", "test")
+    assert model_fit.main(["residual", str(tmp_path)]) == 0
+    first, params = model_fit.read_params(tmp_path / "fit.svh")
+    assert params["A1_OS_0"] == pytest.approx(-0.4e-3, rel=0.02)
+    assert params["VBE_A"] == 1.1
+    assert "A1's residual" in first
+    assert "-0.4" in capsys.readouterr().out

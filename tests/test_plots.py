@@ -84,12 +84,18 @@ def psrr_run(folder):
     write(folder / "psrr.dat", ["frequency", "vref_db", "ibias_db"], [(f, r, r - 6) for f, r in zip(frequency, rejection)])
 
 
-def model_run(folder, offset=0.7e-3, current=1.5e-6):
+def model_run(folder, offset=0.7e-3, current=1.5e-6, clocked_shift=-2e-3, frequency=2.8e6):
     circuit = 0.5 + 1e-6 * (plots.TEMPERATURES - 27)
     write(folder / "model.dat", ["temperature", "vref", "ibias"],
           [(t, v + offset, 1e-5) for t, v in zip(plots.TEMPERATURES, circuit)])
     write(folder / "circuit.dat", ["temperature", "vref", "id1", "tap", "ibias"],
           [(t, v, current, v, 1e-5) for t, v in zip(plots.TEMPERATURES, circuit)])
+    time = np.arange(0, 31e-6, 5e-9)
+    phase = np.where(((time * frequency) % 1) < 0.5, 1.8, 0.0) if frequency else np.full(time.size, 1.8)
+    for celsius in plots.CLOCKED:
+        level = 0.5 + 1e-6 * (celsius - 27) + clocked_shift
+        write(folder / f"clocked_{celsius:g}.dat", ["time", "v(vdd)", "v(vref)", "id1", "tap", "p1", "ibias"],
+              [(t, 1.8, level, current, level, p, 1e-5) for t, p in zip(time, phase)])
 
 
 def every_run(root):
@@ -236,11 +242,21 @@ def test_missing_run_folder_fails(tmp_path):
         plots.run_folder(tmp_path, "drift", "tt")
 
 
-def test_model_against_circuit_keeps_the_sign(tmp_path):
+@pytest.mark.parametrize("offset, shift", [(-0.4e-3, -2e-3), (0.4e-3, 1e-3)])
+def test_model_against_circuit_keeps_the_sign(tmp_path, offset, shift):
     folder = place(tmp_path, "model")
-    model_run(folder, offset=-0.4e-3)
-    model, circuit = plots.model_curves(folder)
-    assert model - circuit == pytest.approx(np.full(plots.TEMPERATURES.size, -0.4e-3))
+    model_run(folder, offset=offset, clocked_shift=shift)
+    model, circuit, temperatures, levels = plots.model_curves(folder)
+    assert model - circuit == pytest.approx(np.full(plots.TEMPERATURES.size, offset))
+    assert temperatures == pytest.approx(plots.CLOCKED)
+    assert np.interp(temperatures, plots.TEMPERATURES, model) - levels == pytest.approx(np.full(5, offset - shift), abs=1e-7)
+
+
+def test_model_run_with_a_stopped_clock_fails(tmp_path):
+    folder = place(tmp_path, "model")
+    model_run(folder, frequency=0)
+    with pytest.raises(measure.MeasureError):
+        plots.model_curves(folder)
 
 
 def test_model_run_without_the_circuit_fails(tmp_path):

@@ -248,18 +248,21 @@ the start-up's pull-down is strongest against its sense, 0.73 uA against about 1
 
 `model/halfvolt.sv` is a real-number SystemVerilog model of halfvolt for the radio's chip
 simulations, with the block's ports (VDD, VSS, VREF and IBIAS real, EN, VSEL and TRIM logic) and
-the die temperature as its variable `temperature`. It computes VR05 = (R3 + R4)(kc VBE/R2 + kp VT
-ln(N k1)/R1), VREF = VR05 or VR05 (R3 + R4 + R5)/(R3 + R4) by VSEL, and IBIAS = 4 (VR05/R_B +
+the die temperature as its variable `temperature`. It computes VR05 = (R3 + R4)(kc VBE/R2 + kp (VT
+ln(N k1) + Vos)/R1), VREF = VR05 or VR05 (R3 + R4 + R5)/(R3 + R4) by VSEL, and IBIAS = 4 (VR05/R_B +
 share) from parameters that the model bench fits, at each corner, to simulations of the blocks: D1
 and the D2 array at the core current over temperature, R1 at each tap, R2, R3 + R4 and R5, the
-PMOS copies' ratios at two supplies, and the bias branch. `make model-params` writes the three
+PMOS copies' ratios at two supplies, and the bias branch. Vos is the chopped A1's residual offset
+with its own clock, a quadratic in temperature, fitted to the whole circuit's clocked runs at -40,
+25 and 85 C. `make model-params` writes the three
 parameter sets in `model/`; tt is the default. EN low gives zero, and an unknown EN, VSEL or trim
 bit, a change of VSEL while EN is high (until EN next falls), or a supply outside 1.62 to 1.98 V,
 gives NaN. The model bench (`benches/model.tcl`) runs the blocks, the fit
-(`analysis/model_fit.py`), the model in Icarus and the whole circuit with the core extracted over
--40 to 85 C at code 100, in the mode that the row's `at` sets, and prints the largest distance of
-VREF (model_agreement, model09_agreement) and of IBIAS (ibias_error_pct, 0.21 to 0.23% in the CI
-run) and the model's VREF at 27 C (model_vref). The model's own
+(`analysis/model_fit.py`), the whole circuit with the core extracted at code 100, in the mode that
+the row's `at` sets, over -40 to 85 C with the phases held and at five temperatures with its own
+clock, the residual's fit and the model in Icarus, and prints the largest distance of VREF from the
+clocked runs (model_agreement, model09_agreement; the runs at 0 and 55 C are outside the
+residual's fit), that of IBIAS (ibias_error_pct) and the model's VREF at 27 C (model_vref). The model's own
 self-checking testbench, `tests/model/halfvolt_tb.sv`, runs in Icarus under `make test` for each
 parameter set. The datasheet describes its behaviour in full.
 
@@ -385,4 +388,4 @@ of halfvolt_open.
 | stability | loop gain of each amplifier on halfvolt_open, from a series voltage and a shunt current injection at its output combined (Middlebrook's method) | pm_a1_deg, pm_a2_deg, pm_a3_deg, gm_a1_db, gm_a2_db, gm_a3_db |
 | noise | .noise on VREF at the pin | vref_nv |
 | psrr | .ac with the ripple on the supply, 10 Hz to 10 MHz, for the datasheet and without a row | psrr_10hz_db, psrr_1mhz_db |
-| model | command bench `benches/model.tcl`: block simulations and fit at the corner, the model in Icarus, the whole circuit by .dc over -40 to 85 C by 5 C at code 100 with the phases held, and with its own clock at -40, 0, 25, 55 and 85 C (operating point with the clock held, released at 0.5 us, VREF averaged over 15 to 30 us) | vref_error_mv and ibias_error_pct (clocked runs), held_vref_error_mv, held_ibias_error_pct, clocked_vref_m40c_mv to clocked_vref_85c_mv, vref_mv, circuit_vref_mv |
+| model | command bench `benches/model.tcl`: block simulations and fit at the corner, the whole circuit by .dc over -40 to 85 C by 5 C at code 100 with the phases held, and with its own clock at -40, 0, 25, 55 and 85 C (operating point with the clock held, released at 0.5 us, VREF averaged over 15 to 30 us), A1's residual fitted to the clocked runs at -40, 25 and 85 C, and the model in Icarus | vref_error_mv and ibias_error_pct (clocked runs), held_vref_error_mv and held_ibias_error_pct (the model without the residual), clocked_drift_ppm, clocked_vref_m40c_mv to clocked_vref_85c_mv, vref_mv, circuit_vref_mv |
