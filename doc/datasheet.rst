@@ -556,10 +556,10 @@ The list of open items is ``signoff/pending``; CI prints it at the end of every 
 - With its own clock the chopped A1's residual offset moves with temperature, so the chip's drift
   as it runs is higher than the drift rows', which hold the phases: 45.0 to 91.3 ppm/C at code 100
   over the three corners (CI run of acaae61, model bench, core extracted), against 23.8 and 24.0
-  ppm/C at the best code with the phases held at tt and ff_hot. With the own clock at ss_cold the
-  flattest code is 010 at 13.4 ppm/C (``make drift-clocked``, 2026-12-26, core extracted), which
-  sets VREF 11 mV under code 100: the residual breaks the one code for level and slope that the
-  technique promises.
+  ppm/C at the best code with the phases held at tt and ff_hot. With the own clock the flattest
+  code is 010 at 9.5 ppm/C at tt, 010 at 13.4 ppm/C at ss_cold and 011 at 6.6 ppm/C at ff_hot
+  (``make drift-clocked``, 2026-12-26, core extracted), which sets VREF 9 to 11 mV under code 100:
+  the residual breaks the one code for level and slope that the technique promises.
 - hv_clock runs at 2.16 MHz at ss_cold and 6.1 MHz at ff_hot (CI run of acaae61, hv_clock as its
   schematic); A1 still regulates at three times
   its ss_cold rate and at 13 MHz at ff_hot (schematic).

@@ -151,9 +151,12 @@ bench on the circuit before this change (the drive's fingers of 2.45 um and the 
 core extracted, 2026-12-26) read 494.42 to 497.91 mV, 9.69 mV/V, as its clock ran 3.89 to 2.12 MHz. The model
 bench's clocked runs give the chip's drift at code 100 as it runs: 71.6 ppm/C at tt, 91.3 at
 ss_cold and 45.0 at ff_hot, box method over -40, 0, 25, 55 and 85 C (38.7 ppm/C at tt before the
-change); the drift rows above hold the phases, as the drift bench does (design notes), and with
-the clock running the flattest code at ss_cold reads 13.4 ppm/C (`make drift-clocked`, below). The residual
-offset of the chopped A1 that sets these figures is open. ibias_change at tt rose from 0.69% to
+change); the drift rows above hold the phases, as the drift bench does (design notes). With the
+clock running every code's drift was measured at each corner (`make drift-clocked`, below): the
+flattest code is 010 at 9.5 ppm/C at tt, 010 at 13.4 ppm/C at ss_cold and 011 at 6.6 ppm/C at
+ff_hot, so the drift row holds at the best code as the chip runs, but that code sets VREF 487.5,
+489.0 and 490.0 mV at 25 C, 9 to 11 mV under code 100. The residual offset of the chopped A1 that
+sets these figures still moves with temperature in the circuit; the model carries it. ibias_change at tt rose from 0.69% to
 2.56% in this run because the ibias bench's .dc settled VREF at 488.2 mV at -40 C, an operating
 point away from the circuit's, of the kind that fails at ss_cold (design notes).
 
@@ -197,12 +200,16 @@ both modes with the clock running, and CI's time.
 These runs were made outside CI, on 2026-12-25, with the core extracted unless stated, and except for
 the first two, on the circuit before A1 was chopped; they have not been run again since:
 
-- `make drift-clocked DRIFT_CLOCKED_CORNER=ss_cold` (2026-12-26, on commit 46f6b73's circuit, that
-  of the CI run, core extracted; record `doc/drift_clocked_ss_cold.txt`): every trim code's drift with the block's
-  own clock at ss_cold, from the model bench's clocked runs at -40, 0, 25, 55 and 85 C. The best
-  code is 010 at 13.4 ppm/C, VREF 489.0 mV at 25 C, against 91.3 ppm/C and 499.7 mV at code 100:
-  with the clock running the trim that flattens the drift moves the level by 11 mV, where the
-  phases held put it at 011 at tt and 100 at ff_hot (drift bench, CI run).
+- `make drift-clocked DRIFT_CLOCKED_CORNER=...` at tt, ss_cold and ff_hot (2026-12-26, on the
+  circuit of commit acaae61, that of the CI run, core extracted; records
+  `doc/drift_clocked_tt.txt`, `doc/drift_clocked_ss_cold.txt` and `doc/drift_clocked_ff_hot.txt`):
+  every trim code's drift with the block's own clock, from the model bench's clocked runs at -40,
+  0, 25, 55 and 85 C. The best code is 010 at 9.5 ppm/C (VREF 487.5 mV at 25 C) at tt, 010 at
+  13.4 ppm/C (489.0 mV) at ss_cold and 011 at 6.6 ppm/C (490.0 mV) at ff_hot, against 71.6, 91.3
+  and 45.0 ppm/C at code 100: with the clock running the trim that flattens the drift moves the
+  level by 9 to 11 mV, where the phases held put the best code at 011 at tt and 100 at ff_hot
+  (drift bench, CI run). The runs with VSEL high that the same command starts were stopped at
+  ff_hot, as the records read VSEL low alone.
 
 - `make mismatch` with A1 chopped (2026-12-26), stopped after 65 of its 300 samples at ss_cold with
   VSEL low to leave the machine to the CI run: VREF 489.78 to 503.75 mV, mean 495.39 mV, sigma
