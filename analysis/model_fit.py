@@ -355,16 +355,18 @@ def main(arguments=None):
             first, params = read_params(options.place / "fit.svh")
             clocked = {celsius: options.place / f"clocked_{celsius:g}.dat" for celsius in RESIDUAL_FIT}
             residual = fit_residual(options.place / "plain.dat", options.place / "probe.dat", clocked)
+            fitted = ", ".join(f"{celsius:g}" for celsius in RESIDUAL_FIT)
+            source = first.removeprefix("// parameters of the halfvolt model, ")
             if residual is None:
                 print("note: a clocked run failed, so A1's residual is left at zero")
                 residual = dict.fromkeys(RESIDUAL_NAMES, 0.0)
+                source += f"; A1's residual left at zero, as a clocked run at {fitted} C failed"
+            else:
+                print(f"note: A1's residual offset with its own clock {residual[RESIDUAL_NAMES[0]] * 1e3:.4f} mV at 27 C,"
+                      f" fitted to the clocked runs at {fitted} C")
+                source += f"; A1's residual offset from its clocked runs at {fitted} C"
             params.update(residual)
-            fitted = ", ".join(f"{celsius:g}" for celsius in RESIDUAL_FIT)
-            write_params(params, options.place / "fit.svh",
-                         first.removeprefix("// parameters of the halfvolt model, ")
-                         + f"; A1's residual offset from its clocked runs at {fitted} C")
-            print(f"note: A1's residual offset with its own clock {residual[RESIDUAL_NAMES[0]] * 1e3:.4f} mV at 27 C,"
-                  f" fitted to the clocked runs at {fitted} C")
+            write_params(params, options.place / "fit.svh", source)
         else:
             clocked = None
             if options.clocked:

@@ -79,54 +79,49 @@ VSEL change              with EN low             see Output modes
 Electrical characteristics
 --------------------------
 
-The tables of this section are from the sign-off run of 2026-12-25 on the circuit before A1 was
-chopped, and have not been redrawn. The chopped circuit's CI run of 2026-12-26 (commit acaae61) is
-given in the README's results. It meets every row but the drift rows, ibias_change and the noise
-stretch rows at ss_cold, whose operating points on the extracted core go wrong (design notes), and
-model_agreement in both modes, which the model, refitted since with the chopped A1's residual
-offset, now meets in the model bench's runs (Real-number model). With the block's own clock that
-residual moves with temperature, and the drift at code 100 as the chip runs
-is 71.6 ppm/C at tt, 91.3 at ss_cold and 45.0 at ff_hot, where the drift rows below hold the
-phases. Line regulation with the own clock is 1.01 to 2.63 mV/V (4.78 mV/V at most with VSEL
-high). The section "Chopper and clock" gives the chopper's own figures.
-
-Trim code 100, VSEL low, VREF loaded by 5 pF and a gate, IBIAS into 0.75 V. Typical is the corner
-tt (1.8 V, 27 C); minimum and maximum are taken over tt, ss_cold (ss, 1.62 V, -40 C, passives high)
-and ff_hot (ff, 1.98 V, 85 C, passives low). Every figure is from the sign-off run ``signoff run
-signoff/halfvolt.toml`` of 2026-12-25 that the README records, in which hv_core is simulated from
-the netlist that Magic extracts from its layout and the other blocks are schematics with estimated
-wire loads, unless the note says otherwise.
+Every figure of this section is from the CI run of 2026-12-26 on commit d5b2aee (``signoff run
+signoff/halfvolt.toml``, which the README records), in which hv_core is simulated from the netlist
+that Magic extracts from its layout, the other blocks are schematics with estimated wire loads,
+and the block runs with its own clock, unless a note says otherwise. Trim code 100, VSEL low, VREF
+loaded by 5 pF and a gate, IBIAS into 0.75 V. Typical is the corner tt (1.8 V, 27 C); minimum and
+maximum are taken over tt, ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V,
+85 C, passives low). The run meets every row but the drift rows, ibias_change and the noise
+stretch rows at ss_cold, whose DC operating points on the extracted core go wrong with A1 chopped
+(design notes); those figures are over tt and ff_hot alone [8].
 
 ============================================ ======= ======= ======= ========== ===================
 Parameter                                    Min     Typ     Max     Unit       Limit, note
 ============================================ ======= ======= ======= ========== ===================
-VREF                                         498.44  499.59  499.59  mV         485 to 515
-VREF, 30 mismatch samples at ss_cold         489.22          509.62  mV         475 to 525
-VREF sigma, 300 samples at ss_cold                   5.39            mV         ``make mismatch`` [1]
-VREF drift, box method, code 100             21.61   22.58   22.78   ppm/C      80
+VREF                                         496.77  498.29  498.29  mV         485 to 515
+VREF, 30 mismatch samples at ss_cold         489.51          503.39  mV         475 to 525 [1]
+VREF sigma, 30 samples at ss_cold                    3.05            mV         [1]
+VREF drift, best code, phases held           23.78   23.78   24.03   ppm/C      80 [8]
+VREF drift, best code, own clock             6.6     9.5     13.4    ppm/C      ``make drift-clocked`` [9]
+VREF drift, code 100, own clock              45.0    71.6    91.3    ppm/C      model bench [9]
 Drift, 100 samples at ss_cold, own code      11.2    18.1    25.1    ppm/C      ``make drift-yield`` [7]
-Line regulation, 1.62 to 1.98 V              0.613   0.757   0.935   mV/V       5
+Line regulation, 1.62 to 1.98 V, own clock   1.005   1.005   2.632   mV/V       5
 Supply rejection at 10 Hz                    61.71   62.77   63.38   dB         psrr bench [2]
 Supply rejection at 1 MHz                    27.13   28.17   29.09   dB         psrr bench [2]
 Supply rejection at 1 MHz, bare pin          23.87   24.87   25.77   dB         psrr bench [2]
-VREF noise at 100 kHz                        178.1   211.3   244.8   nV/rtHz    300, stretch
+VREF noise at 100 kHz, phases held           250.2   250.2   288.3   nV/rtHz    300, stretch [8]
 VREF noise at 100 kHz, bare pin              232.8   266.5   295.4   nV/rtHz    noise bench [2]
-IBIAS                                        8.838   9.935   11.311  uA         7.5 to 12.5
-IBIAS change, -40 to 85 C, node 0.3 to 1.2 V 0.645   0.706   0.769   %          10
-Supply current less IBIAS                    22.98   30.58   39.80   uA         45 at tt [3]
-Supply current, EN low for 200 us            0.008   0.008   0.049   uA         [4]
-Start-up from a 10 us supply ramp            18.92   21.94   27.21   us         50
-Settling from EN rising                      15.67   19.80   32.46   us         50 [5]
-Recovery from a brown-out or an EN drop      8.86    15.43   19.59   us         50 [6]
-Phase margin, A1, A2, A3                     73.1,   74.8,   74.9,   deg        50
-                                             58.4,   60.6,   65.1,
-                                             82.1    88.5    88.5
-Gain margin, A1, A2, A3                      18.6,   18.6,   19.5,   dB         10
-                                             15.9,   16.9,   18.4,
-                                             12.0    12.0    12.5
-Model against transistors, largest distance  0.752   0.788   0.833   mV         2, model_agreement
-Model VREF at 27 C                           499.49  500.23  500.77  mV         485 to 515
-Model IBIAS against transistors              0.208   0.218   0.231   %          model bench
+IBIAS                                        8.796   9.905   11.276  uA         7.5 to 12.5
+IBIAS change, -40 to 85 C, node 0.3 to 1.2 V 0.62    2.56    2.56    %          10 [8]
+Supply current less IBIAS                    23.97   33.25   46.07   uA         45 at tt [3]
+Supply current, EN low for 200 us            0.034   0.034   0.106   uA         0.2 [4]
+Start-up from a 10 us supply ramp            18.50   20.44   32.34   us         50
+Settling from EN rising                      15.82   18.91   35.75   us         50 [5]
+Recovery from a brown-out or an EN drop      9.19    16.84   20.10   us         50 [6]
+Phase margin, A1, A2, A3                     60.7,   61.5,   61.5,   deg        50
+                                             58.5,   60.7,   65.2,
+                                             82.3    88.6    88.6
+Gain margin, A1, A2, A3                      10.77,  11.74,  11.74,  dB         10
+                                             16.5,   17.7,   19.6,
+                                             11.94   11.94   12.43
+Chopper clock                                2.164   3.739   6.097   MHz        2
+Model against transistors, own clock         0.198   0.327   0.359   mV         2, model_agreement
+Model VREF at 27 C                           495.66  498.29  499.81  mV         485 to 515
+Model IBIAS against transistors, own clock   0.046   0.083   0.089   %          model bench
 ============================================ ======= ======= ======= ========== ===================
 
 With VSEL high, the same run gives:
@@ -134,52 +129,64 @@ With VSEL high, the same run gives:
 ============================================ ======= ======= ======= ========== ===================
 Parameter                                    Min     Typ     Max     Unit       Limit, note
 ============================================ ======= ======= ======= ========== ===================
-VREF                                         896.33  898.44  898.44  mV         873 to 927
-VREF, 30 mismatch samples at ss_cold         880.13          916.93  mV         855 to 945
-VREF sigma, 300 samples at ss_cold                   9.71            mV         ``make mismatch`` [1]
-VREF drift, box method, code 100             20.47   21.44   21.65   ppm/C      80
-Line regulation, 1.62 to 1.98 V              1.092   1.352   1.672   mV/V       9
-VREF noise at 100 kHz                        191.4   238.6   290.7   nV/rtHz    540, stretch
+VREF                                         893.44  896.10  896.10  mV         873 to 927
+VREF, 30 mismatch samples at ss_cold         880.46          906.11  mV         855 to 945 [1]
+VREF sigma, 30 samples at ss_cold                    5.50            mV         [1]
+VREF drift, best code, phases held           22.80   23.69   23.69   ppm/C      80 [8]
+Line regulation, 1.62 to 1.98 V, own clock   1.896   1.896   4.780   mV/V       9
+VREF noise at 100 kHz, phases held           282.9   282.9   342.7   nV/rtHz    540, stretch [8]
 VREF noise at 100 kHz, bare pin              269.7   328.7   388.1   nV/rtHz    noise bench [2]
-Start-up from a 10 us supply ramp            25.69   30.56   37.74   us         50
-VREF after EN, VSEL set while EN was low     896.33  898.44  898.44  mV         873 to 927
-Model against transistors, largest distance  1.353   1.418   1.500   mV         3.6
+Start-up from a 10 us supply ramp            25.33   29.42   36.11   us         50
+VREF after EN, VSEL set while EN was low     893.42  896.05  896.05  mV         873 to 927
+Model against transistors, own clock         0.410   0.410   0.581   mV         3.6
 ============================================ ======= ======= ======= ========== ===================
 
 IBIAS and the supply current do not depend on VSEL.
 
-[1] 300 samples of the powerup bench at ss_cold in each mode, core extracted, ``make mismatch``
-outside CI: VSEL low 482.54 to 509.94 mV, mean 498.31 mV, 4.33 sigma to 475 mV and 4.95 sigma to
-525 mV; VSEL high 867.65 to 916.93 mV, mean 896.23 mV, 4.24 sigma to 855 mV and 5.02 sigma to
-945 mV.
+[1] The mismatch samples chop A1 from a 2 MHz bench clock, as the block's own clock costs about 270
+s of CPU a sample. ``make mismatch`` with A1 chopped (2026-12-26) was stopped after 65 of its 300
+samples at ss_cold with VSEL low: 489.78 to 503.75 mV, sigma 2.84 mV. Its run of 2026-12-25 on the
+circuit before A1 was chopped gave, over 300 samples in each mode, VSEL low 482.54 to 509.94 mV,
+mean 498.31 mV, sigma 5.39 mV; VSEL high 867.65 to 916.93 mV, mean 896.23 mV, sigma 9.71 mV.
 
-[2] From the runs of ``make plots`` on 2026-12-25, core extracted (folders ``build/plots/psrr``,
-``build/plots/noise`` and, with the bench's load opened by ``--at rload=1e15``,
-``build/plots/psrr_bare`` and ``build/plots/noise_bare``). Supply rejection is 20 log10 of the
-magnitude of vdd/vref. The sign-off run does not run the psrr bench, as no row uses it. The bare
-pin carries C_F alone.
+[2] From the runs of ``make plots`` on 2026-12-25, core extracted, on the circuit before A1 was
+chopped (folders ``build/plots/psrr``, ``build/plots/noise`` and, with the bench's load opened by
+``--at rload=1e15``, ``build/plots/psrr_bare`` and ``build/plots/noise_bare``); not run since.
+Supply rejection is 20 log10 of the magnitude of vdd/vref. The sign-off run does not run the psrr
+bench, as no row uses it. The bare pin carries C_F alone.
 
 [3] The specification states supply current at tt; ss_cold and ff_hot are the same run's power-up
 figures.
 
-[4] After 200 us with EN low. 50 to 60 us after a supply ramp with EN low the block still draws
-0.55 uA at ss_cold, against 0.03 to 0.04 uA at the other corners, as its nodes settle.
+[4] After 200 us with EN low. In the run of 2026-12-25, before A1 was chopped, 50 to 60 us after a
+supply ramp with EN low the block still drew 0.55 uA at ss_cold, against 0.03 to 0.04 uA at the
+other corners, as its nodes settled.
 
-[5] The worst rising edge of the enable bench, which is the one with VSEL high; with VSEL low it is
-18.4 us at most (note [6]).
+[5] The worst rising edge of the enable bench, which sets VSEL high and low in turn.
 
 [6] brownout bench, worst of a 20 us dip of VDD to 1.0 V, a dip to 0.6 V and a 1 us drop of EN.
 
 [7] The drift bench on 100 mismatch samples at ss_cold, each at its own best code confirmed by
 power-ups (``make drift-yield``, 2026-12-25, core extracted, record ``doc/drift_yield.txt``);
-typical is the median. Every sample lies within 80 ppm/C.
+typical is the median, on the circuit before A1 was chopped, with the phases held. Every sample
+lies within 80 ppm/C.
+
+[8] At ss_cold the drift bench confirmed no code, the ibias bench's .dc fell to the zero state, and
+the noise bench's operating point did too (design notes), so these figures are over tt and ff_hot
+alone; the rows are open in ``signoff/pending``. ibias_change reads 2.56% at tt because its .dc
+settled VREF at 488.2 mV at -40 C, an operating point away from the circuit's.
+
+[9] With the block's own clock, every code's VREF at -40, 0, 25, 55 and 85 C (``make drift-clocked``
+at each corner, 2026-12-26, on the same circuit, core extracted, records in ``doc/``): the flattest
+code is 011 at ff_hot (6.6 ppm/C), 010 at tt (9.5) and 010 at ss_cold (13.4), and sets VREF 9 to
+11 mV under code 100. Code 100's figures are the model bench's clocked runs in the CI run.
 
 Output modes
 ------------
 
 VSEL selects the pin's level. Both nodes exist in either mode, since the string always carries the
 full current, so the trim code, the temperature curve and IBIAS are those of the 0.5 V mode, and
-the 0.9 V mode's level is 1.798 times the 0.5 V level to within 0.2 mV in the sign-off run. The
+the 0.9 V mode's level is 1.798 times the 0.5 V level to within 0.4 mV in the CI run. The
 gates carry no DC current, so their resistance adds only to the output pole. Both halves of each
 gate are lvt devices: at ss_cold and 1.62 V a standard-threshold device would sit below threshold at
 the 0.9 V node.
@@ -191,7 +198,7 @@ model gives an unknown VREF after a change of VSEL with EN high, until EN next f
 
 C_F sets the output pole near 70 kHz in the 0.5 V mode with the 5 pF load, near 100 kHz with no
 load, and lower in the 0.9 V mode, where the string above the pin is larger. It makes the 0.9 V
-mode's start-up the slowest (37.7 us at ss_cold against 27.2 us).
+mode's start-up the slowest (36.1 us at ss_cold against 32.3 us in the CI run).
 
 Low supply, brown-out and restart
 ---------------------------------
@@ -483,8 +490,8 @@ EN = 1 and VDD in range              VREF = VSS and IBIAS = 0 for START_US (40 u
 ==================================== ==========================================================
 
 A drop of EN or of the supply restarts the start-up delay. START_US is the worst settling of the
-start-up rows of both modes (37.7 us at ss_cold with VSEL high in the sign-off run, extracted core)
-rounded up, and is not fitted.
+start-up rows of both modes (37.7 us at ss_cold with VSEL high in the sign-off run of 2026-12-25,
+extracted core; 36.1 us in the CI run) rounded up, and is not fitted.
 
 The model bench (``benches/model.tcl``, bench ``model`` of ``signoff/halfvolt.toml``) runs the
 blocks and fits their parameters (``analysis/model_fit.py``), runs the whole circuit with the core

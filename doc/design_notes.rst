@@ -553,7 +553,8 @@ quadratic in temperature, added to delta VBE in the PTAT current, so that it rea
 R1, the trim code and IBIAS as an offset of A1 does. The model bench fits it at each corner and mode
 to the clocked runs at -40, 25 and 85 C, by the model's own response to a 1 mV probe offset, and
 compares at all five temperatures, so the points at 0 and 55 C are outside the fit. On the same
-circuit and runs (``make model-params``, 2026-12-26, core extracted) the model then lies within
+circuit and runs (``make model-params``, 2026-12-26, core extracted, and the CI run of d5b2aee with
+the same figures) the model then lies within
 0.20 to 0.36 mV of the circuit as it runs over the three corners (0.41 to 0.58 mV with VSEL high),
 where it missed by 2.72 to 3.97 mV (4.85 to 7.24 mV), and IBIAS within 0.05 to 0.09%. The fitted
 offset at 27 C is -0.31, -0.15 and -0.61 mV at tt, ss_cold and ff_hot, and the runs with VSEL high

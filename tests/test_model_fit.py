@@ -341,3 +341,15 @@ def test_command_line_fits_the_residual_into_the_parameter_set(tmp_path, capsys)
     assert params["VBE_A"] == 1.1
     assert "A1's residual" in first
     assert "-0.4" in capsys.readouterr().out
+
+
+def test_command_line_leaves_the_residual_at_zero_when_a_run_failed(tmp_path, capsys):
+    model_tables(tmp_path)
+    clocked_files(tmp_path, [0.5] * 5, frequency=0)
+    model_fit.write_params({"VBE_A": 1.1, **dict.fromkeys(model_fit.RESIDUAL_NAMES, 0.0)}, tmp_path / "fit.svh", "test")
+    assert model_fit.main(["residual", str(tmp_path)]) == 0
+    first, params = model_fit.read_params(tmp_path / "fit.svh")
+    assert params["A1_OS_0"] == 0.0
+    assert "left at zero" in first
+    out = capsys.readouterr().out
+    assert "left at zero" in out and "fitted to" not in out

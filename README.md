@@ -81,7 +81,7 @@ capacitance is shared with the string, and the 0.5 V tap and IBIAS leave their b
 
 ## Results
 
-The last CI run, `.ci/run` on a clean clone of commit acaae61 on 2026-12-26 (`signoff run
+The last CI run, `.ci/run` on a clean clone of commit d5b2aee on 2026-12-26 (`signoff run
 signoff/halfvolt.toml`), ended in SIGNOFF OPEN: every row that failed is listed in
 `signoff/pending`, and `.ci/run` exited 0. In that run hv_core is simulated from the netlist that
 Magic extracts from its layout, with its wiring capacitance, and the other blocks are schematics
@@ -91,12 +91,10 @@ corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot 
 passives low). The corners run the block with its own clock; the mismatch samples and the ripple
 bench chop A1 from a 2 MHz bench clock. The rows still open are the drift rows, ibias_change and
 the noise stretch rows at ss_cold, whose DC operating points on the extracted core go wrong with A1
-chopped (design notes, "Operating points at ss_cold on the extracted core"), and model_agreement in
-both modes, which the model misses with the clock running (design notes, "The chopped A1's
-residual offset with its own clock"). Later commits change documents and pending rows' reasons and
-add the outside-CI target `make drift-clocked` with its tests; the sign-off's inputs (cells, layout,
-benches, their analysis and the configuration) are as in acaae61, and on a clean clone of the last
-commit the generated-netlist check, `make layout` and `make test` (256 tests) pass.
+chopped (design notes, "Operating points at ss_cold on the extracted core"). The circuit is that of
+commit acaae61, whose CI run gave the same figures for every row but the model's. A later commit
+changes documents and the wording of one note that the model bench prints when a clocked run
+fails; on a clean clone of it `make test` (267 tests) passes.
 
 | row | limit | worst | at | range over corners or samples |
 |---|---|---|---|---|
@@ -113,7 +111,7 @@ commit the generated-netlist check, `make layout` and `make test` (256 tests) pa
 | pm_a3 | at least 50 deg | 82.3 deg | ss_cold | 82.3 to 88.6 deg |
 | startup | at most 50 us | 32.3 us | ss_cold | 18.5 to 32.3 us |
 | supply_current, less IBIAS | at most 45 uA | 33.2 uA | tt | |
-| model_agreement, own clock | at most 2 mV | missed: 3.97 mV | ff_hot | 2.72 to 3.97 mV; 0.40 to 0.44 mV with the phases held |
+| model_agreement, own clock | at most 2 mV | 0.359 mV | ss_cold | 0.198 to 0.359 mV; without the residual, 0.40 to 0.44 mV with the phases held |
 | drift_yield, stretch, 20 samples, phases held | at least 0.95 | 1.0 | tt | 15.3 to 37.2 ppm/C |
 | noise at 100 kHz, stretch | at most 300 nV/rtHz | missed: failing figure | ss_cold | 250.2 nV/rtHz at tt, 288.3 at ff_hot |
 | chop_frequency (own row) | at least 2 MHz | 2.164 MHz | ss_cold | 2.164 to 6.097 MHz |
@@ -126,7 +124,7 @@ commit the generated-netlist check, `make layout` and `make test` (256 tests) pa
 | gm_a1 (own row) | at least 10 dB | 10.77 dB | ss_cold | 10.77 to 11.74 dB |
 | gm_a2 (own row) | at least 10 dB | 16.5 dB | ff_hot | 16.5 to 19.6 dB |
 | gm_a3 (own row) | at least 10 dB | 11.94 dB | tt | 11.94 to 12.43 dB |
-| model_vref (own row) | 485 to 515 mV | 500.77 mV | ss_cold | 499.49 to 500.77 mV |
+| model_vref (own row) | 485 to 515 mV | 495.66 mV | ff_hot | 495.66 to 499.81 mV |
 | lowsupply_ripple (own row) | at most 1 mV | 0.0020 mV | ff_hot | 0.0002 to 0.0020 mV |
 | brownout_recovery (own row) | at most 50 us | 20.1 us | ss_cold | 9.2 to 20.1 us |
 
@@ -142,7 +140,7 @@ volts, and run the same benches with VSEL high (`at = {vsel = 1}`):
 | line09, own clock | at most 9 mV/V | 4.78 mV/V | ss_cold | 1.90 to 4.78 mV/V |
 | startup09 | at most 50 us | 36.1 us | ss_cold | 25.3 to 36.1 us |
 | noise09 at 100 kHz, stretch | at most 540 nV/rtHz | missed: failing figure | ss_cold | 282.9 nV/rtHz at tt, 342.7 at ff_hot |
-| model09_agreement, own clock | at most 3.6 mV | missed: 7.24 mV | ff_hot | 4.85 to 7.24 mV; 0.72 to 1.33 mV with the phases held |
+| model09_agreement, own clock | at most 3.6 mV | 0.581 mV | ss_cold | 0.410 to 0.581 mV; without the residual, 0.72 to 1.33 mV with the phases held |
 
 With its own clock, the line bench reads VREF 498.00, 498.28 and 498.37 mV at 1.62, 1.8 and 1.98 V
 at tt, 496.82, 497.50 and 497.77 mV at ss_cold and 497.70, 497.93 and 497.16 mV at ff_hot, and the
@@ -156,19 +154,22 @@ clock running every code's drift was measured at each corner (`make drift-clocke
 flattest code is 010 at 9.5 ppm/C at tt, 010 at 13.4 ppm/C at ss_cold and 011 at 6.6 ppm/C at
 ff_hot, so the drift row holds at the best code as the chip runs, but that code sets VREF 487.5,
 489.0 and 490.0 mV at 25 C, 9 to 11 mV under code 100. The residual offset of the chopped A1 that
-sets these figures still moves with temperature in the circuit; the model carries it. ibias_change at tt rose from 0.69% to
-2.56% in this run because the ibias bench's .dc settled VREF at 488.2 mV at -40 C, an operating
-point away from the circuit's, of the kind that fails at ss_cold (design notes).
+sets these figures still moves with temperature in the circuit; the model carries it (Model).
+ibias_change reads 2.56% at tt because the ibias bench's .dc settles VREF at 488.2 mV at -40 C, an
+operating point away from the circuit's, of the kind that fails at ss_cold (design notes).
 
 The drawn core has a configuration of its own, `signoff/hv_core.toml`, in which hv_core passes
 Magic and KLayout DRC and LVS (245 devices and 26 ports) and its one row, vref_extracted (485 to
 515 mV), reads 498.29 mV at tt, 496.77 mV at ss_cold and 497.11 mV at ff_hot with the block's own
 clock, in the same CI run, which ends in SIGNOFF PASS for hv_core.
 
-The whole of `.ci/run` took 82 minutes 37 s and 410 CPU minutes (24,462 s user and 127 s system,
-measured with `/usr/bin/time` around it; for its first 12 minutes two runs of the line and model
-benches at tt on the earlier circuit shared the machine), of which the halfvolt rows' simulations took 3,304 s and its planted
-faults 1,105 s. That is over the 200 CPU minutes and the 30 minutes on 8 cores that CI is meant to
+The whole of `.ci/run` took 102 minutes 8 s and 527 CPU minutes (31,476 s user and 165 s system,
+measured with `/usr/bin/time` around it, nothing else running), of which the halfvolt rows'
+simulations took 3,936 s, its planted faults 1,346 s and hv_core's configuration 805 s of wall
+time. The CI run of acaae61, on the same circuit and benches but for the model's fit, took 83
+minutes and 410 CPU minutes with two other runs sharing its first 12 minutes. The model's fit adds
+three Icarus runs of under a second a corner and mode; the cause of the difference was not found.
+That is over the 200 CPU minutes and the 30 minutes on 8 cores that CI is meant to
 keep, and on 2 cores it would pass the 120-minute cut. The clocked benches take most of it: the
 model bench's five clocked runs a corner and mode (also run for the fault d2_unit_missing, whose
 row is the model's), the line bench's three, and the enable and power-down benches at ff_hot,
@@ -194,8 +195,7 @@ fallback. The bench solves each point as an operating point of its own, solves a
 working state again by a power-up, and confirms the flattest code by power-ups at -40, 25 and 85 C
 within 0.1 mV, so no point that it uses is the fallback's (design notes). Every open item is listed
 in `signoff/pending`: the drawing of the other blocks and the trim search, which are planned and
-not built, the drift, ibias_change and noise rows at ss_cold with A1 chopped, model_agreement in
-both modes with the clock running, and CI's time.
+not built, the drift, ibias_change and noise rows at ss_cold with A1 chopped, and CI's time.
 
 These runs were made outside CI, on 2026-12-25, with the core extracted unless stated, and except for
 the first two, on the circuit before A1 was chopped; they have not been run again since:
