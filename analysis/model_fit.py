@@ -24,6 +24,8 @@ SHARE_UNITS = 4
 RESIDUAL_NAMES = ("A1_OS_0", "A1_OS_1", "A1_OS_2")
 RESIDUAL_PROBE = 1e-3
 RESIDUAL_FIT = (-40.0, 25.0, 85.0)
+# temperatures of the model bench's clocked runs, as benches/model.tcl sets them
+CLOCKED = (-40.0, 0.0, 25.0, 55.0, 85.0)
 
 
 def thermal_voltage(celsius):
@@ -280,7 +282,9 @@ def compare(model_path, room_path, circuit_path, clocked=None, held=None):
     distances are taken at their temperatures, the circuit as it runs with its own clock, and the
     sweep with the phases held gives held_vref_error_mv beside them, against the model without A1's
     residual (held, a model table) where one is given; without, the sweep gives them."""
-    model, circuit = read_comparison(held if held is not None and clocked is not None else model_path, circuit_path)
+    # the sweep with the phases held is compared with the model without the residual where there is one
+    held_model = held if clocked is not None and held is not None else model_path
+    model, circuit = read_comparison(held_model, circuit_path)
     room = measure.read_table(room_path, ["temperature", "vref"], least_rows=1)
     if room["temperature"].size != 1 or room["temperature"][0] != REFERENCE:
         raise measure.MeasureError(f"{room_path} does not hold one row at {REFERENCE:g} C")

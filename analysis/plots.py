@@ -19,8 +19,6 @@ MODE_STYLES = {"": "-", HIGH_MODE: "--"}
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 LOOP_COLOURS = {"a1": "tab:blue", "a2": "tab:orange", "a3": "tab:green"}
 TEMPERATURES = np.arange(-40, 86, 5.0)
-# temperatures of the model bench's clocked runs
-CLOCKED = (-40.0, 0.0, 25.0, 55.0, 85.0)
 LOADS = np.array([0.3, 0.6, 0.9, 1.2])
 UNTRIMMED = 4
 SOURCE = "hv_core extracted from its layout, other blocks schematic"
@@ -134,7 +132,7 @@ def model_curves(place):
     model, circuit = model_fit.read_comparison(place / "model.dat", place / "circuit.dat")
     working(place, circuit["tap"], circuit["id1"])
     temperatures, levels, _, failing = model_fit.read_clocked(
-        {celsius: place / f"clocked_{celsius:g}.dat" for celsius in CLOCKED})
+        {celsius: place / f"clocked_{celsius:g}.dat" for celsius in model_fit.CLOCKED})
     if failing:
         raise measure.MeasureError(f"{place}: a clocked run had its clock stopped or left its working state")
     return model["vref"], circuit["vref"], temperatures, levels

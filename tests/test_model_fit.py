@@ -203,7 +203,7 @@ def test_compare_refuses_a_room_file_at_another_temperature(tmp_path):
 
 # the circuit as it runs, chopped by its own clock, at a few temperatures
 
-CLOCKED = (-40.0, 0.0, 25.0, 55.0, 85.0)
+CLOCKED = model_fit.CLOCKED
 
 
 def clocked_files(path, levels, frequency=2.8e6, tap=0.5, current=1.4e-6, ibias=1e-5, end=40e-6):

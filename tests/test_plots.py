@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from analysis import measure, plots, post
+from analysis import measure, model_fit, plots, post
 
 CASES = Path(__file__).parent / "cases"
 
@@ -92,7 +92,7 @@ def model_run(folder, offset=0.7e-3, current=1.5e-6, clocked_shift=-2e-3, freque
           [(t, v, current, v, 1e-5) for t, v in zip(plots.TEMPERATURES, circuit)])
     time = np.arange(0, 31e-6, 5e-9)
     phase = np.where(((time * frequency) % 1) < 0.5, 1.8, 0.0) if frequency else np.full(time.size, 1.8)
-    for celsius in plots.CLOCKED:
+    for celsius in model_fit.CLOCKED:
         level = 0.5 + 1e-6 * (celsius - 27) + clocked_shift
         write(folder / f"clocked_{celsius:g}.dat", ["time", "v(vdd)", "v(vref)", "id1", "tap", "p1", "ibias"],
               [(t, 1.8, level, current, level, p, 1e-5) for t, p in zip(time, phase)])
@@ -248,7 +248,7 @@ def test_model_against_circuit_keeps_the_sign(tmp_path, offset, shift):
     model_run(folder, offset=offset, clocked_shift=shift)
     model, circuit, temperatures, levels = plots.model_curves(folder)
     assert model - circuit == pytest.approx(np.full(plots.TEMPERATURES.size, offset))
-    assert temperatures == pytest.approx(plots.CLOCKED)
+    assert temperatures == pytest.approx(model_fit.CLOCKED)
     assert np.interp(temperatures, plots.TEMPERATURES, model) - levels == pytest.approx(np.full(5, offset - shift), abs=1e-7)
 
 
