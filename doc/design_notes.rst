@@ -553,17 +553,23 @@ quadratic in temperature, added to delta VBE in the PTAT current, so that it rea
 R1, the trim code and IBIAS as an offset of A1 does. The model bench fits it at each corner and mode
 to the clocked runs at -40, 25 and 85 C, by the model's own response to a 1 mV probe offset, and
 compares at all five temperatures, so the points at 0 and 55 C are outside the fit. On the same
-circuit and runs (``make model-params``, 2026-12-26, core extracted, and the CI run of d5b2aee with
-the same figures) the model then lies within
-0.20 to 0.36 mV of the circuit as it runs over the three corners (0.41 to 0.58 mV with VSEL high),
-where it missed by 2.72 to 3.97 mV (4.85 to 7.24 mV), and IBIAS within 0.05 to 0.09%. The fitted
-offset at 27 C is -0.31, -0.15 and -0.61 mV at tt, ss_cold and ff_hot, and the runs with VSEL high
-give the same within 15 uV, as an input offset should. Fitted at code 100 alone, the model puts
-every other code within 0.5 mV of the clocked runs of ``make drift-clocked`` at ss_cold. A straight line in temperature through -40 and 85 C, the first form tried on the CI
-run's data, missed the runs at 0 and 55 C by up to 1.2 mV (2.3 mV with VSEL high). The model's own
-testbench checked the drift limit at code 100; with the residual, code 100 drifts 91.4 ppm/C at
-ss_cold in the model as in the circuit, so it now checks the flattest code, where the
-specification states the limit.
+circuit (``make model-params``, 2026-12-26, core extracted; the CI run of d5b2aee gave the same
+figures) the model then lies within 0.20 to 0.36 mV of the circuit as it runs over the three
+corners (0.41 to 0.58 mV with VSEL high), where it missed by 2.72 to 3.97 mV (4.85 to 7.24 mV),
+and IBIAS within 0.05 to 0.09%. The fitted offset at 27 C is -0.31, -0.15 and -0.61 mV at tt,
+ss_cold and ff_hot, and the runs with VSEL high give the same within 15 uV, as an input offset
+should. Fitted at code 100 alone, the model with the ss_cold parameters (a scratch Icarus
+testbench stepping every code at -40, 0, 25, 55 and 85 C, 2026-12-26, not kept) puts every other
+code within 0.5 mV of the clocked runs of ``make drift-clocked`` at ss_cold (core extracted), and
+reads 91.4 ppm/C at code 100 against the circuit's 91.3. A straight line in temperature through
+-40 and 85 C, the first form tried, on the model bench's runs of an unfinished CI run of commit
+6cf4b67 (same circuit, core extracted), missed the runs at 0 and 55 C by up to 1.2 mV (2.3 mV with
+VSEL high). The model's own testbench checked the drift limit at code 100; with the residual, code
+100 drifts over 80 ppm/C at ss_cold in the model as in the circuit, so it now checks the flattest
+code, where the specification states the limit. In the fault d2_unit_missing's runs the clocked
+runs leave the working state, the residual is left at zero, and the bench first printed that zero
+as a fitted offset; it now says that it was left at zero, and so does the parameter file's first
+line (CI run of d5b2aee).
 
 The clamped ring sat at its balance point
 -----------------------------------------
