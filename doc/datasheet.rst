@@ -299,9 +299,9 @@ against the 0.5 mV row. A1 still regulates at 6 MHz at ss_cold and at 13 MHz at 
 f_chop and the static difference between its first-stage output and its mirror gate, the two nodes
 between which the output chopper exchanges the pair's drains (design notes). The clock's rate no
 longer follows VDD, so the residual does not move with the supply and line regulation with the own
-clock is 1.01 to 2.63 mV/V; but the difference moves with temperature, and so does the residual:
+clock is 1.01 to 2.63 mV/V (line bench, same run); but the difference moves with temperature, and so does the residual:
 at tt and code 100 VREF with the own clock reads 496.14, 497.64, 498.22, 498.99 and 500.60 mV at
--40, 0, 25, 55 and 85 C (model bench), 71.6 ppm/C. The model carries the residual as an offset at
+-40, 0, 25, 55 and 85 C (model bench, CI run of d5b2aee, core extracted), 71.6 ppm/C. The model carries the residual as an offset at
 A1's inputs (Real-number model).
 
 Mismatch samples of the powerup bench are chopped from a bench clock at 2 MHz from 60 us, since
