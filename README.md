@@ -92,9 +92,10 @@ passives low). The corners run the block with its own clock; the mismatch sample
 bench chop A1 from a 2 MHz bench clock. The rows still open are the drift rows, ibias_change and
 the noise stretch rows at ss_cold, whose DC operating points on the extracted core go wrong with A1
 chopped (design notes, "Operating points at ss_cold on the extracted core"). The circuit is that of
-commit acaae61, whose CI run gave the same figures for every row but the model's. A later commit
-changes documents and the wording of one note that the model bench prints when a clocked run
-fails; on a clean clone of it `make test` (267 tests) passes.
+commit acaae61, whose CI run gave the same figures for every row but the model's. Later commits
+change documents, the wording of one note that the model bench prints when a clocked run fails,
+and keep the clocked runs' temperatures in one list of the analysis; `make test` (267 tests)
+passes on them.
 
 | row | limit | worst | at | range over corners or samples |
 |---|---|---|---|---|
