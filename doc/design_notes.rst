@@ -590,3 +590,14 @@ as ``supply.dat``, which does not exist, and every supply's run went to one file
 The post refused the missing files, so no figure came of it. The deck now writes
 ``line_{$supply}.dat``.
 
+
+The enable bench at ff_hot sits at signoff's time-out
+-----------------------------------------------------
+
+The enable bench runs the whole block with its own clock through about 560 us of EN windows. At
+ff_hot the clock runs 6 MHz, and the run took 29 min 42 s of ngspice in the CI run of d5b2aee,
+against the 30 minutes that signoff allows a run; in the CI run of 3db10e7, on the same circuit and
+bench, it ran past that limit, so enable_settle, enable_vref and enable_vref09 gave no figure at
+ff_hot. The cause is the bench's length at the fastest clock. The fix, not yet made, is a shorter
+bench (fewer or shorter EN windows at ff_hot, or a clocked span only around each edge) that runs
+well inside the limit; until then the three rows are open in ``signoff/pending``.
