@@ -95,7 +95,11 @@ chopped (design notes, "Operating points at ss_cold on the extracted core"). The
 commit acaae61, whose CI run gave the same figures for every row but the model's. Later commits
 change documents, the wording of one note that the model bench prints when a clocked run fails,
 and keep the clocked runs' temperatures in one list of the analysis; `make test` (267 tests)
-passes on them.
+passes on them. A second CI run, on a clean clone of 3db10e7 (same circuit and benches), found the
+enable bench at ff_hot past signoff's 30-minute time-out, which it had met with 18 s to spare in
+the run above, so enable_settle, enable_vref and enable_vref09 gave no figure at ff_hot and its
+spec section ended in ERROR (29 of 35 items); those rows are open in `signoff/pending`. That run
+had not finished its faults and hv_core's configuration when this was written.
 
 | row | limit | worst | at | range over corners or samples |
 |---|---|---|---|---|
