@@ -98,8 +98,9 @@ and keep the clocked runs' temperatures in one list of the analysis; `make test`
 passes on them. A second CI run, on a clean clone of 3db10e7 (same circuit and benches), found the
 enable bench at ff_hot past signoff's 30-minute time-out, which it had met with 18 s to spare in
 the run above, so enable_settle, enable_vref and enable_vref09 gave no figure at ff_hot and its
-spec section ended in ERROR (29 of 35 items); those rows are open in `signoff/pending`. That run
-had not finished its faults and hv_core's configuration when this was written.
+spec section ended in ERROR (29 of 35 items), its faults passed (3 of 3) and halfvolt's line read
+SIGNOFF FAIL; those rows are open in `signoff/pending`. hv_core's configuration had not finished
+when this was written.
 
 | row | limit | worst | at | range over corners or samples |
 |---|---|---|---|---|
