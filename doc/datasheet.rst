@@ -415,18 +415,23 @@ reading at room temperature the level can be trimmed but not the slope:
 2. Add each code's step from the table to that reading, and set the code whose sum lies nearest
    500 mV.
 
-==================== ======= ======= ======= ======= ===== ======= ======= =======
-Code                 000     001     010     011     100   101     110     111
-==================== ======= ======= ======= ======= ===== ======= ======= =======
-Step at 27 C, mV     -20.43  -15.67  -10.68  -5.46   0     +5.73   +11.75  +18.08
-Drift, ppm/C         122.3   88.4    54.2    25.4    23.8  55.1    93.1    132.2
-==================== ======= ======= ======= ======= ===== ======= ======= =======
+========================= ======= ======= ======= ======= ===== ======= ======= =======
+Code                      000     001     010     011     100   101     110     111
+========================= ======= ======= ======= ======= ===== ======= ======= =======
+Step at 27 C, mV          -20.43  -15.67  -10.68  -5.46   0     +5.73   +11.75  +18.08
+Drift, phases held, ppm/C 122.3   88.4    54.2    25.4    23.8  55.1    93.1    132.2
+Drift, own clock, ppm/C   81.4    44.2    9.5     32.2    71.6  111.0   155.3   197.3
+========================= ======= ======= ======= ======= ===== ======= ======= =======
 
-The steps and drifts are from the drift bench at tt without mismatch, core extracted, on the
-circuit before the output filter and the 0.9 V mode were added; the code moves both modes alike,
-and the steps scale by 1.798 in the 0.9 V mode. ``make trim`` applies the procedure to the drift bench's 20 mismatch samples at tt (``signoff sim
+The steps and the first drift row are from the drift bench at tt without mismatch, core
+extracted, with A1's phases held, on the circuit before A1 was chopped and before the output
+filter and the 0.9 V mode were added; the code moves both modes alike, and the steps scale by
+1.798 in the 0.9 V mode. The second drift row is the chip as it runs, A1 chopped by the block's
+own clock: ``make drift-clocked`` at tt without mismatch, core extracted, 2026-12-26.
+
+``make trim`` applies the procedure to the drift bench's 20 mismatch samples at tt (``signoff sim
 signoff/halfvolt.toml drift --corner tt --samples 20``, core extracted; record
-``doc/trim_procedure.txt``, run of 2026-12-25):
+``doc/trim_procedure.txt``, run of 2026-12-25, before A1 was chopped):
 
 ======================== =========== ============ ============== ====================================
 Code set                 Drift, mean Drift, worst Over 80 ppm/C  VREF - 500 mV at 27 C, mean, sigma,
@@ -440,8 +445,11 @@ each sample's flattest   19.1 ppm/C  25.1 ppm/C   0 of 20
 The procedure leaves VREF within 2.74 mV of 500 mV at 27 C, but it picks the flattest code in only
 5 of the 20 samples and leaves more drift than code 100. A1's offset, the largest part of the
 spread, adds a level that hardly changes with temperature, and a step of R1 that corrects it adds
-slope, so the reading correlates with the slope at code 100 by only -0.28. Where the drift limit
-matters more than the level, keep code 100, or pick the flattest code from readings at two
+slope, so the reading correlates with the slope at code 100 by only -0.28. These figures too are
+from the circuit before A1 was chopped. With A1 chopped by its own clock, code 100 drifts 71.6
+ppm/C at tt, 91.3 ppm/C at ss_cold and 45.0 ppm/C at ff_hot, over 80 ppm/C at ss_cold, and the
+flattest code is 010 or 011 (``make drift-clocked`` at each corner, 2026-12-26, core extracted).
+Where the drift limit matters, the code must be the flattest one, found from readings at two
 temperatures (no such procedure has been run here).
 
 Real-number model

@@ -278,3 +278,9 @@ names (core extracted).
      - serious
      - 2.3 um drive fingers; ring rate flat in VDD; model carries A1's residual.
      - line and model benches
+   * - The trim procedure advised keeping code 100 for drift; with A1 chopped it drifts 91.3 ppm/C
+       at ss_cold.
+     - minor
+     - The flattest code, from readings at two temperatures; the table adds each code's drift with
+       the own clock.
+     - ``make drift-clocked`` records
