@@ -24,9 +24,9 @@ UNTRIMMED = 4
 SOURCE = "hv_core extracted from its layout, other blocks schematic"
 
 # windows of the decks and of their posts in signoff/halfvolt.toml
-EN_LOW = ((0.0, 60.1e-6), (160e-6, 162.1e-6), (262e-6, 462.1e-6))
+EN_LOW = ((0.0, 60.1e-6), (120e-6, 122.1e-6), (182e-6, 382.1e-6))
 POWERUP_TAIL = (140e-6, 150e-6)
-ENABLE_TAIL = (552e-6, 562e-6)
+ENABLE_TAIL = (432e-6, 442e-6)
 
 
 def out_folder(root, bench, corner):

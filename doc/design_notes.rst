@@ -591,13 +591,21 @@ The post refused the missing files, so no figure came of it. The deck now writes
 ``line_{$supply}.dat``.
 
 
-The enable bench at ff_hot sits at signoff's time-out
------------------------------------------------------
+The enable bench at ff_hot ran past signoff's time-out
+------------------------------------------------------
 
-The enable bench runs the whole block with its own clock through about 560 us of EN windows. At
-ff_hot the clock runs 6 MHz, and the run took 29 min 42 s of ngspice in the CI run of d5b2aee,
-against the 30 minutes that signoff allows a run; in the CI run of 3db10e7, on the same circuit and
-bench, it ran past that limit, so enable_settle, enable_vref and enable_vref09 gave no figure at
-ff_hot. The cause is the bench's length at the fastest clock. The fix, not yet made, is a shorter
-bench (fewer or shorter EN windows at ff_hot, or a clocked span only around each edge) that runs
-well inside the limit; until then the three rows are open in ``signoff/pending``.
+The enable bench ran the whole block with its own clock through 472 us, EN high for 70 us after
+each of its three rising edges. At ff_hot the clock runs 6 MHz, and the run took 29 min 42 s of
+ngspice in the CI run of d5b2aee, against the 30 minutes that signoff allows a run by default; in
+the CI run of 3db10e7, on the same circuit and bench, it ran past that limit, so enable_settle,
+enable_vref and enable_vref09 gave no figure at ff_hot. The cause is the bench's length at the
+fastest clock, with eight runs sharing the machine in CI: ``signoff sim`` of the shortened bench
+below at ff_hot took 13 min 50 s with at most two other runs on the machine.
+
+Fix: the clock stops while EN is low, so the high windows set the run's length. Each is now 60 us,
+the 50 us settling limit plus the 10 us over which the final value is taken, so a settling time up
+to the limit is still measured; the run ends at 442 us, with 180 us of clocked time against 210 us. The bench
+is given 45 minutes (its ``minutes`` in ``signoff/halfvolt.toml``). ``signoff sim
+signoff/halfvolt.toml enable`` at each corner (2026-12-27, core extracted) gave settling 19.03,
+35.55 and 15.77 us, VREF 498.29, 496.78 and 497.09 mV and VREF 896.08, 893.17 and 894.23 mV in the
+0.9 V mode at tt, ss_cold and ff_hot, against 35.7 us, 496.78 mV and 893.42 mV at ss_cold before.

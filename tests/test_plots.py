@@ -108,7 +108,7 @@ def every_run(root):
             noise_run(place(root, "noise", corner + mode))
         for mode in ("", plots.BARE_PIN):
             psrr_run(place(root, "psrr", corner + mode))
-        waveform_run(place(root, "enable", corner), "enable.dat", 562e-6)
+        waveform_run(place(root, "enable", corner), "enable.dat", 442e-6)
         line_run(place(root, "line", corner))
     ibias_run(place(root, "ibias"))
     stability_run(place(root, "stability"))

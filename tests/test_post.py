@@ -167,6 +167,47 @@ def test_missing_data_fails(tmp_path, monkeypatch):
     assert post.main(["powerdown", "--drops", "4"]) == 1
 
 
+ENABLE_ARGS = ["enable", "--rising", "60.1e-6,122.1e-6,382.1e-6", "--ends", "120e-6,182e-6,442e-6"]
+
+
+def enable_file(path, taus, finals=(0.5, 0.9, 0.5), current=1.5e-6):
+    """VREF rising from zero at each rising edge of the bench's EN with time constant tau, zero while EN is low."""
+    time = np.linspace(0, 442e-6, 44201)
+    vref = np.zeros_like(time)
+    for start, end, tau, final in zip((60.1e-6, 122.1e-6, 382.1e-6), (120e-6, 182e-6, 442e-6), taus, finals):
+        high = (time >= start) & (time <= end)
+        vref[high] = final * (1 - np.exp(-(time[high] - start) / tau))
+    tap = np.where(vref > 0.6, vref / 1.8, vref)
+    write(path / "enable.dat", ["time", "v(vref)", "id1", "tap"],
+          np.column_stack([time, vref, np.full_like(time, current), tap]))
+
+
+@pytest.mark.parametrize("taus", [(3e-6, 6e-6, 4e-6), (6e-6, 3e-6, 4e-6), (3e-6, 4e-6, 6e-6)])
+def test_enable_worst_edge_and_last_level(tmp_path, monkeypatch, capsys, taus):
+    enable_file(tmp_path, taus)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(ENABLE_ARGS) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["settle_us"] == pytest.approx(6 * np.log(100), rel=0.02)
+    assert found["vref_final_mv"] == pytest.approx(500, rel=1e-3)
+
+
+def test_enable_stuck_after_an_edge_fails(tmp_path, monkeypatch, capsys):
+    enable_file(tmp_path, (3e-6, 3e-6, 3e-6), finals=(0.5, 0.9, 0.3))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(ENABLE_ARGS) == 0
+    assert figures(capsys.readouterr().out)["settle_us"] == 1e6
+
+
+def test_enable_missing_or_short_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(ENABLE_ARGS) == 1
+    enable_file(tmp_path, (3e-6, 3e-6, 3e-6))
+    assert post.main(["enable", "--rising", "60.1e-6,122.1e-6,482.1e-6", "--ends", "120e-6,182e-6,542e-6"]) == 1
+    with pytest.raises(SystemExit):
+        post.main(["enable", "--rising", "60.1e-6,122.1e-6", "--ends", "120e-6,182e-6,442e-6"])
+
+
 DRIFT_T = np.arange(-40, 86, 5.0)
 STEEP = [-200e-6, -150e-6, -100e-6, -50e-6, 60e-6, 110e-6, 160e-6, 210e-6]
 

@@ -390,7 +390,7 @@ of halfvolt_open.
 | bench | run | figures |
 |---|---|---|
 | powerup | command bench `benches/powerup.tcl`: 10 us supply ramp from zero, 100 us; at each corner the whole block with its own clock, on mismatch samples A1 chopped from a 2 MHz bench clock from 60 us | vref_mv, ibias_ua, idd_ua, settle_us, f_chop_mhz, duty, gap_ns, isup_h1_na to isup_h5_na (supply current at f_chop and its harmonics) |
-| enable | own clock; EN raised at 60.1 us, dropped for 2 us and for 200 us; VSEL high from the first low window to the second | settle_us, vref_mv, vref_09_mv, idd_off_ua |
+| enable | own clock; EN raised at 60.1 us, dropped for 2 us and for 200 us, high for 60 us after each rise; VSEL high from the first low window to the second; 45-minute time-out | settle_us, vref_mv, vref_09_mv, idd_off_ua |
 | powerdown | own clock; EN dropped for 200 us three times, at different points of the clock's cycle | idd_off_ua (the largest over 190 to 200 us after each drop), phase_k, off_k_ua |
 | ripple | A1 chopped from a 2 MHz bench clock from 25 us, 55 us, reltol 1e-5, pin bare but for C_F | ripple_mv (peak to peak about the trend over the last 10 us), f_chop_mhz |
 | line | own clock; at VDD 1.62, 1.8 and 1.98 V the block starts from its operating point with the clock held, the clock is released at 0.5 us and VREF averaged over 15 to 30 us | mv_per_v, vref_1v62_mv, vref_1v8_mv, vref_1v98_mv, f_chop at each |
