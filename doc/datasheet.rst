@@ -110,7 +110,7 @@ IBIAS change, -40 to 85 C, node 0.3 to 1.2 V 0.62    2.56    2.56    %          
 Supply current less IBIAS                    23.97   33.25   46.07   uA         45 at tt [3]
 Supply current, EN low for 200 us            0.034   0.034   0.106   uA         0.2 [4]
 Start-up from a 10 us supply ramp            18.50   20.44   32.34   us         50
-Settling from EN rising                      15.82   18.91   35.75   us         50 [5]
+Settling from EN rising                      15.77   19.03   35.55   us         50 [5]
 Recovery from a brown-out or an EN drop      9.19    16.84   20.10   us         50 [6]
 Phase margin, A1, A2, A3                     60.7,   61.5,   61.5,   deg        50
                                              58.5,   60.7,   65.2,
@@ -137,7 +137,7 @@ Line regulation, 1.62 to 1.98 V, own clock   1.896   1.896   4.780   mV/V       
 VREF noise at 100 kHz, phases held           282.9   282.9   342.7   nV/rtHz    540, stretch [8]
 VREF noise at 100 kHz, bare pin              269.7   328.7   388.1   nV/rtHz    noise bench [2]
 Start-up from a 10 us supply ramp            25.33   29.42   36.11   us         50
-VREF after EN, VSEL set while EN was low     893.42  896.05  896.05  mV         873 to 927
+VREF after EN, VSEL set while EN was low     893.17  896.08  896.08  mV         873 to 927 [5]
 Model against transistors, own clock         0.410   0.410   0.581   mV         3.6
 ============================================ ======= ======= ======= ========== ===================
 
@@ -158,11 +158,13 @@ bench, as no row uses it. The bare pin carries C_F alone.
 [3] The specification states supply current at tt; ss_cold and ff_hot are the same run's power-up
 figures.
 
-[4] After 200 us with EN low. In the run of 2026-12-25, before A1 was chopped, 50 to 60 us after a
-supply ramp with EN low the block still drew 0.55 uA at ss_cold, against 0.03 to 0.04 uA at the
-other corners, as its nodes settled.
+[4] After 200 us with EN low. In the enable bench of the CI run of e5265ff, 50 to 60 us after a
+supply ramp with EN low the block still drew 0.55 uA at ss_cold, against 0.03 uA at tt and 0.11 uA
+at ff_hot, as its nodes settled.
 
-[5] The worst rising edge of the enable bench, which sets VSEL high and low in turn.
+[5] The worst rising edge of the enable bench, which sets VSEL high and low in turn. Its rows are
+from the CI run of 2026-12-27 on commit e5265ff, after its EN windows were shortened to 60 us;
+that run gave every other row the same figure as the run of d5b2aee.
 
 [6] brownout bench, worst of a 20 us dip of VDD to 1.0 V, a dip to 0.6 V and a 1 us drop of EN.
 

@@ -81,9 +81,10 @@ capacitance is shared with the string, and the 0.5 V tap and IBIAS leave their b
 
 ## Results
 
-The last CI run, `.ci/run` on a clean clone of commit d5b2aee on 2026-12-26 (`signoff run
+The last CI run, `.ci/run` on a clean clone of commit e5265ff on 2026-12-27 (`signoff run
 signoff/halfvolt.toml`), ended in SIGNOFF OPEN: every row that failed is listed in
-`signoff/pending`, and `.ci/run` exited 0. In that run hv_core is simulated from the netlist that
+`signoff/pending`, its faults passed (3 of 3), hv_core's configuration ended in SIGNOFF PASS, and
+`.ci/run` exited 0. In that run hv_core is simulated from the netlist that
 Magic extracts from its layout, with its wiring capacitance, and the other blocks are schematics
 with estimated wire loads (signoff's tables label every figure of this configuration "schematic";
 the run's netlists show the extracted core). Worst is the value furthest towards the limit over the
@@ -92,15 +93,10 @@ passives low). The corners run the block with its own clock; the mismatch sample
 bench chop A1 from a 2 MHz bench clock. The rows still open are the drift rows, ibias_change and
 the noise stretch rows at ss_cold, whose DC operating points on the extracted core go wrong with A1
 chopped (design notes, "Operating points at ss_cold on the extracted core"). The circuit is that of
-commit acaae61, whose CI run gave the same figures for every row but the model's. Later commits
-change documents, the wording of one note that the model bench prints when a clocked run fails,
-and keep the clocked runs' temperatures in one list of the analysis; `make test` (267 tests)
-passes on them. A second CI run, on a clean clone of 3db10e7 (same circuit and benches), found the
-enable bench at ff_hot past signoff's 30-minute time-out, which it had met with 18 s to spare in
-the run above, so enable_settle, enable_vref and enable_vref09 gave no figure at ff_hot and its
-spec section ended in ERROR (29 of 35 items), its faults passed (3 of 3) and halfvolt's line read
-SIGNOFF FAIL; those rows are open in `signoff/pending`. hv_core's configuration had not finished
-when this was written.
+commit acaae61. Against the CI run of d5b2aee, every row gave the same figure but the enable
+bench's, whose EN windows are now 60 us so that it runs inside its time-out at ff_hot (design
+notes, "The enable bench at ff_hot ran past signoff's time-out"); a CI run of 3db10e7 had found
+that bench past signoff's 30-minute time-out at ff_hot, and ended in SIGNOFF FAIL.
 
 | row | limit | worst | at | range over corners or samples |
 |---|---|---|---|---|
@@ -124,9 +120,9 @@ when this was written.
 | ripple (own row), 10 samples at tt and at ss_cold | at most 0.5 mV | 0.148 mV | tt | 0.023 to 0.148 mV |
 | powerdown (own row) | at most 0.2 uA | 0.106 uA | ff_hot | 0.034 to 0.106 uA |
 | pm_a1_phase2, gm_a1_phase2 (own rows) | at least 50 deg, 10 dB | 60.9 deg, 10.85 dB | ff_hot, ss_cold | |
-| enable_settle (own row) | at most 50 us | 35.7 us | ss_cold | 15.8 to 35.7 us |
-| enable_vref (own row) | 485 to 515 mV | 496.78 mV | ss_cold | 496.78 to 498.33 mV |
-| enable_vref09 (own row) | 873 to 927 mV | 893.42 mV | ss_cold | 893.42 to 896.05 mV |
+| enable_settle (own row) | at most 50 us | 35.6 us | ss_cold | 15.8 to 35.6 us |
+| enable_vref (own row) | 485 to 515 mV | 496.78 mV | ss_cold | 496.78 to 498.29 mV |
+| enable_vref09 (own row) | 873 to 927 mV | 893.17 mV | ss_cold | 893.17 to 896.08 mV |
 | gm_a1 (own row) | at least 10 dB | 10.77 dB | ss_cold | 10.77 to 11.74 dB |
 | gm_a2 (own row) | at least 10 dB | 16.5 dB | ff_hot | 16.5 to 19.6 dB |
 | gm_a3 (own row) | at least 10 dB | 11.94 dB | tt | 11.94 to 12.43 dB |
@@ -169,15 +165,15 @@ Magic and KLayout DRC and LVS (245 devices and 26 ports) and its one row, vref_e
 515 mV), reads 498.29 mV at tt, 496.77 mV at ss_cold and 497.11 mV at ff_hot with the block's own
 clock, in the same CI run, which ends in SIGNOFF PASS for hv_core.
 
-The whole of `.ci/run` took 102 minutes 8 s and 527 CPU minutes (31,476 s user and 165 s system,
-measured with `/usr/bin/time` around it, nothing else running), of which the halfvolt rows'
-simulations took 3,936 s, its planted faults 1,346 s and hv_core's configuration 805 s of wall
-time. The CI run of acaae61, on the same circuit and benches but for the model's fit, took 83
-minutes and 410 CPU minutes with two other runs sharing its first 12 minutes. The model's fit adds
-three Icarus runs of under a second a corner and mode; the cause of the difference was not found.
-That is over the 200 CPU minutes and the 30 minutes on 8 cores that CI is meant to
-keep, and on 2 cores it would pass the 120-minute cut. The clocked benches take most of it: the
-model bench's five clocked runs a corner and mode (also run for the fault d2_unit_missing, whose
+The whole of `.ci/run` on e5265ff took 60 minutes 10 s and 307 CPU minutes (18,294 s user and 115 s
+system, measured with `/usr/bin/time` around it, nothing else running), of which the halfvolt
+rows' simulations took 2,334 s, its planted faults 818 s and hv_core's configuration about 450 s of
+wall time. The CI run of d5b2aee took 102 minutes and 527 CPU minutes, and that of acaae61 83
+minutes and 410 CPU minutes, on the same circuit; between d5b2aee and e5265ff only the enable
+bench changed, by a seventh of its clocked time, which does not account for the difference; its
+cause was not found. That is over the 200 CPU minutes and the 30 minutes on 8 cores
+that CI is meant to keep, and on 2 cores it could pass the 120-minute cut. The clocked benches
+take most of it: the model bench's five clocked runs a corner and mode (also run for the fault d2_unit_missing, whose
 row is the model's), the line bench's three, and the enable and power-down benches at ff_hot,
 where the clock runs 6 MHz; with the drift bench, which solves both chopper phases at every point.
 Cutting it is open (`signoff/pending`, ci_time).
