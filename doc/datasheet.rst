@@ -356,7 +356,8 @@ Typical curves
 
 The curves are drawn by ``make plots`` (``analysis/plots.py``) from the data that the benches
 write, each bench run by ``signoff sim`` on 2026-12-25 with the core extracted and the other blocks
-as schematics. Each picture names its run folders.
+as schematics, on the circuit before A1 was chopped, unless a caption says otherwise. Each picture
+names its run folders.
 
 .. image:: vref_temperature_corners.png
 
@@ -384,7 +385,8 @@ IBIAS over temperature for four load node voltages at tt.
 .. image:: enable.png
 
 Power-up from a 10 us supply ramp in both modes, and the enable sequence (EN raised at 60 us,
-dropped for 2 us and for 200 us, VSEL high from the first low window to the second).
+dropped for 2 us and for 200 us, VSEL high from the first low window to the second). The enable
+bench of that run held EN high for 100 us after each rise; it now holds it for 60 us.
 
 .. image:: loop_gain.png
 

@@ -599,13 +599,15 @@ each of its three rising edges. At ff_hot the clock runs 6 MHz, and the run took
 ngspice in the CI run of d5b2aee, against the 30 minutes that signoff allows a run by default; in
 the CI run of 3db10e7, on the same circuit and bench, it ran past that limit, so enable_settle,
 enable_vref and enable_vref09 gave no figure at ff_hot. The cause is the bench's length at the
-fastest clock, with eight runs sharing the machine in CI: ``signoff sim`` of the shortened bench
-below at ff_hot took 13 min 50 s with at most two other runs on the machine.
+fastest clock, on a machine that ran the whole CI of d5b2aee in 527 CPU minutes: the CI run of
+e5265ff took 307, and in it the shortened bench below took 14.7 minutes at ff_hot.
 
 Fix: the clock stops while EN is low, so the high windows set the run's length. Each is now 60 us,
 the 50 us settling limit plus the 10 us over which the final value is taken, so a settling time up
 to the limit is still measured; the run ends at 442 us, with 180 us of clocked time against 210 us. The bench
-is given 45 minutes (its ``minutes`` in ``signoff/halfvolt.toml``). ``signoff sim
+is given 45 minutes (its ``minutes`` in ``signoff/halfvolt.toml``), room for a machine as slow as
+that of d5b2aee's run. The enable post's arguments and the plots' EN windows repeat the deck's; a
+test holds the three together, as the plots' windows had been left from an earlier bench. ``signoff sim
 signoff/halfvolt.toml enable`` at each corner (2026-12-27, core extracted) gave settling 19.03,
 35.55 and 15.77 us, VREF 498.29, 496.78 and 497.09 mV and VREF 896.08, 893.17 and 894.23 mV in the
 0.9 V mode at tt, ss_cold and ff_hot, against 35.7 us, 496.78 mV and 893.42 mV at ss_cold before.

@@ -167,14 +167,16 @@ def test_missing_data_fails(tmp_path, monkeypatch):
     assert post.main(["powerdown", "--drops", "4"]) == 1
 
 
-ENABLE_ARGS = ["enable", "--rising", "60.1e-6,122.1e-6,382.1e-6", "--ends", "120e-6,182e-6,442e-6"]
+ENABLE_RISING = (60.1e-6, 122.1e-6, 382.1e-6)
+ENABLE_ENDS = (120e-6, 182e-6, 442e-6)
+ENABLE_ARGS = ["enable", "--rising", ",".join(map(str, ENABLE_RISING)), "--ends", ",".join(map(str, ENABLE_ENDS))]
 
 
 def enable_file(path, taus, finals=(0.5, 0.9, 0.5), current=1.5e-6):
     """VREF rising from zero at each rising edge of the bench's EN with time constant tau, zero while EN is low."""
-    time = np.linspace(0, 442e-6, 44201)
+    time = np.linspace(0, ENABLE_ENDS[-1], 44201)
     vref = np.zeros_like(time)
-    for start, end, tau, final in zip((60.1e-6, 122.1e-6, 382.1e-6), (120e-6, 182e-6, 442e-6), taus, finals):
+    for start, end, tau, final in zip(ENABLE_RISING, ENABLE_ENDS, taus, finals):
         high = (time >= start) & (time <= end)
         vref[high] = final * (1 - np.exp(-(time[high] - start) / tau))
     tap = np.where(vref > 0.6, vref / 1.8, vref)
