@@ -81,7 +81,7 @@ capacitance is shared with the string, and the 0.5 V tap and IBIAS leave their b
 
 ## Results
 
-The last CI run, `.ci/run` on a clean clone of commit e5265ff on 2026-12-27 (`signoff run
+The last CI run, `.ci/run` on a clean clone of commit f566f10 on 2026-12-27 (`signoff run
 signoff/halfvolt.toml`), ended in SIGNOFF OPEN: every row that failed is listed in
 `signoff/pending`, its faults passed (3 of 3), hv_core's configuration ended in SIGNOFF PASS, and
 `.ci/run` exited 0. In that run hv_core is simulated from the netlist that
@@ -93,7 +93,8 @@ passives low). The corners run the block with its own clock; the mismatch sample
 bench chop A1 from a 2 MHz bench clock. The rows still open are the drift rows, ibias_change and
 the noise stretch rows at ss_cold, whose DC operating points on the extracted core go wrong with A1
 chopped (design notes, "Operating points at ss_cold on the extracted core"). The circuit is that of
-commit acaae61. Against the CI run of d5b2aee, every row gave the same figure but the enable
+commit acaae61. A CI run of e5265ff, with the same benches, gave every row the same figure. Against
+the CI run of d5b2aee, every row gave the same figure but the enable
 bench's, whose EN windows are now 60 us so that it runs inside its time-out at ff_hot (design
 notes, "The enable bench at ff_hot ran past signoff's time-out"); a CI run of 3db10e7 had found
 that bench past signoff's 30-minute time-out at ff_hot, and ended in SIGNOFF FAIL.
@@ -165,13 +166,13 @@ Magic and KLayout DRC and LVS (245 devices and 26 ports) and its one row, vref_e
 515 mV), reads 498.29 mV at tt, 496.77 mV at ss_cold and 497.11 mV at ff_hot with the block's own
 clock, in the same CI run, which ends in SIGNOFF PASS for hv_core.
 
-The whole of `.ci/run` on e5265ff took 60 minutes 10 s and 307 CPU minutes (18,294 s user and 115 s
+The whole of `.ci/run` on f566f10 took 64 minutes 45 s and 344 CPU minutes (20,510 s user and 123 s
 system, measured with `/usr/bin/time` around it, nothing else running), of which the halfvolt
-rows' simulations took 2,334 s, its planted faults 818 s and hv_core's configuration about 450 s of
-wall time. The CI run of d5b2aee took 102 minutes and 527 CPU minutes, and that of acaae61 83
-minutes and 410 CPU minutes, on the same circuit; between d5b2aee and e5265ff only the enable
-bench changed, by a seventh of its clocked time, which does not account for the difference; its
-cause was not found. That is over the 200 CPU minutes and the 30 minutes on 8 cores
+rows' simulations took 2,664 s, its planted faults 806 s and hv_core's configuration about 400 s of
+wall time; that of e5265ff took 60 minutes 10 s and 307 CPU minutes. The CI run of d5b2aee took
+102 minutes and 527 CPU minutes, and that of acaae61 83 minutes and 410 CPU minutes, on the same
+circuit; between d5b2aee and e5265ff only the enable bench changed, by a seventh of its clocked
+time, which does not account for the difference; its cause was not found. That is over the 200 CPU minutes and the 30 minutes on 8 cores
 that CI is meant to keep, and on 2 cores it could pass the 120-minute cut. The clocked benches
 take most of it: the model bench's five clocked runs a corner and mode (also run for the fault d2_unit_missing, whose
 row is the model's), the line bench's three, and the enable and power-down benches at ff_hot,
